@@ -5,7 +5,7 @@
 PDK        := ihp-sg13g2
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS      := lna_input lna_stage2 lna_stage3 decap
+CELLS      := lna_input lna_stage2 lna_stage3 decap en_receiver
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 PYTHON     ?= python3
 JOBS       ?= $(shell nproc)
@@ -14,7 +14,7 @@ export PDK PDK_ROOT
 
 .DELETE_ON_ERROR:
 
-.PHONY: all setup netlists test signoff check typical crossings plots op-table clean
+.PHONY: all setup netlists test signoff check typical crossings plots op-table decap-admittance linearity layout-png clean
 
 all: netlists
 
@@ -40,28 +40,85 @@ build/.setup: requirements.txt
 test: setup netlists
 	$(PYTHON) -m pytest -q tests
 
-# The pending list is printed whatever the verdict.
-signoff: setup netlists
-	@status=0; signoff run signoff/hokdec.toml -j $(JOBS) || status=$$?; \
+# Both configurations run whole, and the pending list is printed whatever the
+# verdict.
+signoff: setup netlists layout extracted
+	@status=0; \
+	signoff run signoff/hokdec.toml -j $(JOBS) || status=$$?; \
+	signoff run signoff/hokdec_core.toml -j $(JOBS) || status=$$?; \
 	echo; echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: test signoff
 
-typical: setup netlists
+typical: setup netlists layout extracted
 	signoff sim signoff/hokdec.toml ac noise supply stability power function --corner tt
 
 # outside CI
 CROSSINGS := ss_cold_fastpass,ff_cold_slowpass,ff_hot_low,tt_vdd_low,tt_vddq_low
 
-crossings: setup netlists
+crossings: setup netlists layout extracted
 	signoff sim benches/crossings.toml ac noise supply stability startup function --corner $(CROSSINGS)
 
 plots: setup
 	$(PYTHON) doc/plots.py
 
-op-table: setup netlists
-	signoff sim signoff/hokdec.toml op --corner tt,ss_cold,ss_hot,ff_cold
+# layout picture for the datasheet
+layout-png: layout
+	$(PYTHON_EXE) doc/layout_plot.py
+
+op-table: setup netlists layout extracted
+	signoff sim signoff/hokdec.toml op --corner tt,ss_cold,ss_hot,ss_hot_fastpass,ff_cold
 	$(PYTHON) doc/op_table.py
+
+# damping of each decap alone, on the schematic
+decap-admittance: setup netlists
+	signoff sim benches/decap_admittance.toml decap_admittance --corner tt --schematic
+
+# P1dB, IIP3 and IIP2 by transient tones at typical
+linearity: setup netlists
+	signoff sim benches/linearity.toml linearity --corner tt --schematic
+
+# layout
+# Magic leaves EXTBlock out of the rppd cells it writes, so KLayout adds it.
+# The core's script sources every block script that exists.
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+PYTHON_EXE ?= $(PYTHON)
+BLOCK_TCL  := $(wildcard layout/decap.tcl layout/lna.tcl layout/en_receiver.tcl)
+LAYOUT_GDS := $(BLOCK_TCL:layout/%.tcl=build/layout/%.gds) build/layout/hokdec_core.gds
+CORE_LVS   := build/netlist/hokdec_core.spice
+
+.PHONY: layout
+
+layout: $(LAYOUT_GDS) $(CORE_LVS)
+
+build/layout/hokdec_core.gds: $(BLOCK_TCL) $(wildcard layout/draw.tcl)
+
+# LVS schematic of the core: xschem's leaf netlists as plain subcircuits,
+# then the core without its estimated wire loads
+$(CORE_LVS): $(NETLISTS) spice/hokdec_core.spice
+	@mkdir -p $(@D)
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(NETLISTS) > $@
+	grep -v -i '^cw_' spice/hokdec_core.spice >> $@
+	@grep -q -i '^\.subckt hokdec_core ' $@ || { echo "no hokdec_core subcircuit in $@"; exit 1; }
+
+build/layout/%.gds: layout/%.tcl layout/write_gds.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	@rm -f $(@D)/$*.magic.gds
+	BLOCK=$* GDS=$(@D)/$*.magic.gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/write_gds.tcl </dev/null > $(@D)/$*.magic.log 2>&1 \
+		|| { cat $(@D)/$*.magic.log; exit 1; }
+	@test -s $(@D)/$*.magic.gds || { echo "Magic wrote no GDS for $*; see $(@D)/$*.magic.log"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $(@D)/$*.magic.gds $@
+
+# extracted core with the parallel fingers of each device merged
+EXTRACTED := build/extracted/hokdec_core.merged.spice
+
+.PHONY: extracted
+
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): build/layout/hokdec_core.gds $(CORE_LVS) layout/merge_fingers.py
+	signoff extract -D extracted= signoff/hokdec_core.toml hokdec_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/hokdec_core.spice $@ $(CORE_LVS)
 
 clean:
 	rm -rf build

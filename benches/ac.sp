@@ -31,7 +31,8 @@ op
 let supply_ma = -1000*(i(vdd_p) + i(vddq_p))
 print supply_ma
 
-ac dec 50 50e6 5e9
+* A linear sweep holds both band edges and 1 GHz as points.
+ac lin 97 100e6 2.5e9
 let pkg_gen   = v(gen_p)
 let pkg_port  = v(xpkg.src)
 let pkg_pad   = v(pad_p)

@@ -20,8 +20,8 @@ let supply_ma = -1000*(i(vdd) + i(vddq))
 print supply_ma
 
 * The source resistor sits at 290 K, so F is the input-referred density
-* over 4 k T0 Rs.
-noise v(outp,outn) vgen dec 40 200e6 2.5e9
+* over 4 k T0 Rs. A linear sweep holds both band edges as points.
+noise v(outp,outn) vgen lin 47 200e6 2.5e9
 setplot noise1
 let nf = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
 let nf_max_db = vecmax(nf)
@@ -32,7 +32,7 @@ write noise.raw nf
 
 * integrated output noise of every device, for the resistor shares
 * A summary count keeps only the last point of the spectra, so it runs apart.
-noise v(outp,outn) vgen dec 40 200e6 2.5e9 1000
+noise v(outp,outn) vgen lin 47 200e6 2.5e9 1000
 print all
 .endc
 

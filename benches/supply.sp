@@ -1,6 +1,6 @@
-HOKDEC supply: rail transfer from the outer supply pair and decap damping
+HOKDEC supply: rail transfer from the outer supply pair
 * ============================================================================
-* supply.sp    Outer supply to inner rail transfer, decap damping at 400 MHz
+* supply.sp    Outer supply to inner rail transfer through the package
 * ============================================================================
 
 .include ../spice/hokdec_core.spice
@@ -20,14 +20,6 @@ vddq_b   vddqo_b 0  dc {vddq}
 ven_b    en_b    0  dc {vdd}
 xb       0 en_b vddo_b vsso_b vddqo_b 0 pad_b outp_b outn_b hokdec_fixture
 
-* each decap alone against an ideal quiet supply
-vrail_v  rail_v  0  dc {vdd} ac 1
-vrail_s  rail_s  0  dc 0 ac 1
-vq       vddq_q  0  dc {vddq}
-ven_q    en_q    0  dc {vdd}
-xdec_v   rail_v vddq_q 0 en_q decap
-xdec_s   rail_s vddq_q 0 en_q decap
-
 .control
 set num_threads=1
 op
@@ -46,12 +38,6 @@ end
 print peak_db
 set filetype=ascii
 write supply.raw rail_from_vdd rail_from_vss
-
-* damping conductance, the real part of each decap's port admittance
-let g_vdd = -1000*real(i(vrail_v))
-let g_vss = -1000*real(i(vrail_s))
-meas ac g_decap_vdd_ms find g_vdd at=400e6
-meas ac g_decap_vss_ms find g_vss at=400e6
 .endc
 
 .end

@@ -112,9 +112,8 @@ a note in ``doc/failures``.
        lna_input follow VDD, and A1 A3 grows faster with gm than A2, so the
        imbalance moves by about 1.5 dB from 1.08 V to 1.32 V.
      - Moderate
-     - None yet. A supply-independent reference (cascoded or longer mirror
-       devices) is the next step.
-     - Mismatch bench at 1.32 V outside CI; pending ``supply_balance``.
+     - Fixed in the second circuit by the replica reference of R1.
+     - ``mismatch_yield_high_supply``.
    * - D2
      - The mismatch yield at ss_cold was 36 of 40 with the balance set
        between tt and ss_cold.
@@ -128,11 +127,203 @@ a note in ``doc/failures``.
      - Minor
      - None needed for the specification: the rail peak is 8.93 dB at the
        worst corner and 8.82 dB at the worst crossing.
-     - ``supply_peak``; ``supply`` prints each decap's conductance.
+     - ``supply_peak``; ``make decap-admittance`` prints each decap's
+       conductance.
    * - D4
      - OUTP lags the inverse of OUTN by 15 to 25 degrees at 2 GHz, since the
        Y pole lies near 3.4 GHz and the degeneration zero can give little
        lead while I3 RDEG stays under 50 mV.
      - Minor
-     - None yet. The amplitude rows hold.
-     - ``ac`` prints the phase error over the band.
+     - Reduced in the second circuit (R4).
+     - ``phase_error``.
+
+3. Findings of the first circuit's review
+=========================================
+
+The first circuit was reviewed on a fresh clone, as a new user would run it,
+and then with benches of its own. The table below gives each finding with
+its failing case, the fix taken and the row or run that covers it. Figures
+of the fixes come from the sign-off run and the runs named in the failure
+notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Gain not held over PVT: 11.57 dB at ss_hot_fastpass, 13.6 to
+       16.2 dB at tt from 1.08 to 1.32 V, 11.6 to 17.7 dB over the corners
+       and crossings, because the references did not copy the stage
+       devices in drain voltage.
+     - Serious
+     - Replica reference: MREF = M1 / 5 and MPA = MP1 / 5 at equal
+       terminal voltages, an OTA holding the other branch at the same
+       drain voltage, K = 4 against RS of rppd (Bias follows the supply).
+       Gain at 1 GHz at tt is 15.94 dB at 1.08 V and 16.54 dB at 1.32 V.
+     - ``gain`` at every corner; the design targets in Section 5.
+   * - R2
+     - Band edges not sampled: ``dec 50`` from 50 MHz has no point at
+       2.5 GHz, so gain read 0.1 dB high and S11 0.5 dB low.
+     - Serious
+     - Linear sweeps across the band in the ac and noise benches; the band
+       figures refuse a sweep that lacks either edge.
+     - Tests with the worst value exactly at either band edge.
+   * - R3
+     - Balance centred at ss_cold: +1.0 dB at tt, +1.7 dB at ff_cold, and
+       0 of 40 samples at ss_cold and 1.32 V.
+     - Serious
+     - Balance centred at tt on the supply-independent bias (Balance
+       centred at typical). 40 of 40 at tt, 40 of 40 at ss_cold and 38 of
+       40 at ss_cold and 1.32 V. The imbalance over the band stays above
+       0.5 dB at ss_hot_fastpass, where MP1 runs short of headroom.
+     - ``imbalance`` (pending at ss_hot_fastpass),
+       ``mismatch_yield_typical``, ``mismatch_yield_high_supply``.
+   * - R4
+     - Phase error of 20 to 31 deg, which the degeneration zero cannot
+       remove (gm3 RDEG of 0.49 gives at most 11 deg of lead, against
+       about 34 deg from the Y pole at 2.5 GHz).
+     - Serious
+     - CLAG (10.5 um square, about 0.17 pF) at OUTN matches part of the Y
+       pole. The error is 15.3 to 18.1 deg over the corners, against 24
+       to 30 deg without CLAG, for 0.16 to 0.27 dB of gain at 2.5 GHz. A
+       larger CLAG lowers the phase error further but lifts the amplitude
+       imbalance at 2.5 GHz.
+     - ``phase_error`` (18.1 deg plus 3 deg).
+   * - R5
+     - Nominal IIP2 of about +4 dBm: the second-order terms of the two
+       paths do not match.
+     - Moderate
+     - ``make linearity`` (two-tone transient at tt): IIP3 -0.75 dBm,
+       IIP2 +4.5 dBm, input P1dB -8.6 dBm, the f1+f2 product 12.6 dB
+       higher at OUTP than at OUTN. Matching alone cannot reach the
+       stretch row.
+     - Recorded outside CI; the model compares with it.
+   * - R6
+     - NF 5.40 dB at ss_hot_fastpass before extraction.
+     - Moderate
+     - Higher gm per milliampere of the replica bias at the slow corners.
+       NF is 4.69 dB or less at every corner on the schematic.
+     - ``nf`` at every corner; the design target in Section 5.
+   * - R7
+     - Benches that cannot run on the extracted core: probes by instance
+       name, lone decap copies, a core defined twice.
+     - Serious
+     - The stability, startup, power and op benches are commands that find
+       each device by its nets and model in the flat netlist, summing its
+       units. Inner nets that a bench reads are labelled in the top cell.
+       The lone-decap admittance moved to ``make decap-admittance`` on the
+       schematic. An extraction names drain and source of each finger at
+       random, so the merged netlist takes the orientation of each device
+       from the schematic.
+     - Every bench runs in the sign-off run on the extracted core.
+   * - R8
+     - EN held between the thresholds of the blocks left the input
+       reference off while the stages and decaps ran.
+     - Serious
+     - One EN receiver (en_receiver) with a Schmitt trigger on VDD gives a
+       buffered full-swing enable to the gain stages and a level-shifted
+       copy on VDDQ to the decaps.
+     - ``startup``: expected states for every event, slow EN ramps both
+       ways, EN held at levels through the band, a copy with VDDQ 0.24 V
+       below VDD.
+   * - R9
+     - EN threshold undefined, and 16 to 29 uA through the EN inverters at
+       intermediate levels.
+     - Moderate
+     - Schmitt trigger with long input devices; VIL and VIH from the
+       ``enable`` bench at every corner, in the datasheet.
+     - ``enable`` bench (no row); thresholds feed the start-up judge.
+   * - R10
+     - Extraction as drawn would simulate over 1,100 devices, and the
+       transient benches would push CI far past 30 minutes.
+     - Serious
+     - Fewer, wider fingers in the decap (MP 200 fingers of 15 um, MN 80
+       of 20 um), and the project's own merged netlist under the
+       ``extracted`` key (1,136 MOS fingers into 88 devices), checked by
+       signoff against the schematic and Magic's capacitance.
+     - Bench times per corner in the README; the CI time of the last
+       fresh-clone run.
+
+4. Findings of the revised plan's review
+========================================
+
+The revised plan was read once more against the specification, the
+sign-off rules and the landed circuit. The table below gives its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - Benches stop once hokdec_core is the one listed cell.
+     - Serious
+     - As R7, with start-up windows for ss_hot_fastpass generated with
+       the others by ``python3 -m hokdec.startup windows``.
+     - Every bench of the sign-off run on the extracted core.
+   * - RV2
+     - EN cases without an expected state would count a correct all-off
+       state inside the hysteresis band as stuck.
+     - Moderate
+     - Each event is judged against an expected state: on above VIH plus
+       50 mV, off below VIL minus 50 mV, all on or all off inside the
+       band.
+     - ``startup``, and the tests of the start-up judge.
+   * - RV3
+     - The degeneration zero cannot bring the phase error to 10 deg.
+     - Moderate
+     - As R4, a matched lag at OUTN, traded against the imbalance at
+       2.5 GHz.
+     - ``phase_error``.
+   * - RV4
+     - One mismatch row with ``at`` and ``corners`` cannot hold both
+       added points.
+     - Moderate
+     - Two rows of 40 samples, at tt and at ss_cold with both supplies at
+       1.32 V.
+     - ``mismatch_yield_typical``, ``mismatch_yield_high_supply``.
+   * - RV5
+     - A centroid swap moves nothing the simulator sees, and the area is
+       no figure of kind models.
+     - Moderate
+     - The layout fault leaves one column of a Miller array unjoined
+       (``fails = "lvs"``), and the area goal sits in the analog
+       configuration.
+     - ``faults`` and ``goals`` of ``signoff/hokdec_core.toml``.
+
+5. Design targets
+=================
+
+The targets below were set for the schematic before drawing, so that
+extraction has room. The table below gives each with the figure reached,
+from the sign-off run on the schematic before the core was drawn and from
+``make crossings``.
+
+==============================================  ===========  ==========================  ==========
+Target (schematic)                              Limit        Reached                     Met
+==============================================  ===========  ==========================  ==========
+Gain over the band, corners and crossings       13 dB min    14.23 dB (ss_hot_fastpass)  yes
+Gain at 1 GHz, spread over corners, crossings   3 dB max     2.39 dB (15.03 to 17.42)    yes
+Gain at 1 GHz at tt, 1.08 V against 1.32 V      1 dB max     0.60 dB (15.94, 16.54)      yes
+NF over 0.2 to 2.5 GHz, corners and crossings   5.0 dB max   4.69 dB (ss_hot_fastpass)   yes
+Phase error over the band, every corner         15 deg max   18.16 deg (ss_cold)         no
+==============================================  ===========  ==========================  ==========
+
+The corner figures come from an ac and noise run at the five sign-off
+corners on the schematic with estimated wire loads, the crossing figures
+from the crossings run of the same circuit (``make crossings``, before the
+core was drawn), and the supply figures from ``signoff sim
+signoff/hokdec.toml ac --corner tt --at vdd=V --at vddq=V``. The phase
+error target is missed: a CLAG of 12.5 um gives 12.3 to 14.1 deg on the
+schematic but lifts the imbalance at 2 GHz, and the mismatch yield at
+ss_cold and 1.32 V fell to 36 of 40 with it, so CLAG stays at 10.5 um
+(R4).

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from hokdec import rawfile, rf  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ss_hot_fastpass", "ff_cold"]
 
 
 def curves(run, bench, name):

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import re
 import sys
 
 import numpy as np
@@ -99,6 +100,114 @@ def measure_loop(path, loops):
         if margin.crossings:
             figures.append((f"{loop}_crossover_hz", margin.frequency_hz))
         figures.append((f"{loop}_peak_gain_db", float(np.max(rf.db20(gain)))))
+    return figures
+
+
+# ---------------------------------------------------------------- power
+
+def window_mean(time, values, window, name="values"):
+    """Time average of a waveform over window, by the trapezoid rule on the simulator's own steps."""
+    time = np.asarray(time, dtype=float).real
+    values = np.asarray(values)
+    if time.ndim != 1 or time.size < 2:
+        raise MeasurementError("time must be a vector of at least two points")
+    if values.shape != time.shape:
+        raise MeasurementError(f"{name} and time differ in length")
+    if np.iscomplexobj(values):
+        raise MeasurementError(f"{name} must be real")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasurementError(f"{name} or time holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not rise monotonically")
+    start, stop = (float(edge) for edge in window)
+    if not start < stop:
+        raise MeasurementError(f"window {start:g} to {stop:g} s is empty")
+    if time[0] > start or time[-1] < stop:
+        raise MeasurementError(f"run {time[0]:g} to {time[-1]:g} s does not cover the window {start:g} to {stop:g} s")
+
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(points, time, values.astype(float))
+    return float(np.sum(np.diff(points) * (samples[1:] + samples[:-1]) / 2) / (stop - start))
+
+
+def measure_power(path, enabled, disabled, decaps):
+    """Power from each supply and the decap amplifier currents while enabled, and the current when disabled.
+
+    The raw file holds time, vdd_v, vddq_v, vdd_a and vddq_a (outer supply
+    levels and the currents they deliver) and NAME_a for each decap NAME.
+    """
+    raw = rawfile.read(path)
+    plot = raw.plot_with("time", "vdd_v", "vddq_v", "vdd_a", "vddq_a", *(f"{decap}_a" for decap in decaps))
+    time = plot["time"]
+    vdd_mw = 1e3 * window_mean(time, plot["vdd_v"] * plot["vdd_a"], enabled, "VDD power")
+    vddq_mw = 1e3 * window_mean(time, plot["vddq_v"] * plot["vddq_a"], enabled, "VDDQ power")
+    figures = [("vdd_mw", vdd_mw), ("vddq_mw", vddq_mw), ("total_mw", vdd_mw + vddq_mw)]
+
+    for decap in decaps:
+        figures.append((f"{decap}_ma", 1e3 * window_mean(time, plot[f"{decap}_a"], enabled, f"{decap} current")))
+    idle = window_mean(time, plot["vdd_a"] + plot["vddq_a"], disabled, "disabled current")
+    figures.append(("disabled_ua", 1e6 * idle))
+    return figures
+
+
+# ---------------------------------------------------------------- operating points
+# PSP output, figure suffix, scale, and whether units add or share the value.
+# Magnitudes are given, so that a pmos reads like an nmos.
+
+OP_QUANTITIES = (
+    ("ids",   "id_ma",    1e3,  "sum"),
+    ("gm",    "gm_ms",    1e3,  "sum"),
+    ("gds",   "gds_ms",   1e3,  "sum"),
+    ("vgs",   "vgs",      1.0,  "mean"),
+    ("vds",   "vds",      1.0,  "mean"),
+    ("vth",   "vth",      1.0,  "mean"),
+    ("vdss",  "vdsat",    1.0,  "mean"),
+    ("cgg",   "cgg_ff",   1e15, "sum"),
+    ("cgs",   "cgs_ff",   1e15, "sum"),
+    ("cgd",   "cgd_ff",   1e15, "sum"),
+    ("cgsol", "cgsol_ff", 1e15, "sum"),
+    ("cgdol", "cgdol_ff", 1e15, "sum"),
+)
+
+
+def measure_op(path, groups, nodes):
+    """Operating point of each device from its units, and node figures as written.
+
+    groups holds (KEY, {PSP output: [the vector of each unit]}) for every
+    output of OP_QUANTITIES, with the same units under each output.
+    """
+    raw = rawfile.read(path)
+    plot = raw.plot_with(*nodes)
+    if plot.points != 1:
+        raise MeasurementError(f"an operating point has one point, the raw file holds {plot.points}")
+
+    # An extracted core saves thousands of unit vectors, so they are looked
+    # up in one table rather than name by name. ngspice writes a current
+    # output as i(@n...[ids]).
+    table = {}
+    for name, values in plot.vectors.items():
+        name = name.lower()
+        table[name] = values
+        if re.fullmatch(r"[iv]\(@.*\)", name):
+            table.setdefault(name[2:-1], values)
+
+    def saved(name):
+        if name.lower() not in table:
+            raise MeasurementError(f"{plot.path}: plot '{plot.name}' has no vector '{name}'")
+        return float(np.real(table[name.lower()][0]))
+
+    figures = [(node, float(np.real(plot[node][0]))) for node in nodes]
+    for key, vectors in groups:
+        counts = {len(vectors.get(quantity, ())) for quantity, *_ in OP_QUANTITIES}
+        if len(counts) != 1 or 0 in counts:
+            raise MeasurementError(f"{key} does not have the same units under every quantity")
+        units = counts.pop()
+        figures.append((f"{key}_units", units))
+        for quantity, suffix, scale, kind in OP_QUANTITIES:
+            total = sum(saved(name) for name in vectors[quantity])
+            value = total if kind == "sum" else total / units
+            figures.append((f"{key}_{suffix}", abs(scale * value)))
     return figures
 
 

@@ -128,7 +128,12 @@ def phase_error_deg(outp, outn):
 # ---------------------------------------------------------------- band figures
 
 def band_mask(frequency, band):
-    """Points of a closed band, which the sweep must cover."""
+    """Points of a closed band, whose two edges must both be sweep points.
+
+    A worst value often sits at an edge (gain falls and S11 rises towards
+    the top of the band), so a sweep that steps past an edge is refused
+    rather than read a little short.
+    """
     frequency = frequency_vector(frequency)
     low, high = (float(edge) for edge in band)
     if not 0 < low <= high:
@@ -140,11 +145,12 @@ def band_mask(frequency, band):
         raise MeasurementError(
             f"sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover the band {low:g} to {high:g} Hz"
         )
+    for edge, slack in ((low, slack_low), (high, slack_high)):
+        if not np.any(np.abs(frequency - edge) <= slack):
+            nearest = frequency[int(np.argmin(np.abs(frequency - edge)))]
+            raise MeasurementError(f"band edge {edge:g} Hz is no sweep point (nearest is {nearest:.10g} Hz)")
 
-    mask = (frequency >= low - slack_low) & (frequency <= high + slack_high)
-    if not mask.any():
-        raise MeasurementError(f"no sweep point lies in the band {low:g} to {high:g} Hz")
-    return mask
+    return (frequency >= low - slack_low) & (frequency <= high + slack_high)
 
 
 def _in_band(frequency, values, band, name):

@@ -1,17 +1,35 @@
 # ============================================================================
-# startup.py    Stuck-stage count of the start-up transients
+# startup.py    Start-up judge and current windows of the start-up bench
 # ============================================================================
 
 import argparse
+import re
+import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
+
+US = 1e-6
+
+# the locked corners, then the crossings run outside CI
+CORNERS = ("tt", "ss_cold", "ss_hot", "ss_hot_fastpass", "ff_cold",
+           "ss_cold_fastpass", "ff_hot_low", "tt_vdd_low", "tt_vddq_low", "ff_cold_slowpass")
+GENERATED = "# ---------------------------------------------------------------- generated"
+
+
+ROLES = ("bias", "reference", "startup")
 
 
 class StartupError(Exception):
     pass
+
+
+def vector_name(stage, role):
+    """Name of the vector that the bench writes for a stage's device in a role."""
+    return {"bias": stage, "reference": f"ref_{stage}", "startup": f"su_{stage}"}[role]
 
 
 @dataclass
@@ -23,6 +41,8 @@ class Finding:
     settled_ma: float
     reason: str
 
+
+# ---------------------------------------------------------------- sampling
 
 def _sample(time, wave, at, name):
     if not time[0] <= at <= time[-1]:
@@ -40,83 +60,264 @@ def _vector(vectors, name):
     return wave
 
 
-def stuck_stages(vectors, plan, corner, supplies):
-    """Judge every stage after every event of every copy.
+def _crossing(time, wave, level, start, stop, rising):
+    """First time in [start, stop] at which wave passes level in the given sense, or None."""
+    inside = (time >= start) & (time <= stop)
+    index = np.flatnonzero(inside)
+    if len(index) < 2:
+        return None
+    values = wave[index] - level
+    passed = (values[:-1] < 0) & (values[1:] >= 0) if rising else (values[:-1] > 0) & (values[1:] <= 0)
+    hits = np.flatnonzero(passed)
+    if not len(hits):
+        return None
+    left, right = index[hits[0]], index[hits[0] + 1]
+    share = (level - wave[left]) / (wave[right] - wave[left])
+    return float(time[left] + share * (time[right] - time[left]))
 
-    A stage is stuck when its current 1 us after the event lies outside its
-    fixed window for the corner, or is not within 5 % of its settled value,
-    or when its start-up device still carries over 1 % of the reference
-    branch once settled. The fixed window catches a block that never left
-    its zero-current state, where early and settled values agree at zero.
+
+# ---------------------------------------------------------------- thresholds
+
+def thresholds(vectors, copy, plan, corner, levels, supplies):
+    """VIL and VIH of one copy in volts, and the times at which its receiver output switched on a slow ramp.
+
+    A copy with slow EN ramps is judged against the levels at which its own
+    receiver output switched on them. Any other copy takes the corner's
+    thresholds from the plan, scaled to its own VDD, since its EN sits at a
+    rail whenever it is judged.
     """
-    vectors = {name.lower(): value for name, value in vectors.items()}
+    ramps = [event for event in copy["events"] if "from_us" in event]
+    if not ramps:
+        table = plan.get("threshold", {}).get(corner)
+        if table is None:
+            raise StartupError(f"the plan has no EN thresholds for corner {corner}")
+        scale = levels["vdd"] / supplies["vdd"]
+        return table["vil_v"] * scale, table["vih_v"] * scale, []
+
     time = _vector(vectors, "time")
+    enable, output = _vector(vectors, "en"), _vector(vectors, "env")
+    found, switched = {}, []
+    for event in ramps:
+        rising = event["edge"] == "rise"
+        when = _crossing(time, output, levels["vdd"] / 2, event["from_us"] * US, event["to_us"] * US, rising)
+        if when is None:
+            raise StartupError(f"copy {copy['name']}: the receiver output never switched during {event['what']}")
+        switched.append(when)
+        found.setdefault("vih_v" if rising else "vil_v", _sample(time, enable, when, "en"))
+    if set(found) != {"vil_v", "vih_v"}:
+        raise StartupError(f"copy {copy['name']} needs one slow EN rise and one slow EN fall")
+    if found["vil_v"] > found["vih_v"]:
+        raise StartupError(f"copy {copy['name']}: VIL {found['vil_v']:.3f} V lies above VIH {found['vih_v']:.3f} V")
+    return found["vil_v"], found["vih_v"], switched
+
+
+# ---------------------------------------------------------------- judging
+
+def _points(event, check):
+    """(check time, time of the settled value) for each check of an event."""
+    if "from_us" in event:
+        count = int(np.floor((event["to_us"] - event["from_us"]) / check["sample_us"] + 1e-9)) + 1
+        times = event["from_us"] + check["sample_us"] * np.arange(count)
+        return [(float(when) * US, event["reference_us"] * US) for when in times]
+    return [((event["at_us"] + check["early_us"]) * US, (event["at_us"] + check["settle_us"]) * US)]
+
+
+def _expected(level, vil, vih, margin):
+    if level >= vih + margin:
+        return "on"
+    if level <= vil - margin:
+        return "off"
+    return "either"
+
+
+def stuck_stages(runs, plan, corner, supplies):
+    """Judge every stage at every check of every copy against its expected state.
+
+    Above VIH plus the margin every stage must be at its bias: inside its
+    fixed window, within the tolerance of its settled value, and with its
+    start-up device released. Below VIL less the margin every stage must
+    carry under off_a. Inside the band the stages must agree, so once one
+    of them is on, all of them are judged as on.
+    """
     check = plan["check"]
-    early, settle = check["early_s"], check["settle_s"]
-    tolerance, leak, (below, above) = check["tolerance"], check["startup_share"], check["window"]
     currents = plan["current"].get(corner)
     if currents is None:
         raise StartupError(f"the plan has no current windows for corner {corner}")
-    findings, settled = [], {}
+    below, above = check["window"]
+    findings, settled, seen = [], {}, set()
 
     for copy in plan["copy"]:
+        name = copy["name"]
+        if name not in runs:
+            raise StartupError(f"no run of copy {name}")
+        vectors = {key.lower(): value for key, value in runs[name].items()}
+        time = _vector(vectors, "time")
+        levels = {"vdd": copy.get("vdd_v", supplies["vdd"]), "vddq": copy.get("vddq_v", supplies["vddq"])}
+        vil, vih, switched = thresholds(vectors, copy, plan, corner, levels, supplies)
+        enable, output = _vector(vectors, "en"), _vector(vectors, "env")
+        waves = {stage: {role: np.abs(_vector(vectors, vector_name(stage, role))) for role in ROLES if role in probes}
+                 for stage, probes in plan["stage"].items()}
+
         for event in copy["events"]:
-            at = event["at_s"]
+            down = set(event.get("down", []))
+            for when, reference in _points(event, check):
 
-            # supplies up at both check times
-            for rail, level in supplies.items():
-                wave = _vector(vectors, f"{copy['name']}_{rail}")
-                for when in (at + early, at + settle):
-                    volts = _sample(time, wave, when, f"{copy['name']}_{rail}")
-                    if volts < 0.95 * level:
-                        raise StartupError(f"copy {copy['name']}: {rail} is {volts:.3f} V at {when:g} s, "
-                                           f"so the plan and the deck disagree on the schedule")
+                # A ramp sample just after the receiver switched is left to the next one.
+                if "from_us" in event and any(0 <= when - at < check["early_us"] * US for at in switched):
+                    continue
 
-            for stage, probes in plan["stage"].items():
-                wave = np.abs(_vector(vectors, f"{copy['name']}_{probes['bias']}"))
-                first = _sample(time, wave, at + early, stage)
-                last = _sample(time, wave, at + settle, stage)
-                low, high = below * currents[stage], above * currents[stage]
-                settled.setdefault(stage, last)
-                reason = ""
-                if not low <= first <= high:
-                    reason = f"{first * 1e3:.4g} mA outside the window {low * 1e3:.4g} to {high * 1e3:.4g} mA"
-                elif abs(first - last) > tolerance * last:
-                    reason = f"{first * 1e3:.4g} mA against {last * 1e3:.4g} mA settled"
-                elif "startup" in probes:
-                    inject = abs(_sample(time, _vector(vectors, f"{copy['name']}_{probes['startup']}"), at + settle, stage))
-                    branch = abs(_sample(time, _vector(vectors, f"{copy['name']}_{probes['reference']}"), at + settle, stage))
-                    if inject > leak * branch:
-                        reason = f"start-up device carries {inject * 1e6:.4g} uA of a {branch * 1e6:.4g} uA branch"
-                if reason:
-                    findings.append(Finding(copy["name"], event["what"], stage, first * 1e3, last * 1e3, reason))
+                # supplies where the plan puts them
+                for rail, level in levels.items():
+                    wave = _vector(vectors, rail)
+                    for at in (when, reference):
+                        volts = _sample(time, wave, at, f"{name}_{rail}")
+                        if rail in down and volts > check["down_share"] * level:
+                            raise StartupError(f"copy {name}: {rail} is {volts:.3f} V at {at:g} s where it should be down")
+                        if rail not in down and volts < check["up_share"] * level:
+                            raise StartupError(f"copy {name}: {rail} is {volts:.3f} V at {at:g} s, "
+                                               f"so the plan and the deck disagree on the schedule")
+
+                level = _sample(time, enable, when, "en")
+                expected = _expected(level, vil, vih, check["margin_v"])
+
+                # Inside the band the receiver can take a while to decide, so a
+                # step there is judged one early time after its output switched.
+                if expected == "either" and "at_us" in event:
+                    start, early = event["at_us"] * US, check["early_us"] * US
+                    crossings = [_crossing(time, output, levels["vdd"] / 2, start, reference - early, rising)
+                                 for rising in (True, False)]
+                    crossings = [at for at in crossings if at is not None]
+                    if crossings:
+                        when = max(when, max(crossings) + early)
+                first = {stage: _sample(time, wave["bias"], when, stage) for stage, wave in waves.items()}
+                if expected == "either":
+                    expected = "on" if any(value >= check["off_a"] for value in first.values()) else "off"
+
+                for stage, wave in waves.items():
+                    key = (name, event["what"], stage)
+                    if key in seen:
+                        continue
+                    last = _sample(time, wave["bias"], reference, stage)
+                    reason = ""
+                    if expected == "off":
+                        if first[stage] >= check["off_a"]:
+                            reason = f"carries {first[stage] * 1e6:.4g} uA with EN at {level:.3f} V, expected off"
+                    else:
+                        if "at_us" in event:
+                            settle_level = _sample(time, enable, reference, "en")
+                            if _expected(settle_level, vil, vih, check["margin_v"]) == "off":
+                                raise StartupError(f"copy {name}, {event['what']}: EN falls before the settled sample")
+                        low, high = below * currents[stage], above * currents[stage]
+                        if not low <= first[stage] <= high:
+                            reason = (f"{first[stage] * 1e3:.4g} mA outside the window {low * 1e3:.4g} to "
+                                      f"{high * 1e3:.4g} mA with EN at {level:.3f} V")
+                        elif abs(first[stage] - last) > check["tolerance"] * last:
+                            reason = f"{first[stage] * 1e3:.4g} mA against {last * 1e3:.4g} mA settled"
+                        elif "startup" in wave:
+                            at = when if "from_us" in event else reference
+                            inject = _sample(time, wave["startup"], at, stage)
+                            branch = _sample(time, wave["reference"], at, stage)
+                            if inject > check["startup_share"] * branch:
+                                reason = f"start-up device carries {inject * 1e6:.4g} uA of a {branch * 1e6:.4g} uA branch"
+                        if "at_us" in event:
+                            settled.setdefault(stage, last)
+                    if reason:
+                        seen.add(key)
+                        findings.append(Finding(name, event["what"], stage, first[stage] * 1e3, last * 1e3, reason))
     return findings, settled
+
+
+# ---------------------------------------------------------------- windows
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def logged(path):
+    """The figures that a bench printed as name = number in its log, the last of each name winning."""
+    path = Path(path)
+    if not path.is_file():
+        raise StartupError(f"{path}: no such log")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match[1]] = float(match[2])
+    return figures
+
+
+def windows(plan_path, config, corners, out, run=subprocess.run):
+    """Rewrite the generated part of the plan from the op and enable benches at each corner."""
+    text = Path(plan_path).read_text()
+    if GENERATED not in text:
+        raise StartupError(f"{plan_path} has no line {GENERATED!r}")
+    plan = tomllib.loads(text)
+    command = ["signoff", "sim", str(config), "op", "enable", "--corner", ",".join(corners), "--out", str(out), "-j", "2"]
+    done = run(command, capture_output=True, text=True)
+    if done.returncode:
+        raise StartupError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
+
+    lines = [text.split(GENERATED)[0] + GENERATED,
+             "# Written by python3 -m hokdec.startup windows from the op and enable",
+             "# benches. Currents in A, thresholds in V at the corner's supply.", ""]
+    for corner in corners:
+        op = logged(Path(out) / "spec" / "op" / corner / "command.log")
+        enable = logged(Path(out) / "spec" / "enable" / corner / "run.log")
+        lines.append(f"[current.{corner}]")
+        for stage, probes in plan["stage"].items():
+            if probes["op"] not in op:
+                raise StartupError(f"op printed no {probes['op']} at {corner}")
+            lines.append(f"{stage:<10}= {op[probes['op']] * 1e-3:.4e}")
+        lines += ["", f"[threshold.{corner}]"]
+        for key in ("vil_v", "vih_v"):
+            if key not in enable:
+                raise StartupError(f"enable printed no {key} at {corner}")
+            lines.append(f"{key:<10}= {enable[key]:.4f}")
+        lines.append("")
+    Path(plan_path).write_text("\n".join(lines))
+
+
+# ---------------------------------------------------------------- command line
+
+def judge_main(args):
+    from . import rawfile
+    with open(args.plan, "rb") as handle:
+        plan = tomllib.load(handle)
+    runs = {copy["name"]: rawfile.vectors(Path(args.directory) / f"startup_{copy['name']}.raw") for copy in plan["copy"]}
+    findings, settled = stuck_stages(runs, plan, args.corner, {"vdd": args.vdd, "vddq": args.vddq})
+    for finding in findings:
+        print(f"stuck: copy {finding.copy}, {finding.event}, {finding.stage}: {finding.reason}", file=sys.stderr)
+    print(f"stuck_stages = {len(findings)}")
+    for stage in plan["stage"]:
+        if stage not in settled:
+            raise StartupError(f"no event of the plan settles {stage}")
+        print(f"{stage}_ma = {settled[stage] * 1e3:.6g}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hokdec.startup")
-    parser.add_argument("raw")
-    parser.add_argument("--plan", required=True)
-    parser.add_argument("--corner", required=True)
-    parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--vddq", type=float, required=True)
+    commands = parser.add_subparsers(dest="command", required=True)
+    judge = commands.add_parser("judge", help="count stuck stages in the runs of a folder")
+    judge.add_argument("directory")
+    judge.add_argument("--plan", required=True)
+    judge.add_argument("--corner", required=True)
+    judge.add_argument("--vdd", type=float, required=True)
+    judge.add_argument("--vddq", type=float, required=True)
+    table = commands.add_parser("windows", help="rewrite the plan's currents and thresholds")
+    table.add_argument("--plan", default="benches/startup.toml")
+    table.add_argument("--config", default="benches/crossings.toml")
+    table.add_argument("--corners", default=",".join(CORNERS))
+    table.add_argument("--out", default="build/startup-windows")
     args = parser.parse_args(argv)
 
-    from . import rawfile
+    from . import MeasurementError
     try:
-        with open(args.plan, "rb") as handle:
-            plan = tomllib.load(handle)
-        vectors = rawfile.vectors(args.raw)
-        findings, settled = stuck_stages(vectors, plan, args.corner, {"vdd": args.vdd, "vddq": args.vddq})
-    except (OSError, tomllib.TOMLDecodeError, KeyError, StartupError, rawfile.RawFileError) as error:
+        if args.command == "judge":
+            judge_main(args)
+        else:
+            windows(args.plan, args.config, args.corners.split(","), args.out)
+    except (OSError, tomllib.TOMLDecodeError, KeyError, ValueError, StartupError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-
-    for finding in findings:
-        print(f"stuck: copy {finding.copy}, {finding.event}, {finding.stage}: {finding.reason}", file=sys.stderr)
-    print(f"stuck_stages = {len(findings)}")
-    for stage, current in settled.items():
-        print(f"{stage}_ma = {current * 1e3:.6g}")
     return 0
 
 

@@ -7,7 +7,7 @@ import re
 import numpy as np
 import pytest
 
-from conftest import parse_figures, run_measure, write_raw
+from conftest import parse_figures, run_deck, run_measure, write_raw
 
 AC_FIGURES = [
     "gain_min_db", "gain_max_db", "gain_1ghz_db", "s11_max_db", "package_delta_max_db",
@@ -78,8 +78,14 @@ def sweep_of(path):
     return rawfile.read(path).plot_with("frequency")["frequency"].real
 
 
-def test_ac_prints_every_figure_in_order(two_copies):
-    result = run_measure("ac", two_copies)
+@pytest.fixture(scope="module")
+def band_grid(tmp_path_factory):
+    directory = run_deck("ac_band_grid.sp", tmp_path_factory.mktemp("band_grid"), ["ac_band_grid.raw"])
+    return directory / "ac_band_grid.raw"
+
+
+def test_ac_prints_every_figure_in_order(band_grid):
+    result = run_measure("ac", band_grid)
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
     lines = result.stdout.splitlines()
@@ -91,19 +97,19 @@ def test_ac_prints_every_figure_in_order(two_copies):
 
 
 @pytest.mark.parametrize("band", [None, (0.2e9, 1.5e9)])
-def test_ac_figures_match_hand_values(two_copies, band):
-    arguments = ["ac", two_copies] + (["--band", *band] if band else [])
+def test_ac_figures_match_hand_values(band_grid, band):
+    arguments = ["ac", band_grid] + (["--band", *band] if band else [])
     result = run_measure(*arguments)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
-    expected = expected_ac(sweep_of(two_copies), band or (0.1e9, 2.5e9))
+    expected = expected_ac(sweep_of(band_grid), band or (0.1e9, 2.5e9))
     for name in AC_FIGURES:
         assert figures[name] == pytest.approx(expected[name], rel=2e-5, abs=1e-5), name
 
 
-def test_ac_hand_values_are_not_degenerate(two_copies):
+def test_ac_hand_values_are_not_degenerate(band_grid):
     # the package copy sits below the ideal one and both are mismatched
-    expected = expected_ac(sweep_of(two_copies))
+    expected = expected_ac(sweep_of(band_grid))
     assert 1 < expected["package_delta_max_db"] < 3
     assert expected["gain_min_db"] < expected["gain_ideal_min_db"]
     assert expected["s11_max_db"] > expected["s11_ideal_max_db"]
@@ -172,6 +178,24 @@ def test_ac_worst_case_at_either_edge(tmp_path, worst, sign):
     else:
         assert figures["gain_min_db"] == printed(12.5)
         assert figures["gain_max_db"] == printed(13.7)
+
+
+def test_ac_decade_grid_without_the_top_edge_fails(two_copies):
+    # 20 points a decade from 10 MHz hold 100 MHz but not 2.5 GHz
+    assert_failed(run_measure("ac", two_copies), "band edge 2.5e+09 Hz is no sweep point")
+
+
+@pytest.mark.parametrize("worst", [1, 5], ids=["first", "last"])
+def test_ac_grid_past_the_worst_edge_fails(tmp_path, worst):
+    # The worst point moves just inside the band, so a reader that took the
+    # points within the band would report it a little short.
+    path = shaped_file(tmp_path / "shaped.raw", worst, 1)
+    edge = FREQUENCY[worst]
+    moved = edge * (1.02 if worst == 1 else 0.98)
+    text = path.read_text().replace(f"{edge:.15e},0", f"{moved:.15e},0")
+    assert text != path.read_text()
+    path.write_text(text)
+    assert_failed(run_measure("ac", path), f"band edge {edge:g} Hz is no sweep point")
 
 
 def test_ac_band_outside_sweep_fails(two_copies):
@@ -296,3 +320,119 @@ def test_bad_arguments_fail(two_copies):
     assert_failed(run_measure("ac"), "required")
     assert_failed(run_measure("noise", two_copies), "invalid choice")
     assert_failed(run_measure("ac", two_copies, "--band", "low", "2.5e9"), "invalid float")
+
+
+# ---------------------------------------------------------------- power
+
+def test_window_mean_of_a_ramp_on_uneven_steps():
+    from hokdec.measure import window_mean
+    time = np.array([0.0, 1e-6, 1.5e-6, 4e-6, 10e-6])
+    values = 2e5 * time
+    # the mean of a ramp over 2 to 6 us is its value at 4 us
+    assert window_mean(time, values, (2e-6, 6e-6)) == pytest.approx(0.8)
+    assert window_mean(time, -values, (2e-6, 6e-6)) == pytest.approx(-0.8)
+
+
+@pytest.mark.parametrize("window, phrase", [
+    ((2e-6, 12e-6), "does not cover"),
+    ((5e-6, 5e-6), "empty"),
+])
+def test_window_mean_outside_the_run_fails(window, phrase):
+    from hokdec import MeasurementError
+    from hokdec.measure import window_mean
+    time = np.linspace(0, 10e-6, 11)
+    with pytest.raises(MeasurementError, match=phrase):
+        window_mean(time, np.ones(11), window)
+    with pytest.raises(MeasurementError, match="differ in length"):
+        window_mean(time, np.ones(10), (1e-6, 2e-6))
+    with pytest.raises(MeasurementError, match="not finite"):
+        window_mean(time, np.full(11, np.nan), (1e-6, 2e-6))
+
+
+def power_file(path, drop=None):
+    time = np.linspace(0, 20e-6, 201)
+    enabled = time < 15e-6
+    vectors = {
+        "time": time,
+        "vdd_v": np.full(time.size, 1.2),
+        "vddq_v": np.full(time.size, 1.1),
+        "vdd_a": np.where(enabled, 8e-3, 0.5e-6),
+        "vddq_a": np.where(enabled, 10e-3, 0.25e-6),
+        "decap_vdd_a": np.where(enabled, 5e-3, 0.0),
+        "decap_vss_a": np.where(enabled, 3e-3, 0.0),
+    }
+    vectors.pop(drop, None)
+    return write_raw(path, vectors, plotname="Transient Analysis")
+
+
+def test_power_figures(tmp_path):
+    from hokdec.measure import measure_power
+    figures = dict(measure_power(power_file(tmp_path / "power.raw"), (8e-6, 12e-6), (18e-6, 20e-6),
+                                 ["decap_vdd", "decap_vss"]))
+    assert figures["vdd_mw"] == pytest.approx(9.6)
+    assert figures["vddq_mw"] == pytest.approx(11.0)
+    assert figures["total_mw"] == pytest.approx(20.6)
+    assert figures["decap_vdd_ma"] == pytest.approx(5.0)
+    assert figures["decap_vss_ma"] == pytest.approx(3.0)
+    assert figures["disabled_ua"] == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("vector", ["vddq_a", "decap_vss_a"])
+def test_power_without_a_vector_fails(tmp_path, vector):
+    from hokdec import MeasurementError
+    from hokdec.measure import measure_power
+    with pytest.raises(MeasurementError, match=vector):
+        measure_power(power_file(tmp_path / "power.raw", drop=vector), (8e-6, 12e-6), (18e-6, 20e-6),
+                      ["decap_vdd", "decap_vss"])
+
+
+# ---------------------------------------------------------------- operating points
+
+def op_file(path, drop=None):
+    from hokdec.measure import OP_QUANTITIES
+    # one nmos unit, and a pmos of four units each at half the current
+    each = {"ids": 2e-3, "gm": 20e-3, "gds": 1e-3, "vgs": 0.5, "vds": 0.6, "vth": 0.36, "vdss": 0.19,
+            "cgg": 90e-15, "cgs": 80e-15, "cgd": 1e-15, "cgsol": 44e-15, "cgdol": 42e-15}
+    vectors, groups = {"x_v": [0.53]}, [("m1", {}), ("mp1", {})]
+    for quantity, _, _, kind in OP_QUANTITIES:
+        # ngspice writes a current output as i(@n...[ids])
+        written = f"i(@n.xm1.nsg13_lv_nmos[{quantity}])" if quantity == "ids" else f"@n.xm1.nsg13_lv_nmos[{quantity}]"
+        vectors[written] = [each[quantity]]
+        groups[0][1][quantity] = [f"@n.xm1.nsg13_lv_nmos[{quantity}]"]
+        groups[1][1][quantity] = []
+        for unit in range(4):
+            name = f"@n.x{unit}.nsg13_lv_pmos[{quantity}]"
+            vectors[name] = [-(0.5 if kind == "sum" else 1) * each[quantity]]
+            groups[1][1][quantity].append(name)
+    vectors.pop(drop, None)
+    path = write_raw(path, {name: np.array(values) for name, values in vectors.items()}, plotname="Operating Point")
+    return path, groups
+
+
+def test_op_sums_currents_and_averages_voltages(tmp_path):
+    from hokdec.measure import measure_op
+    path, groups = op_file(tmp_path / "op.raw")
+    figures = dict(measure_op(path, groups, ["x_v"]))
+    assert figures["x_v"] == pytest.approx(0.53)
+    assert figures["m1_units"] == 1 and figures["mp1_units"] == 4
+    assert figures["m1_id_ma"] == pytest.approx(2.0)
+    assert figures["m1_vgs"] == pytest.approx(0.5)
+    assert figures["m1_cgg_ff"] == pytest.approx(90)
+    # four half units carry twice the current, with negative signs
+    assert figures["mp1_id_ma"] == pytest.approx(4.0)
+    assert figures["mp1_gm_ms"] == pytest.approx(40.0)
+    assert figures["mp1_vgs"] == pytest.approx(0.5)
+    assert figures["mp1_vdsat"] == pytest.approx(0.19)
+    assert figures["mp1_cgdol_ff"] == pytest.approx(84)
+
+
+def test_op_without_a_vector_fails(tmp_path):
+    from hokdec import MeasurementError
+    from hokdec.measure import measure_op
+    path, groups = op_file(tmp_path / "op.raw", drop="@n.x2.nsg13_lv_pmos[vth]")
+    with pytest.raises(MeasurementError, match=re.escape("@n.x2.nsg13_lv_pmos[vth]")):
+        measure_op(path, groups, ["x_v"])
+    path, groups = op_file(tmp_path / "op.raw")
+    groups[1][1]["gm"].pop()
+    with pytest.raises(MeasurementError, match="same units"):
+        measure_op(path, groups, ["x_v"])

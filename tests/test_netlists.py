@@ -8,13 +8,14 @@ import pytest
 
 from conftest import ROOT
 
-CELLS = ["lna_input", "lna_stage2", "lna_stage3", "decap"]
+CELLS = ["lna_input", "lna_stage2", "lna_stage3", "decap", "en_receiver"]
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
 PORTS = {
     "lna_input": ["x", "y", "vdd", "vss", "en"],
     "lna_stage2": ["in", "out", "vdd", "vss", "en"],
     "lna_stage3": ["in", "out", "vdd", "vss", "en"],
-    "decap": ["rail", "vddq", "vssq", "en"],
+    "decap": ["rail", "vddq", "vssq", "vss", "en"],
+    "en_receiver": ["en", "env", "enq", "vdd", "vss", "vddq", "vssq"],
 }
 
 

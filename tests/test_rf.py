@@ -2,6 +2,8 @@
 # test_rf.py    S11, gain, imbalance and band figures
 # ============================================================================
 
+import re
+
 import numpy as np
 import pytest
 
@@ -153,6 +155,29 @@ def test_band_max_abs_takes_either_sign(sign):
     assert rf.band_max_abs(FREQUENCY, values, BAND) == pytest.approx(0.9)
 
 
+@pytest.mark.parametrize("worst", [1, 5], ids=["low edge", "high edge"])
+@pytest.mark.parametrize("direction", ["min", "max"])
+def test_grid_that_misses_the_worst_edge_fails(worst, direction):
+    # The worst value sits exactly on the edge. Moved 1 % inside, the edge
+    # point would give a figure that is short, so the grid is refused.
+    values = np.array([0.0, 10, 12, 13, 12.5, 11, 0.0])
+    values[worst] = 3.0 if direction == "min" else 40.0
+    figure = rf.band_min if direction == "min" else rf.band_max
+    assert figure(FREQUENCY, values, BAND) == values[worst]
+
+    missed = FREQUENCY.copy()
+    missed[worst] *= 1.01 if worst == 1 else 0.99
+    with pytest.raises(MeasurementError, match=re.escape(f"band edge {FREQUENCY[worst]:g} Hz is no sweep point")):
+        figure(missed, values, BAND)
+
+
+def test_linear_sweep_of_the_band_holds_both_edges():
+    # the ac bench's grid, as ngspice's lin sweep steps it
+    sweep = np.linspace(0.1e9, 2.5e9, 97)
+    assert rf.band_mask(sweep, BAND).all()
+    assert sweep[rf.nearest_index(sweep, 1e9)] == pytest.approx(1e9, rel=1e-12)
+
+
 def test_band_edges_are_closed():
     mask = rf.band_mask(FREQUENCY, BAND)
     assert mask.tolist() == [False, True, True, True, True, True, False]
@@ -164,6 +189,7 @@ def test_band_edges_are_closed():
     ((0.01e9, 2.5e9), "does not cover"),
     ((0.1e9, 3.5e9),  "does not cover"),
     ((2.1e9, 2.4e9),  "no sweep point"),
+    ((0.5e9, 2.4e9),  "band edge 2.4e.09 Hz is no sweep point"),
     ((2.5e9, 0.1e9),  "not a rising"),
     ((-1.0, 1e9),     "not a rising"),
 ])

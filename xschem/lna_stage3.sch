@@ -15,7 +15,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {within 2x M1 current density} 40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 0 0 0 {name=RL3 w=8e-6 l=2.21e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 0 0 0 {name=RL3 w=8e-6 l=2.14e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 30 0 0 {name=l6 sig_type=std_logic lab=OUT}
 T {sets A3 for balance} 460 50 0 0 0.2 0.2 {}
@@ -23,10 +23,10 @@ C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=RDEG w=10e-6 l=0.88e-6 model=rppd body=VS
 C {lab_pin.sym} 840 -30 0 0 {name=l7 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} 840 30 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {drop under 50 mV} 880 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 0 0 0 {name=CDEG model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 0 0 0 {name=CDEG1 model=cap_cmim w=25.5e-6 l=25.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 -30 0 0 {name=l9 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} 1260 30 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {zero on the Y pole} 1300 50 0 0 0.2 0.2 {}
+T {zero on the Y pole, two units} 1300 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=MENIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 1 {name=l11 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1660 0 0 0 {name=l12 sig_type=std_logic lab=ENB}
@@ -45,4 +45,8 @@ C {lab_pin.sym} -20 320 0 0 {name=l20 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 20 350 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 320 0 1 {name=l22 sig_type=std_logic lab=VSS}
 T {enable inverter} 40 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 320 0 0 {name=CDEG2 model=cap_cmim w=25.5e-6 l=25.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 290 0 0 {name=l23 sig_type=std_logic lab=SRC}
+C {lab_pin.sym} 420 350 0 0 {name=l24 sig_type=std_logic lab=VSS}
+T {second unit of CDEG} 460 370 0 0 0.2 0.2 {}
 T {lna_stage3.sch    Third stage, RC-degenerated common source on Y} -400 -600 0 0 0.3 0.3 {}

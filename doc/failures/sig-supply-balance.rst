@@ -24,7 +24,9 @@ M2, does not remove this.
 3. Status
 ---------
 
-Not fixed in this cut. A cascode or a longer channel on MBETA and MNM, and a
+Fixed in the second circuit by a replica reference whose drain voltages are
+held equal (Bias follows the supply). What follows records the first cut.
+Not fixed in that cut. A cascode or a longer channel on MBETA and MNM, and a
 replica that holds the drain of MPD at the level of Y, are the next steps. The
 balance is centred between tt at 1.2 V and ss_cold at 1.08 V, where the
 mismatch row is judged.

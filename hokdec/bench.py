@@ -1,0 +1,50 @@
+# ============================================================================
+# bench.py    Netlists and decks of the command benches
+# ============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+from hokdec import MeasurementError, devices, measure
+
+ROOT = Path(__file__).resolve().parent.parent
+ERRORS = (MeasurementError, devices.NetlistError, devices.SimulationError, KeyError, OSError)
+
+
+def inputs():
+    """(run folder, header, netlist) from signoff's environment.
+
+    The netlist defines hokdec_core once: the extracted core where signoff
+    gives it, else spice/hokdec_core.spice over the leaf blocks.
+    """
+    directory = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return directory, header, devices.core_netlist(netlist, (ROOT / "spice/hokdec_core.spice").read_text())
+
+
+def deck(title, header, netlist, lines=(), control=()):
+    """A deck of the core inside the top level and the package fixture."""
+    return "\n".join([
+        title,
+        header,
+        netlist,
+        (ROOT / "spice/hokdec.spice").read_text(),
+        (ROOT / "benches/fixture.spice").read_text(),
+        *lines,
+        ".control", *control, ".endc", ".end", ""])
+
+
+def report(figures):
+    """Print each figure as name = value, as signoff reads them."""
+    print("\n".join(f"{name} = {measure.format_value(value)}" for name, value in figures))
+
+
+def run(main, errors=()):
+    """Run a bench, turning a failure it knows into one error line and exit 1."""
+    try:
+        main()
+    except (*ERRORS, *errors) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

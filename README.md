@@ -5,7 +5,9 @@ software-defined radio receiver, in IHP SG13G2 with sg13_lv devices at 1.2 V.
 It is a noise-cancelling balun LNA with RC degeneration, and it gives at least
 12 dB of voltage gain from 0.1 to 2.5 GHz behind a real package. Every rail
 reaches the core through a bond wire, and two active decaps damp the 400 MHz
-resonance of the bond-wire loop with the 200 pF on-chip bypass.
+resonance of the bond-wire loop with the 200 pF on-chip bypass. The core is
+drawn in Magic, 392.6 um by 310.1 um, and every figure below comes from its
+extracted netlist.
 
 ## 1. Block diagram
 
@@ -15,94 +17,143 @@ resonance of the bond-wire loop with the 200 pF on-chip bypass.
             |     | CS + RF feedback  |       | CS, RDEG || CDEG     |
             |     +-------------------+       +----------------------+
             |     +--------------------------------------------------+
-            +---->| lna_stage2   CS on X                              |----> OUTN
+            +---->| lna_stage2   CS on X, CLAG at OUTN                |----> OUTN
                   +--------------------------------------------------+
 
  VDD --bond--+--[ 200 pF cap_cmim ]--+--bond-- VSS
              |                       |
        decap (RAIL = VDD)      decap (RAIL = VSS)      both on VDDQ / VSSQ
- EN  -> bias and start-up of every block
+ EN  -> en_receiver -> ENV (VDD) to the gain stages, ENQ (VDDQ) to the decaps
 ```
 
 The three stages invert, so OUTP = A1 A3 X and OUTN = -A2 X. The outputs are
 balanced when A1 A3 equals A2, and the channel noise of the input device is
-partly cancelled at the differential output. Each decap is an inverter
-amplifier with resistive feedback that senses its rail through 10 pF on each
-gate and drives it back through 20 pF of Miller capacitance.
+partly cancelled at the differential output. The input stage takes its bias
+from a one-fifth replica of itself, whose second branch an OTA holds at the
+same drain voltage, so that gm follows the rppd resistors and not the supply.
+Each decap is an inverter amplifier with resistive feedback that senses its
+rail through 10 pF on each gate and drives it back through 20 pF of Miller
+capacitance. One EN receiver with hysteresis switches every block at once.
+
+The blocks are listed in the table below.
 
 | block | ports | file |
 |---|---|---|
 | `lna_input` | X Y VDD VSS EN | `xschem/lna_input.sch` |
 | `lna_stage2` | IN OUT VDD VSS EN | `xschem/lna_stage2.sch` |
 | `lna_stage3` | IN OUT VDD VSS EN | `xschem/lna_stage3.sch` |
-| `decap` | RAIL VDDQ VSSQ EN | `xschem/decap.sch` |
-| `hokdec_core` | RFIN OUTP OUTN VDD VSS VDDQ VSSQ EN | `spice/hokdec_core.spice` |
+| `decap` | RAIL VDDQ VSSQ VSS EN | `xschem/decap.sch` |
+| `en_receiver` | EN ENV ENQ VDD VSS VDDQ VSSQ | `xschem/en_receiver.sch` |
+| `hokdec_core` | RFIN OUTP OUTN VDD VSS VDDQ VSSQ EN | `spice/hokdec_core.spice`, drawn by `layout/hokdec_core.tcl` |
 | `hokdec` | as the core | `spice/hokdec.spice` (core and bypass) |
 
 ## 2. Results
 
-The table below gives every locked row from the sign-off run
-`signoff run signoff/hokdec.toml -j 8` of 2026-12-23,
-at its worst corner. Every figure comes from the schematic, with estimated
-wire loads, because the core is not drawn yet. The corners are tt (1.2 V,
-27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V,
--40 C), with the kit's passive corners.
+The table below gives every locked row at its worst corner, from the
+sign-off run `signoff run signoff/hokdec.toml -j 8` of 2026-12-23 on the
+extracted core (five corners: tt, ss_cold, ss_hot, ss_hot_fastpass,
+ff_cold), and the gain row of `signoff run signoff/hokdec_core.toml -j 8`.
+The project's own rows follow the locked ones.
 
 | row | limit | figure | worst corner | source |
 |---|---|---|---|---|
-| gain, 0.1 to 2.5 GHz, with package | 12 dB min | 12.36 dB | ss_hot | schematic |
-| S11, 0.1 to 2.5 GHz, with package | -8 dB max | -13.69 dB | ss_hot | schematic |
-| gain with package against ideal rails | 1.5 dB max | 0.19 dB | ff_cold | schematic |
-| NF, 0.2 to 2.5 GHz | 5.5 dB max | 5.21 dB | ss_hot | schematic |
-| outer supply to inner rail peak | 10 dB max | 8.93 dB | ss_cold | schematic |
-| decap loop phase margin, VDD | 55 deg min | 137.9 deg | ff_cold | schematic |
-| decap loop phase margin, VSS | 55 deg min | 138.1 deg | ff_cold | schematic |
-| input loop phase margin | 55 deg min | 132.6 deg | ss_hot | schematic |
-| stuck stages after start-up | 0 | 0 | all | schematic |
-| total power | 25 mW max | 22.45 mW | tt | schematic |
-| transient gain at 1 GHz, typical | 12 dB min | 15.64 dB | tt | schematic |
-| transient gain at 1 GHz | 12 dB min | 13.22 dB | ss_hot | schematic |
-| mismatch yield at 2 GHz | 0.95 min | 1.00 (40 of 40) | ss_cold | schematic |
+| gain, 0.1 to 2.5 GHz, with package | 12 dB min | 14.07 dB | ss_hot_fastpass | extracted |
+| S11, 0.1 to 2.5 GHz, with package | -8 dB max | -15.36 dB | ss_hot | extracted |
+| gain with package against ideal rails | 1.5 dB max | 0.15 dB | ss_hot_fastpass | extracted |
+| NF, 0.2 to 2.5 GHz | 5.5 dB max | 4.64 dB | ss_hot_fastpass | extracted |
+| outer supply to inner rail peak | 10 dB max | 8.74 dB | ss_cold | extracted |
+| decap loop phase margin, VDD | 55 deg min | 148.8 deg | ff_cold | extracted |
+| decap loop phase margin, VSS | 55 deg min | 148.8 deg | ff_cold | extracted |
+| input loop phase margin | 55 deg min | 142.8 deg | ss_hot | extracted |
+| stuck stages after start-up and EN | 0 | 0 | all | extracted |
+| total power | 25 mW max | 23.69 mW | tt | extracted |
+| transient gain at 1 GHz, typical | 12 dB min | 16.33 dB | tt | extracted |
+| transient gain at 1 GHz | 12 dB min | 15.04 dB | ss_hot_fastpass | extracted |
+| mismatch yield at 2 GHz, ss_cold | 0.95 min | 1.00 (40 of 40) | ss_cold | extracted |
+| gain of the drawn core (analog configuration) | 12 dB min | 14.07 dB | ss_hot_fastpass | extracted |
+| core area | 200,000 um2 max | 121,750 um2 | | layout |
 | model gain error at 1 GHz | 1 dB max | not measured | | model not built |
 | median IIP2 (stretch) | +30 dBm | not measured | | model not built |
+| own: amplitude imbalance over the band | 0.5 dB max | 0.68 dB, missed (pending) | ss_hot_fastpass | extracted |
+| own: phase error over the band | 21.2 deg max | 18.15 deg | ss_cold | extracted |
+| own: bias loop phase margin | 55 deg min | 66.6 deg | ff_cold | extracted |
+| own: mismatch yield at tt | 0.95 min | 1.00 (40 of 40) | tt | extracted |
+| own: mismatch yield at ss_cold and 1.32 V | 0.95 min | 1.00 (40 of 40) | ss_cold | extracted |
 
-The sign-off run took 75 s of wall time on 8 cores (7.5 CPU minutes), and the
-whole of `.ci/run` on a fresh clone, with an empty HOME, took 85 s. Typical
-figures, the operating points and the curves are in the datasheet
-(`doc/datasheet.rst`).
+The amplitude imbalance also reads 0.60 dB at ss_cold, and it stands with
+the model rows on the pending list (Section 4). The five corner crossings
+hold every row on the extracted core (`doc/crossings.rst`). The design
+targets set for the schematic before drawing, and the linearity from
+`make linearity` (IIP3 -0.75 dBm, IIP2 +4.5 dBm, input P1dB -8.6 dBm at tt,
+on the schematic), are in `doc/design_review.rst`. Typical figures, the
+operating points and the curves are in the datasheet (`doc/datasheet.rst`).
+
+Each bench simulates the extracted core. The table below gives its run time
+at one corner on one core (tt), measured on 2026-12-23 with
+`signoff sim signoff/hokdec.toml BENCH --corner tt`.
+
+| bench | analysis | time per corner |
+|---|---|---|
+| ac | AC, two copies (package, ideal rails) | 11 s |
+| noise | .noise | 10 s |
+| supply | AC, outer VDD and VSS driven | 10 s |
+| stability | Tian probes in four loops | 17 s |
+| startup | five transient copies (ramps, EN toggles, slow EN ramps, EN levels) | 43 s |
+| power | transient, enabled and disabled | 11 s |
+| function | transient, 1 GHz tone | 53 s |
+| mismatch | AC at 2 GHz, one sample | 2.5 s |
+| enable, op | not judged, for the datasheet and the start-up windows | 14 s, 8 s |
+
+The whole `signoff run signoff/hokdec.toml -j 8` took 2 min 7 s of wall time
+on 8 cores, and `signoff run signoff/hokdec_core.toml -j 8` (DRC, LVS, pex,
+the gain row and the layout fault) 32 s. The whole of `.ci/run` was not timed
+on a fresh clone for this circuit; its parts above add up to about five
+minutes on 8 cores.
 
 ## 3. Set-up and use
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem,
-Python 3.11 and the sign-off tool `signoff`. On a fresh machine two commands
-do the set-up and run:
+Magic, Netgen, KLayout, Python 3.11 and the sign-off tool `signoff`. On a
+fresh machine two commands do the set-up and run:
 
 ```
-make typical    # installs the Python packages, builds the netlists, simulates the LNA at tt and prints its figures
-make check      # the tests that CI runs: pytest, then signoff run, then the pending list
+make typical    # installs the Python packages, builds the netlists and the layout, simulates the LNA at tt
+make check      # the tests that CI runs: pytest, then both sign-off configurations, then the pending list
 ```
 
-`.ci/run` installs what it uses and calls `make check`. Other targets are
-`make crossings` (the corner crossings, outside CI), `make op-table` and
-`make plots` (datasheet material from a finished sign-off run).
+`.ci/run` installs what it uses and calls `make check`. `make layout` writes
+the GDS of every block and of the core into build/layout, and the LVS
+schematic into build/netlist; `make extracted` runs signoff's extraction and
+merges the parallel fingers of each device. Other targets, outside CI:
+`make crossings`, `make linearity` (two-tone and compression on the
+schematic), `make decap-admittance`, `make op-table`, `make plots` and
+`make layout-png` (datasheet material from a finished sign-off run).
 
 ## 4. Sign-off
 
-`signoff` is the project's sign-off tool, and the project needs it: it runs
-every bench of `signoff/hokdec.toml` at every corner and holds each figure to
-the locked limits of `signoff/hokdec.limits.toml`. Only a last line of
-SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the
-items of `signoff/pending` are not built or not met. That list is printed at
-the end of every CI run.
+`signoff` is the project's sign-off tool, and the project needs it. Two
+configurations are run whole. `signoff/hokdec.toml` (kind models) runs every
+bench at every corner on the extracted core and holds each figure to the
+locked limits of `signoff/hokdec.limits.toml`. `signoff/hokdec_core.toml`
+(kind analog) checks the drawn core for zero DRC errors, an LVS match and the
+gain row of `signoff/hokdec_core.limits.toml`, holds the core area, and
+plants the layout fault. Only a last line of SIGNOFF PASS is signed off. The
+core configuration ends in SIGNOFF PASS. The models configuration does not
+yet, because the items of `signoff/pending` are not built or not met (the
+model, its gain row and its fault, the IIP2 bench, and the own imbalance
+row). That list is printed at the end of every CI run.
 
 ## 5. Repository
+
+The folders are listed in the table below.
 
 | path | contents |
 |---|---|
 | `xschem/` | leaf schematics and symbols |
 | `spice/` | `hokdec_core` and `hokdec` |
-| `benches/` | ngspice benches, the package fixture, the stability command bench, the start-up plan and the crossing corners |
-| `hokdec/` | Python measurement package (raw files, S-parameters, imbalance, loop gain, start-up and noise shares) |
-| `tests/` | pytest tests, their decks in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | datasheet, design review, operating points, failure notes, plots and their generators |
+| `layout/` | Magic Tcl scripts of the core and its blocks, the EXTBlock step and the finger merge |
+| `benches/` | ngspice benches and command benches, the package fixture, the start-up plan, the crossing corners and the linearity run |
+| `hokdec/` | Python measurement package (raw files, S-parameters, imbalance, loop gain, start-up, netlist devices, linearity) |
+| `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `doc/` | datasheet, design review, operating points, crossings, failure notes, plots and their generators |
