@@ -91,7 +91,9 @@ CORE_LVS   := build/netlist/hokdec_core.spice
 
 layout: $(LAYOUT_GDS) $(CORE_LVS)
 
-build/layout/hokdec_core.gds: $(BLOCK_TCL) $(wildcard layout/draw.tcl)
+# every block script sources the shared drawing procedures
+$(LAYOUT_GDS): layout/draw.tcl
+build/layout/hokdec_core.gds: $(BLOCK_TCL)
 
 # LVS schematic of the core: xschem's leaf netlists as plain subcircuits,
 # then the core without its estimated wire loads

@@ -106,9 +106,10 @@ at one corner on one core (tt), measured on 2026-12-23 with
 
 The whole `signoff run signoff/hokdec.toml -j 8` took 2 min 7 s of wall time
 on 8 cores, and `signoff run signoff/hokdec_core.toml -j 8` (DRC, LVS, pex,
-the gain row and the layout fault) 32 s. The whole of `.ci/run` was not timed
-on a fresh clone for this circuit; its parts above add up to about five
-minutes on 8 cores.
+the gain row and the layout fault) 32 s. The whole of `.ci/run` (set-up, tests, both configurations) took 2 min 58 s
+of wall time on 8 cores on 2026-12-23, on a fresh clone of commit 4255e79 with
+the shared lock beside it and again on one with nothing beside it and an empty
+HOME; both ended with exit code 0.
 
 ## 3. Set-up and use
 
