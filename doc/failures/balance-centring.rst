@@ -44,3 +44,23 @@ lifts the imbalance at 2 GHz at ss_cold. A CLAG of 12.5 um was tried on the
 extracted core: it brought ss_hot_fastpass to 0.69 dB but lifted ss_cold and
 cut the mismatch yield at ss_cold and 1.32 V to 36 of 40, so CLAG stays at
 10.5 um and the row stays on the pending list.
+
+5. Attempts on record
+---------------------
+
+The own row of 0.5 dB over the band at every corner was tried three times:
+
+1. RL2 and RL3 recentred at tt, with CLAG at 10.5 um and RL3 at 2.14 um
+   (schematic): 0.28 dB at tt, 0.94 dB at ss_hot_fastpass.
+2. MP1 widened from 96 um to 128 um (scratch copy of the schematic):
+   0.54 dB at ss_hot_fastpass before the reference was enlarged and the
+   balance centred at tt, 0.94 dB after; the wider MP1 costs S11 and phase
+   error. MP1 was kept at 120 um.
+3. CLAG of 12.5 um (extracted core): 0.69 dB at ss_hot_fastpass, a higher
+   imbalance at ss_cold and 36 of 40 mismatch samples at ss_cold and 1.32 V.
+
+The best figure is 0.68 dB at ss_hot_fastpass on the extracted core, with
+CLAG at 10.5 um. The analysis of Section 2 sets it: at 1.08 V with slow
+devices, hot, and low resistors, MP1 keeps 0.49 V, so its output conductance
+takes A1 down against A2 and A3. A larger headroom for MP1 would need a
+smaller drop across RF or a lower X, which the gain and S11 rows pay for.
