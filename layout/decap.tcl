@@ -11,10 +11,9 @@ if {![namespace exists draw]} {
     source [file join [file dirname [info script]] draw.tcl]
 }
 
-# Procs that decap does not define itself come from draw.
+# Procs that decap does not define itself come from draw, with the trunk
+# record (trunk, extend, bar, trunks, span).
 namespace eval decap {
-    variable trunks
-    variable reach
     namespace path ::draw
 }
 
@@ -23,41 +22,6 @@ namespace eval decap {
 # through one horizontal Metal3 bar. Devices are stacked in two columns, so
 # bars never share a height within a column and cross the other trunks
 # without touching. A column's bars reach only the trunks beside it.
-
-proc decap::trunk {name x1 x2} {
-    variable trunks
-    variable reach
-    dict set trunks $name [list $x1 $x2]
-    dict set reach $name {}
-}
-
-proc decap::extend {name y} {
-    variable reach
-    dict lappend reach $name $y
-}
-
-# Bar from X1 to trunk NAME over heights Y1 to Y2, with its Via3
-proc decap::bar {name x1 y1 y2} {
-    variable trunks
-    lassign [dict get $trunks $name] t1 t2
-    set from [expr {min($x1, $t1)}]
-    set to   [expr {max($x1, $t2)}]
-    rect m3 $from $y1 $to $y2
-    rect via3 [expr {$t1 + 0.1}] $y1 [expr {$t2 - 0.1}] $y2
-    extend $name $y1
-    extend $name $y2
-}
-
-proc decap::trunks {} {
-    variable trunks
-    variable reach
-    dict for {name span} $trunks {
-        set heights [dict get $reach $name]
-        if {$heights eq {}} {continue}
-        lassign $span x1 x2
-        rect m4 $x1 [expr {[tcl::mathfunc::min {*}$heights] - 0.3}] $x2 [expr {[tcl::mathfunc::max {*}$heights] + 0.3}]
-    }
-}
 
 # ---------------------------------------------------------------- devices
 # mos returns a dict of pin places in cell coordinates. Drains sit on even
@@ -170,7 +134,7 @@ proc decap::columns {device which name y1 y2 {ring 0}} {
     if {$ring} {
         via2 [dict get $device ringx] [expr {$y1 + 0.1}] [expr {$y2 - 0.1}]
     }
-    set trunk [dict get $decap::trunks $name]
+    set trunk [span $name]
     if {[lindex $trunk 0] > [dict get $device ox]} {
         set x [expr {[tcl::mathfunc::min {*}$columns] - 0.11}]
     } else {
@@ -263,14 +227,7 @@ proc decap::capacitors {ax ay} {
 # ---------------------------------------------------------------- the cell
 
 proc decap::draw {} {
-    variable trunks {}
-    variable reach {}
-
-    cellname create decap
-    load decap
-    units microns
-    snap internal
-    tech unlock *
+    start decap
 
     # ------------------------------------------------------------ floorplan
     # Plates cover x 6 to 179.28 and y 3.6 to 179.48; the devices sit below
@@ -355,24 +312,22 @@ proc decap::draw {} {
     # ------------------------------------------------------------ column A
     set y [expr {$ay + 7.0}]
 
-    # MREFK in four rows of 40 fingers
-    foreach row {1 2 3 4} {
-        set mk [mos mrefk$row nmos 5 0.5 40 $columna $y]
+    # MREFK in four rows of 40 fingers, then MREF
+    foreach {name nf drain source gap} {
+        mrefk1 40 pb ns   1.2
+        mrefk2 40 pb ns   1.2
+        mrefk3 40 pb ns   1.2
+        mrefk4 40 pb ns   1.2
+        mref   20 nb vssa 1.6
+    } {
+        set mk [mos $name nmos 5 0.5 $nf $columna $y]
         set c [dict get $mk centre]
         gate $mk nb
-        columns $mk drains pb [expr {$c + 0.3}] [expr {$c + 2.2}]
-        columns $mk sources ns [expr {$c - 2.2}] [expr {$c - 0.3}]
+        columns $mk drains $drain [expr {$c + 0.3}] [expr {$c + 2.2}]
+        columns $mk sources $source [expr {$c - 2.2}] [expr {$c - 0.3}]
         ring_side $mk vsuba
-        set y [expr {[lindex [dict get $mk box] 3] + 1.2}]
+        set y [expr {[lindex [dict get $mk box] 3] + $gap}]
     }
-
-    set mref [mos mref nmos 5 0.5 20 $columna $y]
-    set c [dict get $mref centre]
-    gate $mref nb
-    columns $mref drains nb [expr {$c + 0.3}] [expr {$c + 2.2}]
-    columns $mref sources vssa [expr {$c - 2.2}] [expr {$c - 0.3}]
-    ring_side $mref vsuba
-    set y [expr {[lindex [dict get $mref box] 3] + 1.6}]
 
     set rref [rppd rref 1 14.63 $columna $y]
     head $rref head ns
@@ -465,12 +420,12 @@ proc decap::draw {} {
     trunks
 
     # ------------------------------------------------------------ ports
-    port_label RAIL m7 [expr {$ax - 6.0}] [expr {$ay + 20.0}] [expr {$ax - 0.9}] [expr {$ay + 30.0}] 1
+    draw::port RAIL m7 [expr {$ax - 6.0}] [expr {$ay + 20.0}] [expr {$ax - 0.9}] [expr {$ay + 30.0}] 1
     set index 2
     foreach {name net y} [list VDDQ vddb [expr {$ceiling - 0.5}] VSSQ vssb [expr {$bottom - 0.3}] \
             VSS vsub [expr {$bottom - 0.3}] EN en [expr {$bottom - 0.3}]] {
-        lassign [dict get $trunks $net] x1 x2
-        port_label $name m4 $x1 $y $x2 [expr {$y + 0.8}] $index
+        lassign [span $net] x1 x2
+        draw::port $name m4 $x1 $y $x2 [expr {$y + 0.8}] $index
         incr index
     }
 
@@ -480,24 +435,15 @@ proc decap::draw {} {
 
 # Metal3 between two trunks with Via3 at both and at the trunks passed
 proc decap::channel {from to y1 y2 passed} {
-    variable trunks
-    lassign [dict get $trunks $from] x1 -
-    lassign [dict get $trunks $to] - x2
+    lassign [span $from] x1 -
+    lassign [span $to] - x2
     rect m3 $x1 $y1 $x2 $y2
     foreach name [list $from $to {*}$passed] {
-        lassign [dict get $trunks $name] t1 t2
+        lassign [span $name] t1 t2
         rect via3 [expr {$t1 + 0.1}] $y1 [expr {$t2 - 0.1}] $y2
         extend $name $y1
         extend $name $y2
     }
-}
-
-proc decap::port_label {name layer x1 y1 x2 y2 index} {
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    magic::port make $index
-    select clear
 }
 
 # ---------------------------------------------------------------- plates
@@ -506,7 +452,6 @@ proc decap::port_label {name layer x1 y1 x2 y2 index} {
 # drop to their trunks beside the RAIL plates.
 
 proc decap::plates {ax ay pitch width top} {
-    variable trunks
     set right [expr {$ax + $width}]
     set stub 0.82
 
@@ -557,14 +502,13 @@ proc decap::plates {ax ay pitch width top} {
 }
 
 proc decap::exits {net x0 count edge bar1 bar2 pitch stub} {
-    variable trunks
     set first [expr {$x0 + 14.19}]
     set last [expr {$x0 + ($count - 1) * $pitch + 14.19}]
     for {set c 0} {$c < $count} {incr c} {
         set x [expr {$x0 + $c * $pitch + 14.19}]
         rect m6 [expr {$x - $stub}] $edge [expr {$x + $stub}] [expr {$bar1 < $edge ? $bar1 : $bar2}]
     }
-    lassign [dict get $trunks $net] t1 t2
+    lassign [span $net] t1 t2
     set x1 [expr {min($first - $stub, $t1 - 1.0)}]
     set x2 [expr {max($last + $stub, $t2 + 0.5)}]
     if {$net eq "out"} {set x1 [expr {$t1 - 1.0}]}

@@ -41,16 +41,11 @@ proc core::block {cell ports nets} {
     select clear
 }
 
-core::block decap {} {}
+core::block decap {} {vsub vssb en vddb out gn nb pb sense su}
 core::block lna {RFIN OUTP OUTN VDD VSS ENV Y} {VGN.1 NB.1 SU.2 SRC.4}
 core::block en_receiver {EN ENV ENQ VDD VSS VDDQ VSSQ} {}
 
 # ---------------------------------------------------------------- drawing
-
-proc core::rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
 
 # Place one instance of CELL named NAME with its box starting at X Y
 proc core::instance {cell name x y {orientation {}}} {
@@ -59,19 +54,11 @@ proc core::instance {cell name x y {orientation {}}} {
     identify $name
     select cell $name
     foreach step $orientation {$step}
-    set bb [box values]
-    set dx [expr {$x - [lindex $bb 0]}]
-    set dy [expr {$y - [lindex $bb 1]}]
-    if {$dx != 0} {move e $dx}
-    if {$dy != 0} {move n $dy}
-    select cell $name
-    set bb [box values]
-    select clear
-    return $bb
+    return [draw::place $name $x $y]
 }
 
 proc core::pin {name layer x1 y1 x2 y2 {index 0}} {
-    rect $layer $x1 $y1 $x2 $y2
+    draw::rect $layer $x1 $y1 $x2 $y2
     box values $x1 $y1 $x2 $y2
     label $name c $layer
     if {$index > 0} {
@@ -83,29 +70,26 @@ proc core::pin {name layer x1 y1 x2 y2 {index 0}} {
 
 # Metal3 bus and Metal4 stub joined by Via3 where they cross
 proc core::drop {x1 x2 y1 y2 bus1 bus2} {
-    rect m4 $x1 $y1 $x2 $y2
-    rect via3 [expr {$x1 + 0.1}] [expr {$bus1 + 0.1}] [expr {$x2 - 0.1}] [expr {$bus2 - 0.1}]
+    draw::rect m4 $x1 $y1 $x2 $y2
+    draw::rect via3 [expr {$x1 + 0.1}] [expr {$bus1 + 0.1}] [expr {$x2 - 0.1}] [expr {$bus2 - 0.1}]
 }
 
 # Via stack from Metal3 up to Metal5 over an area
 proc core::up_to_m5 {x1 y1 x2 y2} {
-    rect m3 $x1 $y1 $x2 $y2
-    rect m4 $x1 $y1 $x2 $y2
-    rect m5 $x1 $y1 $x2 $y2
-    rect via3 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    rect via4 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    draw::rect m3 $x1 $y1 $x2 $y2
+    draw::rect m4 $x1 $y1 $x2 $y2
+    draw::rect m5 $x1 $y1 $x2 $y2
+    draw::rect via3 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    draw::rect via4 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
 }
 
-# ---------------------------------------------------------------- decaps
-# Offsets in a decap, from its own script: the trunks and their heights.
+# ---------------------------------------------------------------- trunks
+# A trunk of a block, as its script left it: x1 x2 and the lowest and
+# highest heights that reach it.
 
-proc core::decap_trunk {net} {
-    return [dict get $decap::trunks $net]
-}
-
-proc core::decap_height {net} {
-    set heights [dict get $decap::reach $net]
-    return [expr {([tcl::mathfunc::min {*}$heights] + [tcl::mathfunc::max {*}$heights]) / 2.0}]
+proc core::trunk {cell net} {
+    variable trunks
+    return [dict get $trunks $cell $net]
 }
 
 # ---------------------------------------------------------------- transforms
@@ -128,11 +112,11 @@ proc core::flipped_box {cell x0 y0 rect} {
 # TopMetal1 and TopMetal2 over a Metal5 rail, with TopVia1 and TopVia2 in
 # alternating pieces 4 um long; the vias keep 0.5 um inside every metal.
 proc core::top_band {x1 y1 x2 y2} {
-    rect m6 $x1 $y1 $x2 $y2
-    rect m7 $x1 $y1 $x2 $y2
+    draw::rect m6 $x1 $y1 $x2 $y2
+    draw::rect m7 $x1 $y1 $x2 $y2
     set layer via5
     for {set x [expr {$x1 + 0.5}]} {$x + 3.0 <= $x2 - 0.5} {set x [expr {$x + 5.0}]} {
-        rect $layer $x [expr {$y1 + 0.5}] [expr {min($x + 4.0, $x2 - 0.5)}] [expr {$y2 - 0.5}]
+        draw::rect $layer $x [expr {$y1 + 0.5}] [expr {min($x + 4.0, $x2 - 0.5)}] [expr {$y2 - 0.5}]
         set layer [expr {$layer eq "via5" ? "via6" : "via5"}]
     }
 }
@@ -142,7 +126,6 @@ proc core::top_band {x1 y1 x2 y2} {
 proc core::draw {} {
     variable present
     variable labels
-    variable trunks
 
     lassign [dict get $labels decap box] bx1 by1 bx2 by2
     set decap_width [expr {$bx2 - $bx1}]
@@ -176,27 +159,27 @@ proc core::draw {} {
     set vssq_bus {1.8 5.8}
     set vss_bus  {6.6 9.6}
     set overlap [expr {$channel + 0.5}]
-    rect m3 0.0 [lindex $enq_bus 0] [expr {$vss_x + 168.0}] [lindex $enq_bus 1]
-    rect m3 0.0 [lindex $vssq_bus 0] [expr {$vss_x + 76.0}] [lindex $vssq_bus 1]
-    rect m3 6.0 [lindex $vss_bus 0] [expr {$vss_x + 70.0}] [lindex $vss_bus 1]
+    draw::rect m3 0.0 [lindex $enq_bus 0] [expr {$vss_x + 168.0}] [lindex $enq_bus 1]
+    draw::rect m3 0.0 [lindex $vssq_bus 0] [expr {$vss_x + 76.0}] [lindex $vssq_bus 1]
+    draw::rect m3 6.0 [lindex $vss_bus 0] [expr {$vss_x + 70.0}] [lindex $vss_bus 1]
     foreach x0 [list $vdd_x $vss_x] {
-        lassign [decap_trunk vsub] t1 t2
+        lassign [trunk decap vsub] t1 t2
         drop [expr {$x0 + $t1}] [expr {$x0 + $t2}] [lindex $vss_bus 0] $overlap {*}$vss_bus
-        lassign [decap_trunk vssb] t1 t2
+        lassign [trunk decap vssb] t1 t2
         drop [expr {$x0 + $t1}] [expr {$x0 + $t2}] [lindex $vssq_bus 0] $overlap {*}$vssq_bus
-        lassign [decap_trunk en] t1 t2
+        lassign [trunk decap en] t1 t2
         drop [expr {$x0 + $t1}] [expr {$x0 + $t2}] [lindex $enq_bus 0] $overlap {*}$enq_bus
     }
 
     # VSS bus up to the Metal5 of the VSS decap's left RAIL side
     up_to_m5 [expr {$vss_x + 0.5}] [lindex $vss_bus 0] [expr {$vss_x + 6.0}] [lindex $vss_bus 1]
-    rect m5 [expr {$vss_x + 0.5}] [lindex $vss_bus 0] [expr {$vss_x + 6.0}] [expr {$channel + 4.0}]
+    draw::rect m5 [expr {$vss_x + 0.5}] [lindex $vss_bus 0] [expr {$vss_x + 6.0}] [expr {$channel + 4.0}]
 
     # ------------------------------------------------------------ VDDQ bus
     # Above both decaps, fed by each decap's VDDQ trunk at its upper edge
     set vddq_bus [list [expr {$decap_top + 3.0}] [expr {$decap_top + 7.0}]]
-    lassign [decap_trunk vddb] t1 t2
-    rect m3 0.0 {*}[lindex $vddq_bus 0] [expr {$vss_x + $t2 + 1.0}] [lindex $vddq_bus 1]
+    lassign [trunk decap vddb] t1 t2
+    draw::rect m3 0.0 {*}[lindex $vddq_bus 0] [expr {$vss_x + $t2 + 1.0}] [lindex $vddq_bus 1]
     foreach x0 [list $vdd_x $vss_x] {
         drop [expr {$x0 + $t1}] [expr {$x0 + $t2}] [expr {$decap_top - 0.8}] [lindex $vddq_bus 1] {*}$vddq_bus
     }
@@ -223,11 +206,11 @@ proc core::draw {} {
         # on to the left RAIL side of the VDD decap without vias
         set vdd_band [list $stages_y [expr {$stages_y + $rail - 0.5}]]
         top_band [expr {$lna_x + 1.0}] [lindex $vdd_band 0] [expr {[lindex $vss_strap 0] - 2.5}] [lindex $vdd_band 1]
-        rect m7 [lindex $vdd_strap 0] [expr {$decap_top - 4.0}] [lindex $vdd_strap 1] [lindex $vdd_band 1]
+        draw::rect m7 [lindex $vdd_strap 0] [expr {$decap_top - 4.0}] [lindex $vdd_strap 1] [lindex $vdd_band 1]
         foreach layer {m6 m7} {
-            rect $layer $vdd_x [lindex $vdd_band 0] [expr {$lna_x + 1.0}] [lindex $vdd_band 1]
+            draw::rect $layer $vdd_x [lindex $vdd_band 0] [expr {$lna_x + 1.0}] [lindex $vdd_band 1]
         }
-        rect m7 $vdd_x [expr {$decap_top - 4.0}] [expr {$vdd_x + 5.1}] [lindex $vdd_band 1]
+        draw::rect m7 $vdd_x [expr {$decap_top - 4.0}] [expr {$vdd_x + 5.1}] [lindex $vdd_band 1]
 
         # VSS band on the upper rail, clear of the RF exits
         set exits {}
@@ -240,7 +223,7 @@ proc core::draw {} {
         set band [expr {$height - $rail + 0.5}]
         top_band [expr {$lna_x + 1.0}] $band [expr {$left - 2.5}] $height
         top_band [expr {$right + 2.5}] $band $width $height
-        rect m7 {*}[lindex $vss_strap 0] [expr {$decap_top - 4.0}] [lindex $vss_strap 1] $height
+        draw::rect m7 {*}[lindex $vss_strap 0] [expr {$decap_top - 4.0}] [lindex $vss_strap 1] $height
 
         set index 1
         dict for {name box} $exits {
@@ -251,7 +234,7 @@ proc core::draw {} {
         pin y m3 {*}[flipped_box lna $lna_x $stages_y [dict get $labels lna Y]]
         pin env m5 {*}[flipped_box lna $lna_x $stages_y [dict get $labels lna ENV]]
         foreach {trunk net} {VGN.1 xinput_vgn NB.1 xinput_nb SU.2 xinput_su SRC.4 xstage3_src} {
-            lassign [dict get $trunks lna $trunk] x1 x2 low high
+            lassign [trunk lna $trunk] x1 x2 low high
             set y [expr {($low + $high) / 2.0}]
             pin $net m4 {*}[flipped_box lna $lna_x $stages_y [list $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]]]
         }
@@ -281,10 +264,10 @@ proc core::draw {} {
         # risers in the margin, from the lower channel to the tracks
         foreach {name x1 x2 bus} [list ENQ 0.5 1.5 $enq_bus VSSQ 2.3 5.3 $vssq_bus VSS 6.1 7.6 $vss_bus] {
             lassign [dict get $tracks $name] y1 y2
-            rect m4 $x1 [lindex $bus 0] $x2 $y2
-            rect via3 [expr {$x1 + 0.1}] [expr {[lindex $bus 0] + 0.1}] [expr {$x2 - 0.1}] [expr {[lindex $bus 1] - 0.1}]
-            rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-            rect m3 $x1 $y1 [lindex [dict get $pins $name] 1] $y2
+            draw::rect m4 $x1 [lindex $bus 0] $x2 $y2
+            draw::rect via3 [expr {$x1 + 0.1}] [expr {[lindex $bus 0] + 0.1}] [expr {$x2 - 0.1}] [expr {[lindex $bus 1] - 0.1}]
+            draw::rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+            draw::rect m3 $x1 $y1 [lindex [dict get $pins $name] 1] $y2
         }
 
         # each port falls to its own track
@@ -294,7 +277,7 @@ proc core::draw {} {
             drop $x1 $x2 $y1 $foot $y1 $y2
         }
         lassign [dict get $tracks EN] y1 y2
-        rect m3 0.0 $y1 [lindex [dict get $pins EN] 1] $y2
+        draw::rect m3 0.0 $y1 [lindex [dict get $pins EN] 1] $y2
         pin EN m3 0.0 $y1 1.0 $y2 8
         lassign [dict get $pins VDDQ] x1 x2
         drop $x1 $x2 [lindex $vddq_bus 0] $foot {*}$vddq_bus
@@ -302,28 +285,28 @@ proc core::draw {} {
         # VDD up to the TopMetal1 band through a Metal5 pad
         lassign [dict get $pins VDD] x1 x2
         lassign $vdd_band y1 y2
-        rect m4 $x1 $y1 $x2 $foot
-        rect m5 [expr {$x1 - 0.5}] $y1 [expr {$x2 + 0.5}] $y2
-        rect via4 [expr {$x1 + 0.1}] [expr {$y1 + 0.5}] [expr {$x2 - 0.1}] [expr {$y2 - 0.5}]
-        rect via5 [expr {$x1 - 0.1}] [expr {$y1 + 0.6}] [expr {$x2 + 0.1}] [expr {$y2 - 0.6}]
+        draw::rect m4 $x1 $y1 $x2 $foot
+        draw::rect m5 [expr {$x1 - 0.5}] $y1 [expr {$x2 + 0.5}] $y2
+        draw::rect via4 [expr {$x1 + 0.1}] [expr {$y1 + 0.5}] [expr {$x2 - 0.1}] [expr {$y2 - 0.5}]
+        draw::rect via5 [expr {$x1 - 0.1}] [expr {$y1 + 0.6}] [expr {$x2 + 0.1}] [expr {$y2 - 0.6}]
 
         # ENV along its track to a riser beside the stages, then on Metal5
         # into the stages' own ENV lane
         lassign [dict get $tracks ENV] y1 y2
         lassign [flipped_box lna $lna_x $stages_y [dict get $labels lna ENV]] - e1 - e2
         set riser [expr {$lna_x - 4.5}]
-        rect m3 [lindex [dict get $pins ENV] 0] $y1 [expr {$riser + 1.0}] $y2
-        rect m4 $riser $y1 [expr {$riser + 1.0}] $e2
-        rect via3 [expr {$riser + 0.1}] [expr {$y1 + 0.1}] [expr {$riser + 0.9}] [expr {$y2 - 0.1}]
-        rect m5 $riser $e1 [expr {$lna_x + 1.0}] $e2
-        rect via4 [expr {$riser + 0.1}] [expr {$e1 + 0.1}] [expr {$riser + 0.9}] [expr {$e2 - 0.1}]
+        draw::rect m3 [lindex [dict get $pins ENV] 0] $y1 [expr {$riser + 1.0}] $y2
+        draw::rect m4 $riser $y1 [expr {$riser + 1.0}] $e2
+        draw::rect via3 [expr {$riser + 0.1}] [expr {$y1 + 0.1}] [expr {$riser + 0.9}] [expr {$y2 - 0.1}]
+        draw::rect m5 $riser $e1 [expr {$lna_x + 1.0}] $e2
+        draw::rect via4 [expr {$riser + 0.1}] [expr {$e1 + 0.1}] [expr {$riser + 0.9}] [expr {$e2 - 0.1}]
     }
 
     # ------------------------------------------------------------ ports
     # VDD leaves on TopMetal2 from the left RAIL side of the VDD decap, VSS
     # on its strap at the right edge.
     set rail_y [expr {$channel + 100.0}]
-    rect m7 0.0 $rail_y [expr {$vdd_x + 5.1}] [expr {$rail_y + 20.0}]
+    draw::rect m7 0.0 $rail_y [expr {$vdd_x + 5.1}] [expr {$rail_y + 20.0}]
     pin VDD m7 0.0 $rail_y 1.0 [expr {$rail_y + 20.0}] 4
     pin VSS m7 [expr {$width - 1.0}] $rail_y $width [expr {$rail_y + 20.0}] 5
     pin VDDQ m3 0.0 [lindex $vddq_bus 0] 1.0 [lindex $vddq_bus 1] 6
@@ -334,8 +317,8 @@ proc core::draw {} {
     pin enq m3 [expr {$vdd_x + $decap_width + 1.0}] [lindex $enq_bus 0] [expr {$vdd_x + $decap_width + 2.0}] [lindex $enq_bus 1]
     foreach {instance x0} [list xdecap_vdd $vdd_x xdecap_vss $vss_x] {
         foreach net {out gn nb pb sense su} {
-            lassign [decap_trunk $net] t1 t2
-            set y [expr {$channel + [decap_height $net]}]
+            lassign [trunk decap $net] t1 t2 low high
+            set y [expr {$channel + ($low + $high) / 2.0}]
             pin ${instance}_$net m4 [expr {$x0 + $t1}] [expr {$y - 0.3}] [expr {$x0 + $t2}] [expr {$y + 0.3}]
         }
     }

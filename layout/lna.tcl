@@ -325,21 +325,15 @@ proc lna::draw {} {
 
     # ------------------------------------------------------------ column I3
     set y 25.5
-    set d [draw::mos mp1 pmos 4 0.2 30 $i3 $y split 1]
-    set c [dict get $d centre]
-    set h [expr {[dict get $d half] - 0.2}]
-    draw::gate $d GP1.3
-    draw::columns $d drains Y.3 [expr {$c + 0.3}] [expr {$c + $h}]
-    draw::columns $d sources VDD.3 [expr {$c - $h}] [expr {$c - 0.3}] 1
-    set y [expr {[lindex [dict get $d box] 3] + 1.2}]
-
-    set d [draw::mos mboost pmos 3 0.13 2 $i3 $y split 1]
-    set c [dict get $d centre]
-    set h [expr {[dict get $d half] - 0.2}]
-    draw::gate $d DETB.3
-    draw::columns $d drains Y.3 [expr {$c + 0.3}] [expr {$c + $h}]
-    draw::columns $d sources VDD.3 [expr {$c - $h}] [expr {$c - 0.3}] 1
-    set y [expr {[lindex [dict get $d box] 3] + 1.2}]
+    foreach {name w l nf gatenet} {mp1 4 0.2 30 GP1.3 mboost 3 0.13 2 DETB.3} {
+        set d [draw::mos $name pmos $w $l $nf $i3 $y split 1]
+        set c [dict get $d centre]
+        set h [expr {[dict get $d half] - 0.2}]
+        draw::gate $d $gatenet
+        draw::columns $d drains Y.3 [expr {$c + 0.3}] [expr {$c + $h}]
+        draw::columns $d sources VDD.3 [expr {$c - $h}] [expr {$c - 0.3}] 1
+        set y [expr {[lindex [dict get $d box] 3] + 1.2}]
+    }
 
     set r [draw::rppd rf 4 3.19 $i3 $y]
     draw::head $r head Y.3 0 1
