@@ -3,8 +3,6 @@
 # linearity.py    P1dB, IIP3 and IIP2 by transient tones at 1 GHz
 # ============================================================================
 
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hokdec import bench, linearity  # noqa: E402
+from hokdec import bench, devices, linearity  # noqa: E402
 
 # ---------------------------------------------------------------- plan
 # The tones sit on a 40 MHz grid, so a 25 ns window holds whole periods of
@@ -68,13 +66,7 @@ def main():
 
     runs = [(linearity.peak_volts(level), linearity.peak_volts(level), F1, F2) for level in TWO_TONE]
     runs += [(linearity.peak_volts(level), 0.0, SINGLE, SINGLE) for level in SWEEP]
-    (directory / "linearity.sp").write_text(deck(header, text, runs))
-
-    done = subprocess.run(["ngspice", "-b", "linearity.sp"], cwd=directory, capture_output=True, text=True)
-    (directory / "linearity.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in (done.stdout + done.stderr).split("\n") if re.match(r"\s*(Error|error:|Fatal)", line)]
-    if done.returncode or errors:
-        raise BenchError(f"ngspice failed; see {directory / 'linearity.log'}")
+    devices.simulate(directory, "linearity", deck(header, text, runs))
 
     # two tones
     levels = {name: [] for name in ("fundamental", "im3", "im2", "im2_outp", "im2_outn")}

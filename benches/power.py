@@ -43,8 +43,7 @@ def main():
     control = ["set num_threads=1", "set filetype=ascii", "tran 10n 20u",
                "let vdd_v = v(vddo)", "let vddq_v = v(vddqo)", "let vdd_a = -i(vdd)", "let vddq_a = -i(vddq)"]
     for decap, units in probes.items():
-        control.append(f"let {decap}_a = {units[0]}")
-        control += [f"let {decap}_a = {decap}_a + {vector}" for vector in units[1:]]
+        control += bench.let_sum(f"{decap}_a", units)
     control.append("write power.raw vdd_v vddq_v vdd_a vddq_a " + " ".join(f"{decap}_a" for decap, _ in DECAPS))
 
     deck = bench.deck("HOKDEC power: both supplies in transient after start-up, then disabled", header, text,

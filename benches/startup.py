@@ -82,8 +82,7 @@ def deck(copy, plan, header, text, chosen, supplies, step):
     for vector, units in chosen.items():
         paths = [devices.probe(unit, core) for unit in units]
         saves += paths
-        control.append(f"let {vector} = {paths[0]}")
-        control += [f"let {vector} = {vector} + {path}" for path in paths[1:]]
+        control += bench.let_sum(vector, paths)
     control.append(f"write startup_{name}.raw vdd vddq en env {' '.join(chosen)}")
 
     return bench.deck(f"HOKDEC startup: copy {name}", header, text,

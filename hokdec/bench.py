@@ -36,6 +36,11 @@ def deck(title, header, netlist, lines=(), control=()):
         ".control", *control, ".endc", ".end", ""])
 
 
+def let_sum(name, vectors):
+    """Control lines that let NAME be the sum of VECTORS, one term a line."""
+    return [f"let {name} = {vectors[0]}", *(f"let {name} = {name} + {vector}" for vector in vectors[1:])]
+
+
 def report(figures):
     """Print each figure as name = value, as signoff reads them."""
     print("\n".join(f"{name} = {measure.format_value(value)}" for name, value in figures))
