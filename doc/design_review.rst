@@ -198,10 +198,10 @@ notes.
      - Nominal IIP2 of about +4 dBm: the second-order terms of the two
        paths do not match.
      - Moderate
-     - ``make linearity`` (two-tone transient at tt): IIP3 -0.75 dBm,
-       IIP2 +4.5 dBm, input P1dB -8.6 dBm, the f1+f2 product 12.6 dB
-       higher at OUTP than at OUTN. Matching alone cannot reach the
-       stretch row.
+     - ``make linearity`` (two-tone transient at tt, schematic, run of
+       2026-12-23): IIP3 -0.76 dBm, IIP2 +4.4 dBm, input P1dB -8.6 dBm,
+       the f1+f2 product 12.7 dB higher at OUTP than at OUTN. Matching
+       alone cannot reach the stretch row.
      - Recorded outside CI; the model compares with it.
    * - R6
      - NF 5.40 dB at ss_hot_fastpass before extraction.

@@ -84,9 +84,10 @@ The amplitude imbalance also reads 0.60 dB at ss_cold, and it stands with
 the model rows on the pending list (Section 4). The five corner crossings
 hold every row on the extracted core (`doc/crossings.rst`). The design
 targets set for the schematic before drawing, and the linearity from
-`make linearity` (IIP3 -0.75 dBm, IIP2 +4.5 dBm, input P1dB -8.6 dBm at tt,
-on the schematic), are in `doc/design_review.rst`. Typical figures, the
-operating points and the curves are in the datasheet (`doc/datasheet.rst`).
+`make linearity` (IIP3 -0.76 dBm, IIP2 +4.4 dBm, input P1dB -8.6 dBm at tt,
+on the schematic of commit 6fdd8f1, run of 2026-12-23), are in
+`doc/design_review.rst`. Typical figures, the operating points and the
+curves are in the datasheet (`doc/datasheet.rst`).
 
 Each bench simulates the extracted core. The table below gives its run time
 at one corner on one core (tt), measured on 2026-12-23 with
