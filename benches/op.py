@@ -12,7 +12,6 @@ sys.path.insert(0, str(ROOT))
 from hokdec import bench, devices, measure  # noqa: E402
 
 CORE = "xfix.xdut.xcore"
-PORTS = ("rfin", "outp", "outn", "vdd", "vss", "vddq", "vssq", "en")
 SOURCES = """\
 vgen     gen   0  dc 0
 vdd      vddo  0  dc {vdd}
@@ -22,28 +21,10 @@ xfix     gen en vddo 0 vddqo 0 pad outp outn hokdec_fixture
 """
 
 
-def main_devices(found):
-    """{figure key: units} of every main device, found by the nets it sits on."""
-    nmos, pmos = "sg13_lv_nmos", "sg13_lv_pmos"
-    chosen = {
-        "m1":      devices.widest(found, nmos, g="rfin", d="y"),
-        "mp1":     devices.widest(found, pmos, d="y", s="vdd"),
-        "mref_in": devices.diode_connected(devices.connected(found, "y", PORTS), nmos, "vss"),
-        "m2":      devices.widest(found, nmos, g="rfin", d="outn"),
-        "m3":      devices.widest(found, nmos, g="y", d="outp"),
-    }
-    for decap, rail in (("vdd", "vdd"), ("vss", "vss")):
-        output, _ = devices.decap_output(found, rail)
-        chosen[f"mn_{decap}"] = devices.widest(found, nmos, d=output, s="vssq")
-        chosen[f"mp_{decap}"] = devices.widest(found, pmos, d=output, s="vddq")
-        chosen[f"mref_{decap}"] = devices.diode_connected(devices.connected(found, output, PORTS), nmos, "vssq")
-    return chosen
-
-
 def main():
     directory, header, text = bench.inputs()
     found = devices.flatten(text)
-    chosen = main_devices(found)
+    chosen = devices.main_devices(found)
 
     # nodes
     control = ["set num_threads=1", "set filetype=ascii", "op",

@@ -305,6 +305,15 @@ def flat_subcircuit(text, top="hokdec_core", name=None, head=(), moved=None):
     return "\n".join(body) + "\n"
 
 
+def capacitors(text, top="hokdec_core"):
+    """Every ideal capacitor below top (wire loads), as (net, net, farads)."""
+    wires = [leaf for leaf in _leaves(text, top)[1] if leaf.kind == "c"]
+    unread = [leaf.name for leaf in wires if not leaf.rest or number(leaf.rest[0]) is None]
+    if unread:
+        raise NetlistError(f"capacitor {unread[0]} has no value that can be read")
+    return [(leaf.nodes[0], leaf.nodes[1], number(leaf.rest[0])) for leaf in wires]
+
+
 def voltage(text, net, prefix, top="hokdec_core"):
     """The ngspice vector of a net of top, named as flatten names it, inside the instance prefix."""
     ports, leaves, places = _leaves(text, top)
@@ -408,6 +417,9 @@ def probe(device, prefix, quantity="ids"):
 
 # ---------------------------------------------------------------- the core
 
+CORE_PORTS = ("rfin", "outp", "outn", "vdd", "vss", "vddq", "vssq", "en")
+
+
 def defines(text, name):
     return re.search(rf"(?im)^\s*\.subckt\s+{re.escape(name)}\s", text) is not None
 
@@ -417,6 +429,24 @@ def core_netlist(netlist, schematic_core):
     if defines(netlist, "hokdec_core"):
         return netlist
     return netlist + "\n" + schematic_core
+
+
+def main_devices(found):
+    """{role: units} of the core's main devices, found by the nets they sit on."""
+    nmos, pmos = "sg13_lv_nmos", "sg13_lv_pmos"
+    chosen = {
+        "m1":      widest(found, nmos, g="rfin", d="y"),
+        "mp1":     widest(found, pmos, d="y", s="vdd"),
+        "mref_in": diode_connected(connected(found, "y", CORE_PORTS), nmos, "vss"),
+        "m2":      widest(found, nmos, g="rfin", d="outn"),
+        "m3":      widest(found, nmos, g="y", d="outp"),
+    }
+    for rail in ("vdd", "vss"):
+        output, _ = decap_output(found, rail)
+        chosen[f"mn_{rail}"] = widest(found, nmos, d=output, s="vssq")
+        chosen[f"mp_{rail}"] = widest(found, pmos, d=output, s="vddq")
+        chosen[f"mref_{rail}"] = diode_connected(connected(found, output, CORE_PORTS), nmos, "vssq")
+    return chosen
 
 
 def decap_output(devices, rail):

@@ -247,8 +247,8 @@ def bench(name):
     return module
 
 
-def test_op_bench_finds_the_same_devices_in_both():
-    chosen = {name: bench("op").main_devices(devices.flatten(read(f"devices_{name}.spice")))
+def test_main_devices_are_the_same_in_both():
+    chosen = {name: devices.main_devices(devices.flatten(read(f"devices_{name}.spice")))
               for name in ("schematic", "extracted")}
     assert set(chosen["schematic"]) == {"m1", "mp1", "mref_in", "m2", "m3", "mn_vdd", "mp_vdd", "mref_vdd",
                                         "mn_vss", "mp_vss", "mref_vss"}
@@ -286,3 +286,18 @@ def test_stability_bench_cuts_every_unit(name):
     assert sum(one.params["w"] for one in gates) == pytest.approx(24e-6)
     assert [one.model for one, terminal in terminals if terminal != "g"] == ["rppd"]
     assert all(one.nets[terminal] == node for one, terminal in terminals)
+
+
+# ---------------------------------------------------------------- wire loads
+
+def test_wire_capacitors_of_both_netlists():
+    assert devices.capacitors(read("devices_extracted.spice")) == [
+        ("rfin", "vss", pytest.approx(38.2e-15)), ("y", "vss", pytest.approx(19.5e-15)),
+        ("xdecap_vdd_out", "vdd", pytest.approx(3.1e-15))]
+    assert devices.capacitors(read("devices_schematic.spice")) == [("y", "vss", pytest.approx(20e-15))]
+
+
+def test_wire_capacitor_without_a_value_fails():
+    text = ".subckt hokdec_core a b\ncw a b\nxm a b a b sg13_lv_nmos w=1u l=0.13u\n.ends hokdec_core\n"
+    with pytest.raises(NetlistError, match="cw has no value"):
+        devices.capacitors(text)

@@ -1,0 +1,303 @@
+# ============================================================================
+# smallsignal.py    Model parameters from the core's operating point
+# ============================================================================
+
+import math
+
+import numpy as np
+
+from hokdec import MeasurementError, bench, devices, model, rawfile
+
+CORE = "xfix.xdut.xcore"
+TOP = "xfix.xdut"
+SIGNAL_DEVICES = ("m1", "mp1", "m2", "m3")
+
+# PSP outputs read for every MOS unit. The overlap capacitances are apart
+# from cgs and cgd, and the junctions apart from both.
+MOS_OUTPUTS = ("gm", "gmb", "gds", "cgs", "cgd", "cgb", "cgsol", "cgdol", "cjd", "cjs", "sid",
+               "vgs", "vds", "vsb")
+VOLTAGES = ("vgs", "vds", "vsb")
+
+SOURCES = """\
+vgen     gen   0  dc 0 ac 1
+vdd      vddo  0  dc {vdd}
+vddq     vddqo 0  dc {vddq}
+ven      en    0  dc {vdd}
+xfix     gen en vddo 0 vddqo 0 pad outp outn hokdec_fixture
+"""
+
+# Curvature is taken from copies of each device, stepped this far in vgs
+# and vds about its operating point.
+STEP = 0.01
+SPOT = 1e9
+
+
+# ---------------------------------------------------------------- probes
+
+def resistance_probe(device, prefix=CORE):
+    """The resistance of an rppd unit, through the kit's inner r3_cmc instance.
+
+    r_dc is read, not r_ac. An AC run of one rppd alone, at 0 V and at
+    0.44 V across it, gave r_dc at 1 kHz and at 1 GHz, while r_ac was 7 to
+    17 ohm lower, about the two head resistances.
+    """
+    if device.model != "rppd":
+        raise devices.NetlistError(f"{device.path} is a {device.model}, not an rppd")
+    return f"@n.{prefix}.{device.path}.nr1[r_dc]"
+
+
+def capacitance_probe(device, prefix=CORE):
+    """The capacitance of a cap_cmim unit, through the kit's inner capacitor."""
+    if device.model != "cap_cmim":
+        raise devices.NetlistError(f"{device.path} is a {device.model}, not a cap_cmim")
+    return f"@c.{prefix}.{device.path}.c1[capacitance]"
+
+
+def series_resistance_probe(device, prefix=CORE):
+    if device.model != "cap_cmim":
+        raise devices.NetlistError(f"{device.path} is a {device.model}, not a cap_cmim")
+    return f"@r.{prefix}.{device.path}.r1[resistance]"
+
+
+# ---------------------------------------------------------------- finding the parts
+
+def between(found, kind, first, second):
+    """Every unit of a two-terminal kit device from net first to net second, in either order."""
+    pair = {first.lower(), second.lower()}
+    units = [one for one in found if one.model == kind and {one.nets["p"], one.nets["n"]} == pair]
+    if not units:
+        raise devices.NetlistError(f"no {kind} between {first} and {second}")
+    return units
+
+
+def parts(text):
+    """{name: units} of every device and passive that the model reads."""
+    found = devices.flatten(text)
+    chosen = devices.main_devices(found)
+    gp1 = chosen["mp1"][0].nets["g"]
+    src3 = chosen["m3"][0].nets["s"]
+    rb = [one for one in found if one.model == "rppd" and gp1 in (one.nets["p"], one.nets["n"])]
+    if not rb:
+        raise devices.NetlistError(f"no rppd on the gate of MP1 ({gp1})")
+    chosen.update({
+        "rf":   between(found, "rppd", "y", "rfin"),
+        "rb":   rb,
+        "rl2":  between(found, "rppd", "vdd", "outn"),
+        "rl3":  between(found, "rppd", "vdd", "outp"),
+        "rdeg": between(found, "rppd", src3, "vss"),
+        "cc":   between(found, "cap_cmim", "rfin", gp1),
+        "clag": between(found, "cap_cmim", "outn", "vss"),
+        "cdeg": between(found, "cap_cmim", src3, "vss"),
+    })
+    for rail in ("vdd", "vss"):
+        output, miller = devices.decap_output(found, rail)
+        chosen[f"cm_{rail}"] = miller
+        for kind in ("n", "p"):
+            gate = chosen[f"m{kind}_{rail}"][0].nets["g"]
+            chosen[f"cin{kind}_{rail}"] = between(found, "cap_cmim", gate, rail)
+    return found, chosen, {"rfin": "x", "y": "y", "outp": "outp", "outn": "outn", "vdd": "vdd", "vss": "vss",
+                           gp1: "gp1", src3: "src3"}
+
+
+def bypass_units(core_text):
+    """The bypass plates of the top level, outside the core."""
+    top = (bench.ROOT / "spice/hokdec.spice").read_text()
+    units = [one for one in devices.flatten(core_text + "\n" + top, top="hokdec")
+             if one.model == "cap_cmim" and not one.path.startswith("xcore.")]
+    units = [one for one in units if {one.nets["p"], one.nets["n"]} == {"vdd", "vss"}]
+    if not units:
+        raise devices.NetlistError("no bypass capacitor between vdd and vss in spice/hokdec.spice")
+    return units
+
+
+def wiring(text, nets):
+    """Wire capacitances of the core on the model's nets, as (node, node, farads).
+
+    A capacitance to a net that the model leaves out (a bias or enable
+    line, the quiet supply) is counted to VSS.
+    """
+    loads = []
+    for first, second, value in devices.capacitors(text):
+        a, b = nets.get(first), nets.get(second)
+        if a is None and b is None:
+            continue
+        loads.append((a or "vss", b or "vss", value))
+    return [load for load in loads if load[0] != load[1]]
+
+
+# ---------------------------------------------------------------- decks
+
+def operating_deck(header, text, chosen, transistors=True):
+    """The deck of the operating point, with the transistors' own gain, S11 and noise at 1 GHz."""
+    saved = []
+    for name, units in chosen.items():
+        for unit in units:
+            if unit.model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                saved += [devices.probe(unit, CORE, output) for output in MOS_OUTPUTS]
+            elif unit.model == "rppd":
+                saved.append(resistance_probe(unit))
+            else:
+                saved.append(capacitance_probe(unit))
+    for unit in bypass_units(text):
+        saved += [capacitance_probe(unit, TOP), series_resistance_probe(unit, TOP)]
+
+    control = ["set num_threads=1", "set filetype=ascii", "op", "write model_op.raw all"]
+    if transistors:
+        # The noise spectrum must be saved by name once any .save is given.
+        saved += ["v(gen)", "v(xfix.src)", "v(pad)", "v(outp)", "v(outn)", "inoise_spectrum"]
+        control += [
+            f"ac lin 1 {SPOT:.6g} {SPOT:.6g}",
+            "write model_ac.raw v(gen) v(xfix.src) v(pad) v(outp) v(outn)",
+            # A noise sweep of one point gives no spectrum, so it takes two.
+            f"noise v(outp,outn) vgen lin 2 {SPOT:.6g} {2 * SPOT:.6g}",
+            "setplot noise1",
+            "write model_noise.raw inoise_spectrum",
+        ]
+    lines = [SOURCES, *(f".save {vector}" for vector in saved)]
+    return bench.deck("HOKDEC model: operating point and transistors at 1 GHz", header, text, lines, control)
+
+
+def copies_deck(header, chosen, points):
+    """Copies of the signal devices at their operating voltages, stepped in vgs and vds together."""
+    lines = ["vstep_g  step_g 0 dc 0", "vstep_d  step_d 0 dc 0"]
+    for name in SIGNAL_DEVICES:
+        units = chosen[name]
+        sign = -1.0 if units[0].model.endswith("pmos") else 1.0
+        vgs, vds, vsb = (points[name][voltage] for voltage in VOLTAGES)
+        lines += [f"vg_{name} g_{name} step_g dc {sign * vgs:.9g}",
+                  f"vd_{name} d_{name} step_d dc {sign * vds:.9g}",
+                  f"vb_{name} b_{name} 0 dc {-sign * vsb:.9g}"]
+        for index, unit in enumerate(units):
+            sizes = " ".join(f"{key}={value:.9g}" for key, value in unit.params.items())
+            lines.append(f"x{name}_{index} d_{name} g_{name} 0 b_{name} {unit.model} {sizes}")
+    currents = " ".join(f"i(vd_{name})" for name in SIGNAL_DEVICES)
+    control = ["set num_threads=1", "set filetype=ascii",
+               f"dc vstep_g {-STEP} {STEP} {STEP} vstep_d {-STEP} {STEP} {STEP}",
+               f"write model_copies.raw v(step_g) v(step_d) {currents}"]
+    return "\n".join(["HOKDEC model: device copies about their operating points", header, *lines,
+                      ".control", *control, ".endc", ".end", ""])
+
+
+# ---------------------------------------------------------------- reading
+
+def _table(path):
+    table = rawfile.vectors(path)
+    return {name: np.real(values) for name, values in table.items()}
+
+
+def _value(table, vector, path):
+    key = vector.lower()
+    if key not in table:
+        raise MeasurementError(f"{path}: no vector {vector}")
+    values = table[key]
+    if values.size != 1 or not math.isfinite(values[0]):
+        raise MeasurementError(f"{path}: {vector} is not one finite value")
+    return float(values[0])
+
+
+def operating_points(path, chosen):
+    """{name: {output: value}} of every part, summed over units (voltages averaged)."""
+    table = _table(path)
+    points = {}
+    for name, units in chosen.items():
+        if units[0].model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            point = {}
+            for output in MOS_OUTPUTS:
+                values = [_value(table, devices.probe(unit, CORE, output), path) for unit in units]
+                point[output] = sum(values) / len(values) if output in VOLTAGES else sum(values)
+            points[name] = point
+        elif units[0].model == "rppd":
+            conductance = sum(1 / _value(table, resistance_probe(unit), path) for unit in units)
+            points[name] = {"r": 1 / conductance}
+        else:
+            points[name] = {"c": sum(_value(table, capacitance_probe(unit), path) for unit in units)}
+    return points
+
+
+def curvatures(path):
+    """{device: (k_gg, k_gd, k_dd)} from the stepped copies, by central differences.
+
+    The drain current is the current into the drain, i_d = -i(vd), and the
+    coefficients are half the second derivatives, so that
+    i_d = ... + k_gg vgs^2 + k_gd vgs vds + k_dd vds^2.
+    """
+    table = _table(path)
+    for key in ("step_g", "step_d"):
+        if key not in table:
+            raise MeasurementError(f"{path}: no vector v({key})")
+    step_g, step_d = table["step_g"], table["step_d"]
+    if step_g.size != 9:
+        raise MeasurementError(f"{path}: the copies were stepped over {step_g.size} points, not 9")
+
+    def at(values, g, d):
+        found = np.nonzero(np.isclose(step_g, g * STEP, atol=STEP / 100) & np.isclose(step_d, d * STEP, atol=STEP / 100))[0]
+        if found.size != 1:
+            raise MeasurementError(f"{path}: no single point at vgs {g:+d} and vds {d:+d} steps")
+        return -values[found[0]]
+
+    found = {}
+    for name in SIGNAL_DEVICES:
+        key = f"vd_{name}"
+        if key not in table:
+            raise MeasurementError(f"{path}: no current i(vd_{name})")
+        values = table[key]
+        if not np.all(np.isfinite(values)):
+            raise MeasurementError(f"{path}: the current of the {name} copy is not finite")
+        k_gg = (at(values, 1, 0) - 2 * at(values, 0, 0) + at(values, -1, 0)) / (2 * STEP ** 2)
+        k_dd = (at(values, 0, 1) - 2 * at(values, 0, 0) + at(values, 0, -1)) / (2 * STEP ** 2)
+        k_gd = (at(values, 1, 1) - at(values, 1, -1) - at(values, -1, 1) + at(values, -1, -1)) / (4 * STEP ** 2)
+        found[name] = (k_gg, k_gd, k_dd)
+    return found
+
+
+def mos(point, curvature=(0.0, 0.0, 0.0)):
+    return model.Mos(gm=point["gm"], gmb=point["gmb"], gds=point["gds"],
+                     cgs=point["cgs"] + point["cgsol"], cgd=point["cgd"] + point["cgdol"], cgb=point["cgb"],
+                     cdb=point["cjd"], csb=point["cjs"], sid=point["sid"], curvature=curvature)
+
+
+def parameters(points, bends, bypass, loads, temperature):
+    """The model's parameters from the operating points, curvatures and bypass."""
+    transistors = {name: mos(points[name], bends.get(name, (0.0, 0.0, 0.0))) for name in SIGNAL_DEVICES}
+    decaps = {}
+    for rail in ("vdd", "vss"):
+        decaps[rail] = model.decap_point(mos(points[f"mn_{rail}"]), mos(points[f"mp_{rail}"]),
+                                         points[f"cinn_{rail}"]["c"], points[f"cinp_{rail}"]["c"],
+                                         points[f"cm_{rail}"]["c"])
+    return model.Parameters(
+        temperature=temperature,
+        mos=transistors,
+        resistance={name: points[name]["r"] for name in ("rf", "rb", "rl2", "rl3", "rdeg")},
+        capacitance={name: points[name]["c"] for name in ("cc", "clag", "cdeg")},
+        decaps=decaps,
+        bypass=bypass,
+        wiring=loads)
+
+
+def bypass(path, text):
+    """(capacitance, series resistance) of the bypass plates in parallel."""
+    table = _table(path)
+    units = bypass_units(text)
+    capacitance = sum(_value(table, capacitance_probe(unit, TOP), path) for unit in units)
+    conductance = sum(1 / _value(table, series_resistance_probe(unit, TOP), path) for unit in units)
+    return capacitance, 1 / conductance
+
+
+# ---------------------------------------------------------------- the whole step
+
+def extract(directory, header, text, temperature, transistors=True):
+    """Simulate the core's operating point and the device copies, and return the model's parameters."""
+    _, chosen, _ = parts(text)
+    devices.simulate(directory, "model_op", operating_deck(header, text, chosen, transistors))
+    points = operating_points(directory / "model_op.raw", chosen)
+    devices.simulate(directory, "model_copies", copies_deck(header, chosen, points))
+    return read(directory, text, temperature)
+
+
+def read(directory, text, temperature):
+    """The model's parameters from the raw files that extract left in directory."""
+    _, chosen, nets = parts(text)
+    points = operating_points(directory / "model_op.raw", chosen)
+    bends = curvatures(directory / "model_copies.raw")
+    return parameters(points, bends, bypass(directory / "model_op.raw", text), wiring(text, nets),
+                      temperature + 273.15)
