@@ -14,7 +14,8 @@ export PDK PDK_ROOT
 
 .DELETE_ON_ERROR:
 
-.PHONY: all setup netlists test signoff check typical crossings plots op-table decap-admittance linearity layout-png clean
+.PHONY: all setup netlists test signoff check typical crossings plots op-table decap-admittance linearity layout-png \
+        rail-transfer enable-levels characteristics clean
 
 all: netlists
 
@@ -54,20 +55,37 @@ typical: setup netlists layout extracted
 	signoff sim signoff/hokdec.toml ac noise supply stability power function --corner tt
 
 # outside CI
-CROSSINGS := ss_cold_fastpass,ff_cold_slowpass,ff_hot_low,tt_vdd_low,tt_vddq_low
+SIGNOFF_CORNERS := tt,ss_cold,ss_hot,ss_hot_fastpass,ff_cold
+CROSSINGS       := ss_cold_fastpass,ff_cold_slowpass,ff_hot_low,tt_vdd_low,tt_vddq_low
 
 crossings: setup netlists layout extracted
 	signoff sim benches/crossings.toml ac noise supply stability startup function --corner $(CROSSINGS)
 
+# datasheet tables and curves
+# RUN is the spec folder of a whole sign-off run. LABEL, RAIL_LABEL and
+# ENABLE_LABEL name the runs as the datasheet cites them (command, commit,
+# date); nothing can tell them from the run folders, so they must be given.
+RUN        ?= build/signoff/hokdec/spec
+RAIL_RUN   ?= build/signoff/rail_transfer.sim.rail_transfer/spec
+ENABLE_RUN ?= build/signoff/hokdec.sim.enable/spec
+
+labels = $(foreach name,$(1),$(if $($(name)),,$(error $(name) must name its run by command, commit and date)))
+
+characteristics: setup
+	$(call labels,LABEL ENABLE_LABEL)
+	$(PYTHON) doc/characteristics.py electrical --run $(RUN) --label "$(LABEL)" --out doc/characteristics.rst
+	$(PYTHON) doc/characteristics.py enable --run $(ENABLE_RUN) --label "$(ENABLE_LABEL)" --out doc/enable_levels.rst
+
 plots: setup
-	$(PYTHON) doc/plots.py
+	$(call labels,LABEL RAIL_LABEL)
+	$(PYTHON) doc/plots.py --run $(RUN) --label "$(LABEL)" --rail-run $(RAIL_RUN) --rail-label "$(RAIL_LABEL)"
 
 # layout picture for the datasheet
 layout-png: layout
 	$(PYTHON_EXE) doc/layout_plot.py
 
 op-table: setup netlists layout extracted
-	signoff sim signoff/hokdec.toml op --corner tt,ss_cold,ss_hot,ss_hot_fastpass,ff_cold
+	signoff sim signoff/hokdec.toml op --corner $(SIGNOFF_CORNERS)
 	$(PYTHON) doc/op_table.py
 
 # damping of each decap alone, on the schematic
@@ -77,6 +95,14 @@ decap-admittance: setup netlists
 # P1dB, IIP3 and IIP2 by transient tones at typical
 linearity: setup netlists
 	signoff sim benches/linearity.toml linearity --corner tt --schematic
+
+# rail transfer with both decaps and with neither, on the schematic
+rail-transfer: setup netlists
+	signoff sim benches/rail_transfer.toml rail_transfer --corner tt --schematic
+
+# EN thresholds at the sign-off corners, on the extracted core
+enable-levels: setup netlists layout extracted
+	signoff sim signoff/hokdec.toml enable --corner $(SIGNOFF_CORNERS) -j 2
 
 # layout
 # Magic leaves EXTBlock out of the rppd cells it writes, so KLayout adds it.

@@ -1,127 +1,245 @@
-==================================
+===================================
 HOKDEC wideband balun LNA datasheet
-==================================
+===================================
 
 1. Description
 ==============
 
 HOKDEC is a single-ended-to-differential noise-cancelling LNA for 0.1 to
-2.5 GHz in IHP SG13G2 (sg13_lv devices, 1.2 V). A resistive-feedback input
-stage matches the 50 ohm source and drives a third stage with RC
-degeneration, while a second stage takes the pad directly. The two paths
-give a pseudo-differential output to the mixer. Two active decaps, one on the
-internal VDD and one on the internal VSS, damp the resonance of the bond wires
-with the 200 pF on-chip bypass. They run from a quiet supply pair of their
-own.
+2.5 GHz in IHP SG13G2, built from sg13_lv devices at 1.2 V. A common-source
+input stage with resistive feedback matches the 50 ohm source and drives a
+third stage with RC degeneration, which gives OUTP. A second common-source
+stage takes the RF pad directly and gives OUTN. The channel noise of the input
+device appears with the same sign at both outputs, so part of it cancels in
+the differential output.
 
-Every figure below comes from the extracted core (the layout of
-``layout/hokdec_core.tcl``, extracted by the sign-off and merged by
-``layout/merge_fingers.py``) in the package, modelled as 0.4 nH and 0.2 ohm on
-each of VDD, VSS, VDDQ and VSSQ, with a 50 ohm source through a 1 nF DC block
-and 150 fF on each output. None comes from the model, which is not built yet.
+Every rail reaches the core through a bond wire. With the 200 pF of on-chip
+bypass the supply loop resonates near 400 MHz, and two active decaps, one on
+the internal VDD and one on the internal VSS, damp it. Each decap is an
+inverter amplifier with resistive feedback that senses its rail through 10 pF
+on each gate and drives it back through 20 pF of Miller capacitance. The
+decaps run from a quiet supply pair (VDDQ and VSSQ) with bond wires of its
+own. One EN receiver switches every block.
 
-2. Pins
+Each figure below says whether it comes from the extracted core, the
+schematic or the model, and names its run. The runs are listed in Section 11.
+Unless a figure says otherwise, the core sits in the package of the
+specification (0.4 nH and 0.2 ohm on each of VDD, VSS, VDDQ and VSSQ), with a
+50 ohm source through a 1 nF DC block and 150 fF on each output. Gain is the
+differential output voltage over the RF pad voltage.
+
+2. Block diagram
+================
+
+The three gain stages invert, so OUTP = A1 A3 X and OUTN = -A2 X. The outputs
+are balanced when A1 A3 equals A2.
+
+::
+
+                  +-------------------+   Y   +----------------------+
+  RFIN (X) --+--->| lna_input         |------>| lna_stage3           |---> OUTP
+             |    | CS, RF feedback   |       | CS, RDEG || CDEG     |
+             |    +-------------------+       +----------------------+
+             |    +--------------------------------------------------+
+             +--->| lna_stage2   CS, CLAG at OUTN                     |---> OUTN
+                  +--------------------------------------------------+
+
+  VDD --bond--+--[ 200 pF cap_cmim ]--+--bond-- VSS
+              |                       |
+        decap (RAIL = VDD)      decap (RAIL = VSS)      amplifiers on VDDQ, VSSQ
+
+  EN --> en_receiver --> ENV (VDD domain) to the gain stages
+                     --> ENQ (VDDQ domain) to the decaps
+
+The input stage takes its bias from a one-fifth replica of itself, whose
+second branch an OTA holds at the same drain voltage, so that its gm follows
+the rppd resistors rather than the supply.
+
+3. Pins
 =======
 
-The pins are listed in the table below.
+The pins are listed in the table below. The DC levels are those at tt from
+the op bench on the extracted core (``signoff sim signoff/hokdec.toml op
+--corner tt`` on the circuit of 391b59d, 2026-12-23).
 
 ======  =========  ============================================================
 Pin     Type       Function
 ======  =========  ============================================================
-RFIN    input      RF input, 50 ohm, at the DC level of X (about 0.53 V), to
-                   be AC-coupled on the board
-OUTP    output     non-inverting output, DC level about 1.07 V at tt
-OUTN    output     inverting output, DC level about 0.76 V at tt
-VDD     supply     1.08 to 1.32 V, gain stages
-VSS     ground     ground of the gain stages
-VDDQ    supply     quiet supply of the decap amplifiers, same range as VDD
+RFIN    input      RF input, 50 ohm, at about 0.53 V, to be AC-coupled
+OUTP    output     non-inverting output, about 1.07 V
+OUTN    output     inverting output, about 0.76 V
+VDD     supply     supply of the gain stages and the EN receiver
+VSS     ground     ground of the gain stages and the EN receiver
+VDDQ    supply     quiet supply of the decap amplifiers
 VSSQ    ground     quiet ground of the decap amplifiers
-EN      input      CMOS enable referred to VDD and VSS, high to operate
+EN      input      enable, referred to VDD and VSS, high to operate
 ======  =========  ============================================================
 
-3. Electrical characteristics
+4. Operating conditions
+=======================
+
+The supply and temperature ranges of the specification are given in the
+table below. VDD and VDDQ can sit anywhere in the range independently of
+each other, as the crossings with one supply at each end show (Corner
+crossings, Section 2).
+
+=================================  =====  =====  =====  =====
+Parameter                          Min    Typ    Max    Unit
+=================================  =====  =====  =====  =====
+Supply, VDD and VDDQ               1.08   1.20   1.32   V
+Ambient temperature                -40    27     85     C
+=================================  =====  =====  =====  =====
+
+EN is received by a Schmitt trigger on VDD. Its thresholds follow VDD and
+the process corner, and they were taken from the enable bench on the
+extracted core at each sign-off corner.
+
+.. include:: enable_levels.rst
+
+5. Electrical characteristics
 =============================
 
-The table below gives the figure at tt, 1.2 V and 27 C, and the least and
-greatest over the five sign-off corners (tt, ss_cold, ss_hot,
-ss_hot_fastpass, ff_cold), from the sign-off run
-``signoff run signoff/hokdec.toml -j 8`` of 2026-12-23 in ``.ci/run`` on a
-fresh clone of commit 4255e79 (its ``spec/values.csv``), all on the
-extracted core.
+The sign-off corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot
+(1.08 V, 85 C), ss_hot_fastpass (slow devices with fast passives, 1.08 V,
+85 C) and ff_cold (1.32 V, -40 C). Each band figure is the worst over its
+band at that corner.
 
-===========================================  =======  =======  =======  ==========
-Parameter                                    Least    tt       Greatest Limit
-===========================================  =======  =======  =======  ==========
-Gain, 0.1 to 2.5 GHz, minimum (dB)           14.07    15.13    15.93    12 min
-S11, 0.1 to 2.5 GHz, maximum (dB)            -17.61   -17.61   -15.36   -8 max
-Gain loss from the package (dB)              0.12     0.13     0.15     1.5 max
-NF, 0.2 to 2.5 GHz, maximum (dB)             3.27     3.98     4.64     5.5 max
-Supply-to-rail transfer peak (dB)            7.81     8.28     8.74     10 max
-Decap loop phase margin, VDD (deg)           148.8    149.1    149.2    55 min
-Decap loop phase margin, VSS (deg)           148.8    149.2    149.4    55 min
-Input loop phase margin (deg)                142.8    152.6    152.6    55 min
-Bias loop phase margin (deg)                 66.6     80.9     118.0    55 min
-Transient gain at 1 GHz (dB)                 15.04    16.33    16.93    12 min
-Amplitude imbalance over the band (dB)       0.16     0.16     0.68     0.5 max
-Phase error over the band (deg)              15.40    16.93    18.15    21.2 max
-Power, VDD and VDDQ, tt only (mW)                     23.69             25 max
-===========================================  =======  =======  =======  ==========
+.. include:: characteristics.rst
 
-The amplitude imbalance misses its own limit of 0.5 dB at ss_hot_fastpass
-(0.68 dB) and ss_cold (0.60 dB); it stands on the pending list of the
-sign-off. The phase error's limit is the schematic's worst figure plus 3 deg.
-At 2 GHz all 40 mismatch samples keep a gain of 10 dB or more and an
-amplitude imbalance within 1 dB at each of ss_cold and 1.08 V, tt, and
-ss_cold and 1.32 V (the mismatch rows of the same run).
+The specification states the supply-to-rail row and the mismatch row on the
+schematic. The run above holds them on the extracted core, and on the
+schematic at tt the rail peak is 8.33 dB (``make rail-transfer`` on the
+circuit of 391b59d, 2026-12-23).
 
-4. Curves
+6. Linearity
+============
+
+Linearity is measured by transient tones at tt on the schematic, outside the
+sign-off. The two tones sit at 960 and 1040 MHz, at -35 and -30 dBm each, and
+the single tone at 1 GHz is raised from -30 to 0 dBm. Input levels are the
+available power of the 50 ohm source. The figures in the table below come
+from ``make linearity`` on the circuit of 391b59d, 2026-12-23.
+
+=========================================  ==========  =========
+Parameter                                  Value       Source
+=========================================  ==========  =========
+IIP3                                       -0.76 dBm   schematic
+IIP2                                       +4.4 dBm    schematic
+Input P1dB at 1 GHz                        -8.6 dBm    schematic
+Gain from the source EMF at 1 GHz          9.78 dB     schematic
+f1+f2 product, OUTP over OUTN              12.7 dB     schematic
+=========================================  ==========  =========
+
+The second-order products of the two paths do not match, which sets IIP2.
+The stretch row of the specification asks for a median IIP2 of +30 dBm over
+the mismatch samples, from the model. That row is not measured (Section 5).
+
+7. Curves
 =========
 
-The curves below were generated by ``doc/plots.py`` from the raw files of
-the same sign-off run (fresh clone of commit 4255e79), on the extracted core.
+Gain, S11 and noise figure are drawn at tt and at the corner where the run
+puts the row nearest its limit. The balance is drawn at every corner. The
+dotted lines are the limits of Section 5.
 
-.. figure:: gain_s11.png
+.. figure:: gain.png
 
-   Gain and S11 with the package at the five corners.
+   Gain with the package at tt and ss_hot_fastpass. Extracted core, signoff
+   run on a fresh clone of 391b59d, 2026-12-23.
+
+.. figure:: s11.png
+
+   S11 with the package at tt and ss_hot. Extracted core, signoff run on a
+   fresh clone of 391b59d, 2026-12-23.
 
 .. figure:: noise_figure.png
 
-   Noise figure at the five corners.
+   Noise figure at tt and ss_hot_fastpass, from .noise. The highest figure at
+   ss_hot is within 0.001 dB of it. Extracted core, signoff run on a fresh
+   clone of 391b59d, 2026-12-23.
+
+.. figure:: imbalance.png
+
+   Amplitude imbalance between OUTP and OUTN at every corner. Extracted core,
+   signoff run on a fresh clone of 391b59d, 2026-12-23.
+
+.. figure:: phase_error.png
+
+   Deviation of OUTP from the inverse of OUTN at every corner. Extracted
+   core, signoff run on a fresh clone of 391b59d, 2026-12-23.
 
 .. figure:: rail_transfer.png
 
-   Transfer from the outer VDD to the inner rail voltage.
+   Transfer from the outer supply to the inner rail voltage (VDD less VSS
+   inside the package) at tt, with both decaps and with both decap instances
+   taken out of the core. The curves with outer VSS driven lie on those with
+   outer VDD driven. The peak is 8.33 dB near 376 MHz with the decaps and
+   11.90 dB near 394 MHz without them. Schematic, ``make rail-transfer`` on
+   the circuit of 391b59d, 2026-12-23.
 
-5. Enable and start-up
+8. Enable and start-up
 ======================
 
-EN low switches off every bias current, holds X and the decap outputs at
-their grounds, and leaves about 0.8 uA at tt. After EN rises, or after the
-supplies ramp from 0 V in either order over 10 us or 1 ms, every stage is
-within 5 % of its bias 1 us later. Each constant-gm reference has a start-up
-that senses the reference's own current, so it also acts when EN rises with
-the supplies already up.
+EN low switches off every bias current and holds X and the decap outputs at
+their grounds. The current drawn from VDD and VDDQ is then 0.78 uA at tt
+(power bench, extracted core, signoff run on a fresh clone of 391b59d,
+2026-12-23). After EN rises, or after the supplies ramp from 0 V in either
+order over 10 us or 1 ms, every stage is within 5 % of its bias 1 us later
+at every corner (the start-up row of Section 5). The start-up circuit of each constant-gm reference senses the reference's own
+current, so it also acts when EN rises with the supplies already up.
 
-EN is received once, by a Schmitt trigger on VDD, and every block follows
-its buffered output. The table below gives the thresholds from the enable
-bench (``python3 -m hokdec.startup windows``, extracted core, 2026-12-23).
+The EN receiver drives a buffered full-swing enable to the gain stages and a
+level-shifted copy on VDDQ to the decaps, so no EN level leaves one block on
+and another off. With EN held inside the hysteresis band either every block
+is on or every block is off.
 
-================  ========  ========  ==========
-Corner            VIL (V)   VIH (V)   Hysteresis
-================  ========  ========  ==========
-tt                0.425     0.738     0.313
-ss_cold           0.370     0.696     0.326
-ss_hot            0.381     0.666     0.284
-ss_hot_fastpass   0.381     0.665     0.283
-ff_cold           0.466     0.810     0.344
-================  ========  ========  ==========
+9. Layout
+=========
 
-6. Known limitations
-====================
+The core is drawn in Magic and measures 392.6 um by 310.1 um (121,749 um2).
+It passes DRC and LVS in ``signoff run signoff/hokdec_core.toml`` on a fresh
+clone of 391b59d, 2026-12-23. The decap on VDD is placed at the lower left,
+the decap on VSS at the lower right, the gain stages at the upper right and
+the EN receiver at the upper left. The 200 pF bypass is not part of the core.
+
+.. figure:: layout.png
+
+   The core, drawn from its GDS by ``make layout-png`` on commit 391b59d,
+   2026-12-23.
+
+10. Known limitations
+=====================
 
 The amplitude imbalance over the band reaches 0.68 dB at ss_hot_fastpass and
-0.60 dB at ss_cold, above the 0.5 dB that the design holds itself to. OUTP
-lags the inverse of OUTN by 15 to 18 degrees somewhere in the band at every
-corner. The Python model of gain, noise and errors, the model agreement row
-and the IIP2 stretch row are not built yet; they stand in the pending list
-of the sign-off.
+0.60 dB at ss_cold on the extracted core, above the 0.5 dB that the project
+holds itself to. The row stands on the sign-off's pending list, and the
+models configuration ends in SIGNOFF OPEN. OUTP lags the inverse of OUTN by
+15 to 18 degrees at 2.5 GHz at every corner. The Python model of gain, noise
+and errors is not built, so the model agreement row and the IIP2 stretch row
+are not measured.
+
+11. Runs
+========
+
+The figures of this datasheet come from the runs in the table below, all of
+2026-12-23. The sign-off run is the whole ``.ci/run`` on a fresh clone. The
+other runs were made outside CI in a working tree whose circuit, benches and
+kit settings are those of commit 391b59d, with the rail-transfer bench added.
+
+=========================================================  ===================================================  ==========
+Run                                                        Command                                              Netlist
+=========================================================  ===================================================  ==========
+signoff run on a fresh clone of 391b59d, 2026-12-23        ``signoff run signoff/hokdec.toml -j 8``             extracted
+core sign-off on the same clone                            ``signoff run signoff/hokdec_core.toml -j 8``        layout
+make enable-levels on the circuit of 391b59d, 2026-12-23   ``signoff sim signoff/hokdec.toml enable``, five     extracted
+                                                           corners
+op bench on the circuit of 391b59d, 2026-12-23             ``signoff sim signoff/hokdec.toml op --corner tt``   extracted
+make rail-transfer on the circuit of 391b59d, 2026-12-23   ``signoff sim benches/rail_transfer.toml             schematic
+                                                           rail_transfer --corner tt --schematic``
+make linearity on the circuit of 391b59d, 2026-12-23       ``signoff sim benches/linearity.toml linearity       schematic
+                                                           --corner tt --schematic``
+make layout-png on commit 391b59d, 2026-12-23             ``doc/layout_plot.py`` on the core's GDS             layout
+=========================================================  ===================================================  ==========
+
+The table of Section 5 and the EN table of Section 4 are written by
+``make characteristics``, and the curves of Section 7 by ``make plots``, from
+the run folders named above.

@@ -325,6 +325,22 @@ def without_subcircuit(text, name):
     return stripped
 
 
+def without_instances(text, names, subcircuit="hokdec_core"):
+    """Text with the instance lines names taken out of one subcircuit's definition."""
+    pattern = rf"(?ims)^[ \t]*\.subckt\s+{re.escape(subcircuit)}\b.*?^[ \t]*\.ends\b[^\n]*\n?"
+    bodies = list(re.finditer(pattern, text))
+    if len(bodies) != 1:
+        raise NetlistError(f"{len(bodies)} definitions of {subcircuit} in the netlist")
+    body = bodies[0][0]
+    for name in names:
+        line = rf"(?im)^[ \t]*{re.escape(name)}[ \t]+[^\n]*\n(?:[ \t]*\+[^\n]*\n)*"
+        body, found = re.subn(line, "", body)
+        if found != 1:
+            raise NetlistError(f"{found} instances {name} in {subcircuit}")
+    start, stop = bodies[0].span()
+    return text[:start] + body + text[stop:]
+
+
 # ---------------------------------------------------------------- finding devices
 
 def select(devices, model, **nets):

@@ -203,6 +203,24 @@ def test_moved_terminals_cut_every_unit():
         devices.flat_subcircuit(text, moved={units[0].path: {"g": "tian"}})
 
 
+def test_decaps_taken_out_of_the_core_only():
+    text = read("devices_schematic.spice")
+    stripped = devices.without_instances(text, ("xdecap_vdd", "xdecap_vss"))
+    found = devices.flatten(stripped)
+    assert not any(one.path.startswith("xdecap_") for one in found)
+    assert len(devices.flatten(text)) - len(found) == 2 * 11
+    assert stripped.count(".subckt damper") == 1
+    with pytest.raises(NetlistError, match="0 instances xdecap_vdd"):
+        devices.without_instances(stripped, ("xdecap_vdd",))
+    with pytest.raises(NetlistError, match="0 definitions of hokdec_core"):
+        devices.without_instances(text.replace("hokdec_core", "other_core"), ("xdecap_vdd",))
+
+
+def test_instance_with_continuation_lines_goes_whole():
+    text = ".subckt hokdec_core a b\nxkeep a b cell\nxgone a\n+ b cell\nxlast a b cell\n.ends hokdec_core\n"
+    assert devices.without_instances(text, ("xgone",)) == ".subckt hokdec_core a b\nxkeep a b cell\nxlast a b cell\n.ends hokdec_core\n"
+
+
 # ---------------------------------------------------------------- broken input
 
 @pytest.mark.parametrize("case, phrase", [

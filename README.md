@@ -126,10 +126,23 @@ make check      # the tests that CI runs: pytest, then both sign-off configurati
 `.ci/run` installs what it uses and calls `make check`. `make layout` writes
 the GDS of every block and of the core into build/layout, and the LVS
 schematic into build/netlist; `make extracted` runs signoff's extraction and
-merges the parallel fingers of each device. Other targets, outside CI:
-`make crossings`, `make linearity` (two-tone and compression on the
-schematic), `make decap-admittance`, `make op-table`, `make plots` and
-`make layout-png` (datasheet material from a finished sign-off run).
+merges the parallel fingers of each device. The targets outside CI are
+listed in the table below.
+
+| target | what it does |
+|---|---|
+| `make crossings` | Runs each block's shortest benches at the corner crossings on the extracted core. |
+| `make linearity` | Runs two-tone and compression transients at tt on the schematic. |
+| `make decap-admittance` | Prints the damping of each decap alone on the schematic. |
+| `make op-table` | Runs the op bench at the five corners and writes the operating-point tables. |
+| `make rail-transfer` | Runs the supply bench at tt on the schematic with both decaps and with both decap instances taken out of a copy of the core. |
+| `make enable-levels` | Runs the enable bench at the five corners on the extracted core for the EN thresholds. |
+| `make characteristics` | Writes the datasheet's characteristics and EN tables from a sign-off run (`RUN`, `LABEL`) and the enable-levels run (`ENABLE_LABEL`). |
+| `make plots` | Draws the datasheet's curves from a sign-off run (`RUN`, `LABEL`) and the rail-transfer run (`RAIL_LABEL`). |
+| `make layout-png` | Draws the core's GDS for the datasheet. |
+
+Each `LABEL` names its run by command, commit and date, as the datasheet
+cites it, for example `LABEL="signoff run on a fresh clone of 391b59d, 2026-12-23"`.
 
 ## 4. Sign-off
 
@@ -155,7 +168,7 @@ The folders are listed in the table below.
 | `spice/` | `hokdec_core` and `hokdec` |
 | `layout/` | Magic Tcl scripts of the core and its blocks, the EXTBlock step and the finger merge |
 | `benches/` | ngspice benches and command benches, the package fixture, the start-up plan, the crossing corners and the linearity run |
-| `hokdec/` | Python measurement package (raw files, S-parameters, imbalance, loop gain, start-up, netlist devices, linearity) |
+| `hokdec/` | Python measurement package (raw files, S-parameters, imbalance, loop gain, start-up, netlist devices, linearity, run values) |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `doc/` | datasheet, design review, operating points, crossings, failure notes, plots and their generators |
