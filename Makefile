@@ -15,7 +15,7 @@ export PDK PDK_ROOT
 .DELETE_ON_ERROR:
 
 .PHONY: all setup netlists test signoff check typical crossings plots op-table decap-admittance linearity layout-png \
-        rail-transfer enable-levels characteristics clean
+        rail-transfer enable-levels characteristics touchstone clean
 
 all: netlists
 
@@ -103,6 +103,10 @@ rail-transfer: setup netlists
 # EN thresholds at the sign-off corners, on the extracted core
 enable-levels: setup netlists layout extracted
 	signoff sim signoff/hokdec.toml enable --corner $(SIGNOFF_CORNERS) -j 2
+
+# S-parameters of the extracted core in its package, into build/touchstone
+touchstone: setup netlists layout extracted
+	signoff sim benches/touchstone.toml touchstone --corner tt
 
 # layout
 # Magic leaves EXTBlock out of the rppd cells it writes, so KLayout adds it.

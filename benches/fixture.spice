@@ -4,10 +4,9 @@
 * Board ground is node 0. The outer rails vddo, vsso, vddqo and vssqo are
 * driven by the bench. lbond and rbond give the ideal-rail copy of the ac bench.
 
-.subckt hokdec_fixture gen en vddo vsso vddqo vssqo pad outp outn
+* bond wires of the four rails, outer pins first
+.subckt hokdec_bonds vddo vsso vddqo vssqo vdd vss vddq vssq
 + params: lbond=0.4n rbond=0.2
-
-* bond wires
 lb_vdd   vddo   vdd_b   {lbond}
 rb_vdd   vdd_b  vdd     {rbond}
 lb_vss   vsso   vss_b   {lbond}
@@ -16,6 +15,13 @@ lb_vddq  vddqo  vddq_b  {lbond}
 rb_vddq  vddq_b vddq    {rbond}
 lb_vssq  vssqo  vssq_b  {lbond}
 rb_vssq  vssq_b vssq    {rbond}
+.ends hokdec_bonds
+
+.subckt hokdec_fixture gen en vddo vsso vddqo vssqo pad outp outn
++ params: lbond=0.4n rbond=0.2
+
+* package
+xbond    vddo vsso vddqo vssqo vdd vss vddq vssq hokdec_bonds lbond={lbond} rbond={rbond}
 
 * 50 ohm source and board DC block
 * The source resistor is held at 290 K for the noise figure.

@@ -8,13 +8,17 @@ import sys
 
 import numpy as np
 
-from hokdec import MeasurementError, loopgain, rawfile, rf
+from hokdec import MeasurementError, loopgain, rawfile, rf, touchstone
 
 DEFAULT_BAND = (0.1e9, 2.5e9)
 SPOT_FREQUENCY = 1e9
 COPIES = ("pkg", "ideal")
 NODES = ("gen", "port", "pad", "outp", "outn")
 PROBE_VECTORS = ("v1", "i1", "v2", "i2")
+
+# the fixture's DC block and mixer load, put back on the Touchstone data
+BLOCK = 1e-9
+LOAD  = 150e-15
 
 
 class UsageError(MeasurementError):
@@ -211,6 +215,43 @@ def measure_op(path, groups, nodes):
     return figures
 
 
+# ---------------------------------------------------------------- touchstone
+
+def measure_touchstone(path, directory, stem, notes=(), band=DEFAULT_BAND):
+    """Write the Touchstone files of a raw file of port impedances and read figures from them.
+
+    The loaded figures put the fixture's source, DC block and mixer loads
+    back, the three-port with a load on each output and the two-port with
+    their series pair across its differential port.
+    """
+    three_port, two_port, _ = touchstone.convert(path, directory, stem, notes)
+    frequency = three_port.f
+    spot = rf.nearest_index(frequency, SPOT_FREQUENCY)
+    load = 2j * np.pi * frequency * LOAD
+    block = 1 / (2j * np.pi * frequency * BLOCK)
+
+    gain, s11 = {}, {}
+    for name, network, loads in (("three", three_port, np.stack([load, load], axis=1)),
+                                 ("two", two_port, load[:, np.newaxis] / 2)):
+        impedance, ratio = touchstone.loaded_response(network, loads)
+        gain[name] = rf.db20(ratio)
+        s11[name] = rf.db20(rf.s11_from_impedance(frequency, impedance + block))
+
+    s = two_port.s
+    return [
+        ("s11_1ghz_db",           rf.db20(s[:, 0, 0])[spot]),
+        ("sds21_1ghz_db",         rf.db20(s[:, 1, 0])[spot]),
+        ("sdd22_1ghz_db",         rf.db20(s[:, 1, 1])[spot]),
+        ("loaded_gain_1ghz_db",   gain["three"][spot]),
+        ("loaded_s11_1ghz_db",    s11["three"][spot]),
+        ("loaded_gain_min_db",    rf.band_min(frequency, gain["three"], band, "loaded gain")),
+        ("loaded_s11_max_db",     rf.band_max(frequency, s11["three"], band, "loaded S11")),
+        ("two_port_gain_1ghz_db", gain["two"][spot]),
+        ("two_port_gain_min_db",  rf.band_min(frequency, gain["two"], band, "two-port gain")),
+        ("two_port_s11_max_db",   rf.band_max(frequency, s11["two"], band, "two-port S11")),
+    ]
+
+
 # ---------------------------------------------------------------- command line
 
 def build_parser():
@@ -230,6 +271,12 @@ def build_parser():
     loop = commands.add_parser("loop", help="phase margin of Tian probe loops")
     loop.add_argument("file")
     loop.add_argument("loops", nargs="+", metavar="NAME")
+
+    files = commands.add_parser("touchstone", help="Touchstone files from port impedances, and figures from them")
+    files.add_argument("file")
+    files.add_argument("--out", required=True, metavar="DIR")
+    files.add_argument("--name", required=True, metavar="STEM")
+    files.add_argument("--note", action="append", default=[], metavar="LINE")
     return parser
 
 
@@ -251,6 +298,8 @@ def main(argv=None):
             if (arguments.min_gain is None) != (arguments.max_imbalance is None):
                 raise UsageError("--min-gain and --max-imbalance must be given together")
             figures = measure_point(arguments.file, arguments.freq, arguments.min_gain, arguments.max_imbalance)
+        elif arguments.command == "touchstone":
+            figures = measure_touchstone(arguments.file, arguments.out, arguments.name, arguments.note)
         else:
             figures = measure_loop(arguments.file, arguments.loops)
         lines = [f"{name} = {format_value(value)}" for name, value in figures]

@@ -39,6 +39,12 @@ def run_deck(deck, directory, outputs):
     return directory
 
 
+def deck_raw(deck, factory):
+    """Run a deck of tests/cases that writes one raw file of its own name, and return that file."""
+    stem = Path(deck).stem
+    return run_deck(deck, factory.mktemp(stem), [f"{stem}.raw"]) / f"{stem}.raw"
+
+
 @pytest.fixture(scope="session")
 def rc_match(tmp_path_factory):
     return run_deck("rc_match.sp", tmp_path_factory.mktemp("rc_match"),
@@ -47,14 +53,12 @@ def rc_match(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def two_copies(tmp_path_factory):
-    directory = run_deck("ac_two_copies.sp", tmp_path_factory.mktemp("two_copies"), ["ac_two_copies.raw"])
-    return directory / "ac_two_copies.raw"
+    return deck_raw("ac_two_copies.sp", tmp_path_factory)
 
 
 @pytest.fixture(scope="session")
 def loop_tian(tmp_path_factory):
-    directory = run_deck("loop_tian.sp", tmp_path_factory.mktemp("loop_tian"), ["loop_tian.raw"])
-    return directory / "loop_tian.raw"
+    return deck_raw("loop_tian.sp", tmp_path_factory)
 
 
 # ---------------------------------------------------------------- raw writer
