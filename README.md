@@ -81,7 +81,7 @@ The project's own rows follow the locked ones.
 | own: mismatch yield at ss_cold and 1.32 V | 0.95 min | 1.00 (40 of 40) | ss_cold | extracted |
 
 The amplitude imbalance also reads 0.60 dB at ss_cold, and it stands with
-the model rows on the pending list (Section 4). The five corner crossings
+the model rows on the pending list (Section 5). The five corner crossings
 hold every row on the extracted core (`doc/crossings.rst`). The design
 targets set for the schematic before drawing, and the linearity from
 `make linearity` (IIP3 -0.76 dBm, IIP2 +4.4 dBm, input P1dB -8.6 dBm at tt,
@@ -140,11 +140,60 @@ listed in the table below.
 | `make characteristics` | Writes the datasheet's characteristics and EN tables from a sign-off run (`RUN`, `LABEL`) and the enable-levels run (`ENABLE_LABEL`). |
 | `make plots` | Draws the datasheet's curves from a sign-off run (`RUN`, `LABEL`) and the rail-transfer run (`RAIL_LABEL`). |
 | `make layout-png` | Draws the core's GDS for the datasheet. |
+| `make touchstone` | Writes the S-parameters of the extracted core in its package at tt into build/touchstone (Section 4). |
 
 Each `LABEL` names its run by command, commit and date, as the datasheet
 cites it, for example `LABEL="signoff run on a fresh clone of 391b59d, 2026-12-23"`.
 
-## 4. Sign-off
+## 4. S-parameter files
+
+`make touchstone` runs `signoff sim benches/touchstone.toml touchstone
+--corner tt`, which simulates the extracted core and writes its S-parameters
+through scikit-rf. The circuit is `hokdec` of `spice/hokdec.spice` (the core
+and the 200 pF bypass) with EN high, and each of VDD, VSS, VDDQ and VSSQ
+passes 0.4 nH and 0.2 ohm of bond wire. The 50 ohm source, the board DC
+block and the 150 fF mixer loads belong to the user's design, so they are
+not in the files. Every port is referred to board ground, at the outer VSS
+and VSSQ pins. Another corner is run by naming it (`--corner ss_hot` writes
+`hokdec_ss_hot.s2p` and `hokdec_ss_hot.s3p`).
+
+The files are listed in the table below.
+
+| file | format | port 1 | port 2 | port 3 |
+|---|---|---|---|---|
+| `hokdec_tt.s2p` | Touchstone 2.0 | RFIN, 50 ohm | OUTP minus OUTN, 100 ohm | |
+| `hokdec_tt.s3p` | Touchstone 1.0 | RFIN, 50 ohm | OUTP, 50 ohm | OUTN, 50 ohm |
+
+The bench places one copy of the packaged IP for each port, drives that
+port with 1 A of AC and leaves the other two open, which gives the impedance
+matrix from 10 MHz to 6 GHz in 10 MHz steps. The sources carry no DC, so
+the operating point is that of the sign-off benches. At tt the bench reads
+19.74 mA, as the ac bench does, with RFIN at 0.533 V, OUTP at 1.075 V and
+OUTN at 0.764 V. The two-port is the mixed-mode conversion of the
+three-port, and its unequal references need the [Reference] keyword of
+Touchstone 2.0. Its common mode is terminated in 25 ohm, as by 50 ohm from
+each output to ground. The two outputs have unequal impedances, so only the
+three-port holds loads that terminate the common mode otherwise, such as
+the mixer's 150 fF on each output.
+
+The table below puts the fixture's source, DC block and loads back on each
+file and compares the result with the ac bench, from `make touchstone` and
+`signoff sim signoff/hokdec.toml ac --corner tt` at commit c8fabd3 on
+2026-12-23.
+
+| figure at tt | ac bench | three-port | two-port |
+|---|---|---|---|
+| gain over the pad at 1 GHz | 16.35 dB | 16.35 dB | 16.36 dB |
+| gain, 0.1 to 2.5 GHz, minimum | 15.13 dB | 15.16 dB | 15.10 dB |
+| S11, 0.1 to 2.5 GHz, maximum | -17.61 dB | -17.58 dB | -18.59 dB |
+
+The ac bench returns the mixer loads to the internal VSS, while a load put
+back on a file can only return to board ground. That accounts for the small
+differences of the three-port. The two-port reads S11 1 dB low at 2.5 GHz
+because of its common-mode termination. At 1 GHz the two-port itself gives S11 of
+-25.17 dB, Sds21 of 4.91 dB and Sdd22 of -13.11 dB.
+
+## 5. Sign-off
 
 `signoff` is the project's sign-off tool, and the project needs it. Two
 configurations are run whole. `signoff/hokdec.toml` (kind models) runs every
@@ -158,7 +207,7 @@ yet, because the items of `signoff/pending` are not built or not met (the
 model, its gain row and its fault, the IIP2 bench, and the own imbalance
 row). That list is printed at the end of every CI run.
 
-## 5. Repository
+## 6. Repository
 
 The folders are listed in the table below.
 
@@ -167,8 +216,8 @@ The folders are listed in the table below.
 | `xschem/` | leaf schematics and symbols |
 | `spice/` | `hokdec_core` and `hokdec` |
 | `layout/` | Magic Tcl scripts of the core and its blocks, the EXTBlock step and the finger merge |
-| `benches/` | ngspice benches and command benches, the package fixture, the start-up plan, the crossing corners and the linearity run |
-| `hokdec/` | Python measurement package (raw files, S-parameters, imbalance, loop gain, start-up, netlist devices, linearity, run values) |
+| `benches/` | ngspice benches and command benches, the package fixture, the start-up plan, the crossing corners, the linearity run and the Touchstone run |
+| `hokdec/` | Python measurement package (raw files, S-parameters, Touchstone files, imbalance, loop gain, start-up, netlist devices, linearity, run values) |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `doc/` | datasheet, design review, operating points, crossings, failure notes, plots and their generators |
