@@ -36,6 +36,10 @@ LABELS = {
     "mismatch_yield_high_supply": "Mismatch yield at 2 GHz, 1.32 V",
 }
 SOURCES = {"layout": "extracted", "schematic": "schematic"}
+
+# The model benches read the operating point of whichever netlist the run
+# simulates, so their rows name the model and that netlist.
+MODEL_BENCHES = {"model": "model against {netlist}", "iip2": "model of {netlist}"}
 NOT_MEASURED = "not measured"
 
 
@@ -107,6 +111,8 @@ def table_rows(config, found, items):
         if len(by_corner) == 1:
             low, high = ("", "") if typical else (low, "") if row.sense == "min" else ("", high)
         sources = {SOURCES.get(value.netlist, config.netlist) for value in by_corner.values()}
+        if row.bench in MODEL_BENCHES:
+            sources = {MODEL_BENCHES[row.bench].format(netlist=source) for source in sources}
         lines.append([label, row.unit, where, low, typical, high, limit(row), ", ".join(sorted(sources))])
 
     unknown = sorted(set(found) - {row.name for row in config.rows})

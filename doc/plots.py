@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -16,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hokdec import MeasurementError, rawfile, rf, runs  # noqa: E402
+from hokdec import MeasurementError, devices, model, rawfile, rf, runs, smallsignal  # noqa: E402
 
 AC_VECTORS = ("frequency", "pkg_gen", "pkg_port", "pkg_pad", "pkg_outp", "pkg_outn")
 RAIL_CASES = (("with_decaps", "decaps on"), ("without_decaps", "decaps off"))
@@ -112,6 +113,33 @@ def rail_transfer(run, label, config, out):
     finish(fig, axis, out / "rail_transfer.png", [bound(row)])
 
 
+def model_against_transistors(run, label, config, out):
+    """Gain, S11 and NF at tt from the model of the model bench's operating point and from the ac and noise runs."""
+    folder = Path(run) / "model" / "tt"
+    cells = folder / "cells.spice"
+    if not cells.is_file():
+        raise runs.RunError(f"{cells} is missing")
+    text = devices.core_netlist(cells.read_text(), (ROOT / "spice/hokdec_core.spice").read_text())
+    header = folder / "header.spice"
+    found = re.search(r"(?m)^\.temp\s+(\S+)", header.read_text()) if header.is_file() else None
+    if not found:
+        raise runs.RunError(f"{header} gives no temperature")
+    network = model.build(smallsignal.read(folder, text, float(found[1])))
+
+    transistors = band_curves(run, "tt")
+    noise = noise_curve(run, "tt")
+    found = model.response(network, transistors["frequency"] * 1e9)
+    noise_figure = [model.noise(network, frequency * 1e9)[0] for frequency in noise["frequency"]]
+
+    fig, axis = figure("Model against the transistors, tt", f"model and extracted core, {label}", "dB")
+    for name, ours, theirs, frequency in (("gain", found.gain_db, transistors["gain"], transistors["frequency"]),
+                                          ("S11", found.s11_db, transistors["s11"], transistors["frequency"]),
+                                          ("NF", noise_figure, noise["nf"], noise["frequency"])):
+        line, = axis.plot(frequency, theirs, label=f"{name}, transistors")
+        axis.plot(frequency, ours, "--", color=line.get_color(), label=f"{name}, model")
+    finish(fig, axis, out / "model.png")
+
+
 # ---------------------------------------------------------------- command line
 
 def main(argv=None):
@@ -131,6 +159,7 @@ def main(argv=None):
         typical_and_worst(args.run, args.label, config, found, out)
         balance(args.run, args.label, config, out)
         rail_transfer(args.rail_run, args.rail_label, config, out)
+        model_against_transistors(args.run, args.label, config, out)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
