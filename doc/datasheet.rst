@@ -130,9 +130,28 @@ Gain from the source EMF at 1 GHz          9.78 dB     schematic
 f1+f2 product, OUTP over OUTN              12.7 dB     schematic
 =========================================  ==========  =========
 
-The second-order products of the two paths do not match, which sets IIP2.
-The stretch row of the specification asks for a median IIP2 of +30 dBm over
-the mismatch samples, from the model. That row is not measured (Section 5).
+The small-signal model gives IIP2 from the second-order coefficients of M1,
+MP1, M2 and M3 and the first-order voltages of the same network. Its figures
+are in the table below, for the same tones.
+
+=========================================  ==========  ==========================
+Parameter                                  Value       Source
+=========================================  ==========  ==========================
+IIP2 at tt                                 +2.8 dBm    model of extracted
+IIP2 at tt                                 +3.0 dBm    model of schematic
+f1+f2 product at tt, OUTP over OUTN        12.9 dB     model of extracted
+IIP2, median of 40 mismatch samples        +0.19 dBm   model of extracted
+at ss_cold (lowest, highest)               (-0.25,
+                                           +1.06 dBm)
+=========================================  ==========  ==========================
+
+The extracted figures come from the sign-off run on a fresh clone of
+1353c99, 2026-12-23, and the schematic figure from ``signoff sim
+signoff/hokdec.toml model --corner tt --schematic`` on the working tree of
+671b078, 2026-12-23. The second-order products of the two paths do not
+match, and their difference sets IIP2 with no mismatch at all, so the
+stretch row of the specification (a median of +30 dBm) reads 0 of 40
+samples.
 
 7. Curves
 =========
@@ -144,28 +163,28 @@ dotted lines are the limits of Section 5.
 .. figure:: gain.png
 
    Gain with the package at tt and ss_hot_fastpass. Extracted core, signoff
-   run on a fresh clone of 391b59d, 2026-12-23.
+   run on a fresh clone of 1353c99, 2026-12-23.
 
 .. figure:: s11.png
 
    S11 with the package at tt and ss_hot. Extracted core, signoff run on a
-   fresh clone of 391b59d, 2026-12-23.
+   fresh clone of 1353c99, 2026-12-23.
 
 .. figure:: noise_figure.png
 
    Noise figure at tt and ss_hot_fastpass, from .noise. The highest figure at
    ss_hot is within 0.001 dB of it. Extracted core, signoff run on a fresh
-   clone of 391b59d, 2026-12-23.
+   clone of 1353c99, 2026-12-23.
 
 .. figure:: imbalance.png
 
    Amplitude imbalance between OUTP and OUTN at every corner. Extracted core,
-   signoff run on a fresh clone of 391b59d, 2026-12-23.
+   signoff run on a fresh clone of 1353c99, 2026-12-23.
 
 .. figure:: phase_error.png
 
    Deviation of OUTP from the inverse of OUTN at every corner. Extracted
-   core, signoff run on a fresh clone of 391b59d, 2026-12-23.
+   core, signoff run on a fresh clone of 1353c99, 2026-12-23.
 
 .. figure:: rail_transfer.png
 
@@ -176,16 +195,27 @@ dotted lines are the limits of Section 5.
    11.90 dB near 394 MHz without them. Schematic, ``make rail-transfer`` on
    the circuit of 391b59d, 2026-12-23.
 
+.. figure:: model.png
+
+   Gain, S11 and noise figure at tt from the small-signal model, against
+   the transistors of the ac and noise benches. Model of the extracted core
+   and extracted core, signoff run on a fresh clone of 1353c99, 2026-12-23.
+
+The model's gain at 1 GHz lies within 0.02 dB of the transistors at every
+corner. The S-parameters of the extracted core in its package at tt are
+written as Touchstone files by ``make touchstone`` (README, Section 4).
+
 8. Enable and start-up
 ======================
 
 EN low switches off every bias current and holds X and the decap outputs at
 their grounds. The current drawn from VDD and VDDQ is then 0.78 uA at tt
-(power bench, extracted core, signoff run on a fresh clone of 391b59d,
+(power bench, extracted core, signoff run on a fresh clone of 1353c99,
 2026-12-23). After EN rises, or after the supplies ramp from 0 V in either
 order over 10 us or 1 ms, every stage is within 5 % of its bias 1 us later
-at every corner (the start-up row of Section 5). The start-up circuit of each constant-gm reference senses the reference's own
-current, so it also acts when EN rises with the supplies already up.
+at every corner (the start-up row of Section 5). The start-up circuit of
+each constant-gm reference senses the reference's own current, so it also
+acts when EN rises with the supplies already up.
 
 The EN receiver drives a buffered full-swing enable to the gain stages and a
 level-shifted copy on VDDQ to the decaps, so no EN level leaves one block on
@@ -197,7 +227,7 @@ is on or every block is off.
 
 The core is drawn in Magic and measures 392.6 um by 310.1 um (121,749 um2).
 It passes DRC and LVS in ``signoff run signoff/hokdec_core.toml`` on a fresh
-clone of 391b59d, 2026-12-23. The decap on VDD is placed at the lower left,
+clone of 1353c99, 2026-12-23. The decap on VDD is placed at the lower left,
 the decap on VSS at the lower right, the gain stages at the upper right and
 the EN receiver at the upper left. The 200 pF bypass is not part of the core.
 
@@ -213,22 +243,28 @@ The amplitude imbalance over the band reaches 0.68 dB at ss_hot_fastpass and
 0.60 dB at ss_cold on the extracted core, above the 0.5 dB that the project
 holds itself to. The row stands on the sign-off's pending list, and the
 models configuration ends in SIGNOFF OPEN. OUTP lags the inverse of OUTN by
-15 to 18 degrees at 2.5 GHz at every corner. The Python model of gain, noise
-and errors is not built, so the model agreement row and the IIP2 stretch row
-are not measured.
+15 to 18 degrees at 2.5 GHz at every corner.
+
+IIP2 is about +3 dBm at tt with no mismatch (Section 6), because the
+second-order products of the two paths do not match. The specification's stretch
+row of a median IIP2 of +30 dBm over the mismatch samples is printed by the
+sign-off and missed, with 0 of 40 samples at +30 dBm or more.
 
 11. Runs
 ========
 
 The figures of this datasheet come from the runs in the table below, all of
 2026-12-23. The sign-off run is the whole ``.ci/run`` on a fresh clone. The
-other runs were made outside CI in a working tree whose circuit, benches and
-kit settings are those of commit 391b59d, with the rail-transfer bench added.
+runs named after 391b59d were made outside CI in a working tree whose
+circuit, benches and kit settings are those of that commit, with the
+rail-transfer bench added. The circuit and the layout are the same in
+1353c99, and only the benches, the model and the documents changed between
+them.
 
 =========================================================  ===================================================  ==========
 Run                                                        Command                                              Netlist
 =========================================================  ===================================================  ==========
-signoff run on a fresh clone of 391b59d, 2026-12-23        ``signoff run signoff/hokdec.toml -j 8``             extracted
+signoff run on a fresh clone of 1353c99, 2026-12-23        ``signoff run signoff/hokdec.toml -j 8``             extracted
 core sign-off on the same clone                            ``signoff run signoff/hokdec_core.toml -j 8``        layout
 make enable-levels on the circuit of 391b59d, 2026-12-23   ``signoff sim signoff/hokdec.toml enable``, five     extracted
                                                            corners
@@ -237,7 +273,9 @@ make rail-transfer on the circuit of 391b59d, 2026-12-23   ``signoff sim benches
                                                            rail_transfer --corner tt --schematic``
 make linearity on the circuit of 391b59d, 2026-12-23       ``signoff sim benches/linearity.toml linearity       schematic
                                                            --corner tt --schematic``
-make layout-png on commit 391b59d, 2026-12-23             ``doc/layout_plot.py`` on the core's GDS             layout
+model bench on the working tree of 671b078, 2026-12-23     ``signoff sim signoff/hokdec.toml model --corner     schematic
+                                                           tt --schematic``
+make layout-png on commit 391b59d, 2026-12-23              ``doc/layout_plot.py`` on the core's GDS             layout
 =========================================================  ===================================================  ==========
 
 The table of Section 5 and the EN table of Section 4 are written by

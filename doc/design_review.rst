@@ -89,7 +89,9 @@ sign-off rules; nothing was simulated for them before the fix.
      - Serious
      - A configuration of kind analog for ``hokdec_core`` running ac, noise
        and model on the extracted core at every corner.
-     - Pending until the core is drawn (``core_extracted``).
+     - Both configurations simulate the extracted core, the models
+       configuration with every bench, the model among them, at every
+       corner.
 
 2. Findings while designing
 ===========================
@@ -202,7 +204,9 @@ notes.
        2026-12-23): IIP3 -0.76 dBm, IIP2 +4.4 dBm, input P1dB -8.6 dBm,
        the f1+f2 product 12.7 dB higher at OUTP than at OUTN. Matching
        alone cannot reach the stretch row.
-     - Recorded outside CI; the model compares with it.
+     - Recorded outside CI. The model gives +2.8 dBm at tt on the
+       extracted core and the same 12.7 to 12.9 dB ratio (the model notes,
+       Section 4).
    * - R6
      - NF 5.40 dB at ss_hot_fastpass before extraction.
      - Moderate

@@ -1,0 +1,135 @@
+=========================
+HOKDEC small-signal model
+=========================
+
+1. Structure
+============
+
+The model (``hokdec/model.py``) writes the nodal equations Y V = I of the
+LNA in its package and solves them with numpy and scipy. Each stage is a
+function that places its devices on the nodes X, Y, GP1, SRC3, OUTP and
+OUTN:
+
+* the input stage, M1 and MP1 on Y with MP1's gate driven from X through CC,
+  RF from Y to X, and RB from GP1 to VDD (the bias OTA's compensation holds
+  VGP to VDD at RF);
+* the second stage, M2 on X with RL2 and CLAG at OUTN;
+* the third stage, M3 on Y with RL3 at OUTP and RDEG in parallel with CDEG at
+  its source;
+* each decap, from its rail to the quiet supply pair, as its damping
+  conductance in series with its Miller-multiplied capacitance, beside the
+  series pair of input capacitor and gate capacitance;
+* the package, with 0.4 nH and 0.2 ohm from VDD and from VSS to the board,
+  the two quiet bond wires in parallel, and the 200 pF bypass with its
+  series resistance;
+* the 50 ohm source at 290 K behind the 1 nF DC block, the 150 fF mixer
+  loads, and the wire capacitance of the netlist on the model's nets.
+
+Each MOS device is its gm, gmb and gds with cgs, cgd and cgb (overlaps
+included), its junction capacitances and its channel noise current. For an
+inverter decap whose gates follow the rail through their input capacitors,
+the rail sees
+
+  Y = s CM (gm_eff + gds) / (gds + s CM)
+
+which is G = gm_eff + gds in series with C = CM (gm_eff + gds) / gds, where
+gm_eff = gmn a_n + gmp a_p and a is the share of the rail that the
+capacitive divider puts on each gate. At tt this gives G = 149 mS and
+C = 411 pF for each decap.
+
+2. Parameters
+=============
+
+``hokdec/smallsignal.py`` finds every part by its nets in the netlist that
+the sign-off hands to the bench, so the same code reads the schematic and
+the renumbered extracted core. One ngspice run at the corner gives the
+operating point: the PSP outputs of each MOS unit (gm, gmb, gds, cgs, cgd,
+cgb, cgsol, cgdol, cjd, cjs and sid), ``r_dc`` of each rppd (see the
+failure note "Model gain low by reading the wrong rppd resistance") and the
+capacitance and series resistance of each cap_cmim. A second run steps a
+copy of M1, MP1, M2 and M3 by 10 mV in vgs and vds about its operating point
+and gives the second-order coefficients of each drain current by central
+differences. In a mismatch sample the copies draw a mismatch of their own,
+apart from the devices of the core.
+
+3. Agreement with the transistors
+=================================
+
+The model bench simulates the transistors' gain, S11 and noise at 1 GHz in
+the same run as the operating point. The table below gives both at every
+corner, on the extracted core, from the sign-off run on a fresh clone of
+1353c99 (2026-12-23). The specification's row holds the gain error to
+1 dB.
+
+================  =========  =========  ========  ========  ========  ========  ========
+Corner            Gain,      Gain,      Error     NF,       NF,       S11,      S11,
+                  model      trans.               model     trans.    model     trans.
+================  =========  =========  ========  ========  ========  ========  ========
+tt                16.37 dB   16.35 dB   0.017 dB  3.52 dB   3.72 dB   -23.4 dB  -24.0 dB
+ss_cold           16.54 dB   16.52 dB   0.018 dB  2.94 dB   3.15 dB   -28.3 dB  -29.9 dB
+ss_hot            15.66 dB   15.65 dB   0.015 dB  4.12 dB   4.30 dB   -27.8 dB  -28.8 dB
+ss_hot_fastpass   15.08 dB   15.06 dB   0.015 dB  4.21 dB   4.39 dB   -22.9 dB  -23.6 dB
+ff_cold           16.97 dB   16.95 dB   0.018 dB  2.86 dB   3.09 dB   -18.0 dB  -18.2 dB
+================  =========  =========  ========  ========  ========  ========  ========
+
+The model's NF reads 0.17 to 0.23 dB low. It leaves out the induced gate
+noise and the gate resistance of the devices, and the noise of the small
+enable and start-up devices on X and Y. M1 gives 0.7 to 2.1 % of the output
+noise at the five corners, because its channel noise reaches OUTP and OUTN
+with the same sign and largely cancels in the difference.
+
+4. Second order and IIP2
+========================
+
+The IM2 product at f1 + f2 is found by the method of nonlinear currents.
+With the first-order voltages of each device at f1 and f2, the current
+
+  i2 = k_gg vgs1 vgs2 + k_gd (vgs1 vds2 + vgs2 vds1) / 2 + k_dd vds1 vds2
+
+is injected from drain to source into the same network at f1 + f2, and IIP2
+is the available source power at which the differential product meets the
+fundamental. The tones are those of ``make linearity``, 960 and 1040 MHz.
+
+The table below sets the model's nominal IIP2 at tt beside the transient
+two-tone figure.
+
+==========================================  ==========  ===============  ===============================================
+Run                                         IIP2        IM2, OUTP over   Netlist
+                                                        OUTN
+==========================================  ==========  ===============  ===============================================
+model, model bench at tt                    +3.0 dBm    12.7 dB          schematic (``signoff sim signoff/hokdec.toml
+                                                                         model --corner tt --schematic``, working tree
+                                                                         of 671b078, 2026-12-23)
+model, sign-off run at tt                   +2.8 dBm    12.9 dB          extracted (fresh clone of 1353c99, 2026-12-23)
+transient two-tone, ``make linearity``      +4.4 dBm    12.7 dB          schematic (circuit of 391b59d, 2026-12-23)
+==========================================  ==========  ===============  ===============================================
+
+Neither run has any mismatch. IIP2 is set by the two paths' own second-order
+products, which do not match. OUTP carries the products of M1 and MP1,
+amplified by the third stage, as well as those of M3, while OUTN carries
+only those of M2. The product at OUTP is 12.7 dB larger than at OUTN, so
+about three quarters of it survives in the difference. The model and the
+two-tone agree on that ratio and differ by 1.4 dB in IIP2. The two-tone reads its
+intercept from one input level (-30 dBm each), where higher orders add to
+the product, and the model leaves out the body and capacitance
+nonlinearity.
+
+Over the 40 mismatch samples of the yield row (ss_cold, 1.08 V, -40 C) the
+model's IIP2 lies between -0.25 and +1.06 dBm, with a median of +0.19 dBm
+(sign-off run on a fresh clone of 1353c99). Mismatch moves it by about
+1 dB, against the 30 dB that separate it from the stretch row, so the
+stretch row reads 0 of 40 samples. To reach +30 dBm the two paths' products
+would have to match to within about 3 %, in amplitude and phase, over
+process and temperature. That would take a differential second stage or a
+trimmed IM2 cancellation, neither of which the architecture holds.
+
+5. The fault that moves the model
+=================================
+
+``tests/faults/clag_small.patch`` draws CLAG at 5.25 um square in place of
+10.5 um. On the operating point of tt (model bench, working tree of
+671b078) the model predicts the band's worst phase error to grow from 14.9
+to 21.7 deg. The ac bench on the extracted core of a patched clone of
+391b59d read 23.8 deg at tt and 25.9 deg at ss_cold against
+16.9 and 18.2 deg as drawn, and the sign-off's fault check found the row
+``phase_error`` missed (sign-off run on a fresh clone of 1353c99).

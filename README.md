@@ -50,8 +50,8 @@ The blocks are listed in the table below.
 ## 2. Results
 
 The table below gives every locked row at its worst corner, from the
-sign-off run `signoff run signoff/hokdec.toml -j 8` of 2026-12-23 on the
-extracted core (five corners: tt, ss_cold, ss_hot, ss_hot_fastpass,
+sign-off run `signoff run signoff/hokdec.toml -j 8` of `.ci/run` on a fresh
+clone of 1353c99 (2026-12-23), on the extracted core (five corners: tt, ss_cold, ss_hot, ss_hot_fastpass,
 ff_cold), and the gain row of `signoff run signoff/hokdec_core.toml -j 8`.
 The project's own rows follow the locked ones.
 
@@ -72,21 +72,25 @@ The project's own rows follow the locked ones.
 | mismatch yield at 2 GHz, ss_cold | 0.95 min | 1.00 (40 of 40) | ss_cold | extracted |
 | gain of the drawn core (analog configuration) | 12 dB min | 14.07 dB | ss_hot_fastpass | extracted |
 | core area | 200,000 um2 max | 121,750 um2 | | layout |
-| model gain error at 1 GHz | 1 dB max | not measured | | model not built |
-| median IIP2 (stretch) | +30 dBm | not measured | | model not built |
+| model gain error at 1 GHz | 1 dB max | 0.018 dB | ff_cold | model against extracted |
+| median IIP2 (stretch) | +30 dBm | +0.19 dBm, 0 of 40 samples at +30 dBm (missed, gates nothing) | ss_cold | model of extracted |
 | own: amplitude imbalance over the band | 0.5 dB max | 0.68 dB, missed (pending) | ss_hot_fastpass | extracted |
 | own: phase error over the band | 21.2 deg max | 18.15 deg | ss_cold | extracted |
 | own: bias loop phase margin | 55 deg min | 66.6 deg | ff_cold | extracted |
 | own: mismatch yield at tt | 0.95 min | 1.00 (40 of 40) | tt | extracted |
 | own: mismatch yield at ss_cold and 1.32 V | 0.95 min | 1.00 (40 of 40) | ss_cold | extracted |
 
-The amplitude imbalance also reads 0.60 dB at ss_cold, and it stands with
-the model rows on the pending list (Section 5). The five corner crossings
+The amplitude imbalance also reads 0.60 dB at ss_cold, and it is the one
+row on the pending list (Section 5). The model's agreement with the
+transistors, its noise and its IIP2 against the transient two-tone are in
+`doc/model.rst`. The five corner crossings
 hold every row on the extracted core (`doc/crossings.rst`). The design
 targets set for the schematic before drawing, and the linearity from
 `make linearity` (IIP3 -0.76 dBm, IIP2 +4.4 dBm, input P1dB -8.6 dBm at tt,
-on the schematic of commit 6fdd8f1, run of 2026-12-23), are in
-`doc/design_review.rst`. Typical figures, the operating points and the
+on the schematic of commit 391b59d, run of 2026-12-23), are in
+`doc/design_review.rst`. The model gives IIP2 +2.8 dBm at tt on the extracted
+core with no mismatch, because the two paths' second-order products differ by
+12.9 dB. Typical figures, the operating points and the
 curves are in the datasheet (`doc/datasheet.rst`).
 
 Each bench simulates the extracted core. The table below gives its run time
@@ -103,14 +107,15 @@ at one corner on one core (tt), measured on 2026-12-23 with
 | power | transient, enabled and disabled | 11 s |
 | function | transient, 1 GHz tone | 53 s |
 | mismatch | AC at 2 GHz, one sample | 2.5 s |
+| model | operating point, transistors' AC and noise at 1 GHz, device copies, model | 11 s |
+| iip2 | operating point and device copies of one mismatch sample, model | 18 s |
 | enable, op | not judged, for the datasheet and the start-up windows | 14 s, 8 s |
 
-The whole `signoff run signoff/hokdec.toml -j 8` took 2 min 7 s of wall time
-on 8 cores, and `signoff run signoff/hokdec_core.toml -j 8` (DRC, LVS, pex,
-the gain row and the layout fault) 32 s. The whole of `.ci/run` (set-up, tests, both configurations) took 2 min 58 s
-of wall time on 8 cores on 2026-12-23, on a fresh clone of commit 4255e79 with
-the shared lock beside it and again on one with nothing beside it and an empty
-HOME; both ended with exit code 0.
+In that run the spec check of `signoff/hokdec.toml` took 108 s and its two
+faults 42 s, and the whole `signoff/hokdec_core.toml` (DRC, LVS, pex, the
+gain row and the layout fault) about 80 s. The whole of `.ci/run` (set-up,
+tests, both configurations) took 3 min 57 s of wall time on 8 cores, with the
+shared lock beside the clone, and ended with exit code 0.
 
 ## 3. Set-up and use
 
@@ -202,10 +207,21 @@ locked limits of `signoff/hokdec.limits.toml`. `signoff/hokdec_core.toml`
 (kind analog) checks the drawn core for zero DRC errors, an LVS match and the
 gain row of `signoff/hokdec_core.limits.toml`, holds the core area, and
 plants the layout fault. Only a last line of SIGNOFF PASS is signed off. The
-core configuration ends in SIGNOFF PASS. The models configuration does not
-yet, because the items of `signoff/pending` are not built or not met (the
-model, its gain row and its fault, the IIP2 bench, and the own imbalance
-row). That list is printed at the end of every CI run.
+core configuration ends in SIGNOFF PASS. The models configuration ends in
+SIGNOFF OPEN, because the project's own imbalance row is missed at
+ss_hot_fastpass and ss_cold. That row stands in `signoff/pending` with its
+best figure and the three attempts of the failure note "Balance centred at
+typical", and the list is printed at the end of every CI run. The stretch
+row on IIP2 is printed and missed, and gates nothing.
+
+The planted faults are listed in the table below. Each is a patch applied to
+a copy, and the sign-off checks that its row catches it.
+
+| fault | slip | caught by |
+|---|---|---|
+| `tests/faults/rl3_wide.patch` | RL3 entered 24 um wide in place of 8 um | `spec:gain` (models configuration) |
+| `tests/faults/clag_small.patch` | CLAG drawn 5.25 um square in place of 10.5 um, which also moves the model's phase error | `spec:phase_error` (models configuration) |
+| `tests/faults/miller_column_open.patch` | the last of the three Miller plate columns of each decap left unjoined to the amplifier output in the layout | `lvs` (core configuration) |
 
 ## 6. Repository
 
@@ -217,7 +233,7 @@ The folders are listed in the table below.
 | `spice/` | `hokdec_core` and `hokdec` |
 | `layout/` | Magic Tcl scripts of the core and its blocks, the EXTBlock step and the finger merge |
 | `benches/` | ngspice benches and command benches, the package fixture, the start-up plan, the crossing corners, the linearity run and the Touchstone run |
-| `hokdec/` | Python measurement package (raw files, S-parameters, Touchstone files, imbalance, loop gain, start-up, netlist devices, linearity, run values) |
+| `hokdec/` | Python measurement package and the small-signal model (raw files, S-parameters, Touchstone files, imbalance, loop gain, start-up, netlist devices, linearity, model and its parameters, run values) |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `doc/` | datasheet, design review, operating points, crossings, failure notes, plots and their generators |
+| `doc/` | datasheet, model notes, design review, operating points, crossings, failure notes, plots and their generators |
