@@ -11,7 +11,6 @@ sys.path.insert(0, str(ROOT))
 
 from hokdec import bench, devices, measure  # noqa: E402
 
-CORE = "xfix.xdut.xcore"
 DECAPS = (("decap_vdd", "vdd"), ("decap_vss", "vss"))
 
 # supplies up in 2 us, EN low from 12 us
@@ -31,7 +30,7 @@ def amplifier_probes(found):
     for decap, rail in DECAPS:
         output, _ = devices.decap_output(found, rail)
         units = devices.widest(found, "sg13_lv_nmos", d=output, s="vssq")
-        probes[decap] = [devices.probe(one, CORE) for one in units]
+        probes[decap] = [devices.probe(one, bench.CORE) for one in units]
     return probes
 
 

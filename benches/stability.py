@@ -12,7 +12,6 @@ sys.path.insert(0, str(ROOT))
 
 from hokdec import bench, devices  # noqa: E402
 
-CORE = "xfix.xdut.xcore"
 LOOPS = ("input", "decap_vdd", "decap_gnd", "bias")
 
 # output of the OTA in the replica reference of lna_input, which every path
@@ -62,11 +61,11 @@ def main():
         probes += [f"vprobe_{loop} {node} {far} dc 0 ac {{tv_{loop}}}", f"iprobe_{loop} 0 {node} dc 0 ac {{ti_{loop}}}"]
         for one, terminal in terminals:
             moved[one.path] = {terminal: far}
-        node_vector = "v(pad)" if node == "rfin" else f"v({CORE}.{node})"
+        node_vector = "v(pad)" if node == "rfin" else f"v({bench.CORE}.{node})"
         for index in (1, 2):
             plot = f"ac{2 * run + index}"
             vectors.append((f"{loop}_v{index}", f"{plot}.{node_vector}"))
-            vectors.append((f"{loop}_i{index}", f"{plot}.i(v.{CORE}.vprobe_{loop})"))
+            vectors.append((f"{loop}_i{index}", f"{plot}.i(v.{bench.CORE}.vprobe_{loop})"))
     core = devices.flat_subcircuit(text, head=probes, moved=moved)
     # The probed copy takes the place of the netlist's own core.
     others = devices.without_subcircuit(text, "hokdec_core")

@@ -9,6 +9,16 @@ from pathlib import Path
 from hokdec import MeasurementError, devices, measure
 
 ROOT = Path(__file__).resolve().parent.parent
+CORE = "xfix.xdut.xcore"
+
+# steady supplies, EN high and the source at 0 V with a unit AC level
+STEADY_SOURCES = """\
+vgen     gen   0  dc 0 ac 1
+vdd      vddo  0  dc {vdd}
+vddq     vddqo 0  dc {vddq}
+ven      en    0  dc {vdd}
+xfix     gen en vddo 0 vddqo 0 pad outp outn hokdec_fixture
+"""
 ERRORS = (MeasurementError, devices.NetlistError, devices.SimulationError, KeyError, OSError)
 
 

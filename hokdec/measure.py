@@ -3,22 +3,17 @@
 # ============================================================================
 
 import argparse
-import re
 import sys
 
 import numpy as np
 
-from hokdec import MeasurementError, loopgain, rawfile, rf, touchstone
+from hokdec import MeasurementError, loopgain, model, rawfile, rf, touchstone
 
 DEFAULT_BAND = (0.1e9, 2.5e9)
 SPOT_FREQUENCY = 1e9
 COPIES = ("pkg", "ideal")
 NODES = ("gen", "port", "pad", "outp", "outn")
 PROBE_VECTORS = ("v1", "i1", "v2", "i2")
-
-# the fixture's DC block and mixer load, put back on the Touchstone data
-BLOCK = 1e-9
-LOAD  = 150e-15
 
 
 class UsageError(MeasurementError):
@@ -181,27 +176,20 @@ def measure_op(path, groups, nodes):
     groups holds (KEY, {PSP output: [the vector of each unit]}) for every
     output of OP_QUANTITIES, with the same units under each output.
     """
-    raw = rawfile.read(path)
-    plot = raw.plot_with(*nodes)
-    if plot.points != 1:
-        raise MeasurementError(f"an operating point has one point, the raw file holds {plot.points}")
-
     # An extracted core saves thousands of unit vectors, so they are looked
     # up in one table rather than name by name. ngspice writes a current
-    # output as i(@n...[ids]).
-    table = {}
-    for name, values in plot.vectors.items():
-        name = name.lower()
-        table[name] = values
-        if re.fullmatch(r"[iv]\(@.*\)", name):
-            table.setdefault(name[2:-1], values)
+    # output as i(@n...[ids]), which the table also keys by its bare name.
+    table = rawfile.vectors(path)
+    points = {len(values) for values in table.values()}
+    if points != {1}:
+        raise MeasurementError(f"an operating point has one point, {path} holds {', '.join(map(str, sorted(points)))}")
 
     def saved(name):
         if name.lower() not in table:
-            raise MeasurementError(f"{plot.path}: plot '{plot.name}' has no vector '{name}'")
+            raise MeasurementError(f"{path}: no vector '{name}'")
         return float(np.real(table[name.lower()][0]))
 
-    figures = [(node, float(np.real(plot[node][0]))) for node in nodes]
+    figures = [(node, saved(node)) for node in nodes]
     for key, vectors in groups:
         counts = {len(vectors.get(quantity, ())) for quantity, *_ in OP_QUANTITIES}
         if len(counts) != 1 or 0 in counts:
@@ -227,8 +215,8 @@ def measure_touchstone(path, directory, stem, notes=(), band=DEFAULT_BAND):
     three_port, two_port, _ = touchstone.convert(path, directory, stem, notes)
     frequency = three_port.f
     spot = rf.nearest_index(frequency, SPOT_FREQUENCY)
-    load = 2j * np.pi * frequency * LOAD
-    block = 1 / (2j * np.pi * frequency * BLOCK)
+    load = 2j * np.pi * frequency * model.MIXER_LOAD
+    block = 1 / (2j * np.pi * frequency * model.DC_BLOCK)
 
     gain, s11 = {}, {}
     for name, network, loads in (("three", three_port, np.stack([load, load], axis=1)),

@@ -8,7 +8,7 @@ import numpy as np
 
 from hokdec import MeasurementError, bench, devices, model, rawfile
 
-CORE = "xfix.xdut.xcore"
+CORE = bench.CORE
 TOP = "xfix.xdut"
 SIGNAL_DEVICES = ("m1", "mp1", "m2", "m3")
 
@@ -17,14 +17,6 @@ SIGNAL_DEVICES = ("m1", "mp1", "m2", "m3")
 MOS_OUTPUTS = ("gm", "gmb", "gds", "cgs", "cgd", "cgb", "cgsol", "cgdol", "cjd", "cjs", "sid",
                "vgs", "vds", "vsb")
 VOLTAGES = ("vgs", "vds", "vsb")
-
-SOURCES = """\
-vgen     gen   0  dc 0 ac 1
-vdd      vddo  0  dc {vdd}
-vddq     vddqo 0  dc {vddq}
-ven      en    0  dc {vdd}
-xfix     gen en vddo 0 vddqo 0 pad outp outn hokdec_fixture
-"""
 
 # Curvature is taken from copies of each device, stepped this far in vgs
 # and vds about its operating point.
@@ -153,7 +145,7 @@ def operating_deck(header, text, chosen, transistors=True):
             "setplot noise1",
             "write model_noise.raw inoise_spectrum",
         ]
-    lines = [SOURCES, *(f".save {vector}" for vector in saved)]
+    lines = [bench.STEADY_SOURCES, *(f".save {vector}" for vector in saved)]
     return bench.deck("HOKDEC model: operating point and transistors at 1 GHz", header, text, lines, control)
 
 
@@ -287,17 +279,20 @@ def bypass(path, text):
 
 def extract(directory, header, text, temperature, transistors=True):
     """Simulate the core's operating point and the device copies, and return the model's parameters."""
-    _, chosen, _ = parts(text)
+    _, chosen, nets = parts(text)
     devices.simulate(directory, "model_op", operating_deck(header, text, chosen, transistors))
     points = operating_points(directory / "model_op.raw", chosen)
     devices.simulate(directory, "model_copies", copies_deck(header, chosen, points))
-    return read(directory, text, temperature)
+    return _assemble(directory, text, nets, points, temperature)
 
 
 def read(directory, text, temperature):
     """The model's parameters from the raw files that extract left in directory."""
     _, chosen, nets = parts(text)
-    points = operating_points(directory / "model_op.raw", chosen)
+    return _assemble(directory, text, nets, operating_points(directory / "model_op.raw", chosen), temperature)
+
+
+def _assemble(directory, text, nets, points, temperature):
     bends = curvatures(directory / "model_copies.raw")
     return parameters(points, bends, bypass(directory / "model_op.raw", text), wiring(text, nets),
                       temperature + 273.15)
