@@ -93,7 +93,7 @@ def decap_point(mn, mp, input_n, input_p, miller):
     if gds <= 0 or miller <= 0:
         raise MeasurementError("a decap needs a positive output conductance and Miller capacitance")
     conductance = mn.gm * share_n + mp.gm * share_p + gds
-    coupling = input_n * mn.cgate / (input_n + mn.cgate) + input_p * mp.cgate / (input_p + mp.cgate)
+    coupling = mn.cgate * share_n + mp.cgate * share_p
     return Decap(conductance, miller * conductance / gds, coupling, mn.sid + mp.sid)
 
 
