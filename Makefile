@@ -149,7 +149,7 @@ EXTRACTED := build/extracted/hokdec_core.merged.spice
 extracted: $(EXTRACTED)
 
 $(EXTRACTED): build/layout/hokdec_core.gds $(CORE_LVS) layout/merge_fingers.py
-	signoff extract -D extracted= signoff/hokdec_core.toml hokdec_core
+	signoff extract signoff/hokdec_core.toml hokdec_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/hokdec_core.spice $@ $(CORE_LVS)
 
 clean:

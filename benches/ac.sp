@@ -38,12 +38,15 @@ let pkg_port  = v(xpkg.src)
 let pkg_pad   = v(pad_p)
 let pkg_outp  = v(outp_p)
 let pkg_outn  = v(outn_p)
+* The mixer's inputs return to the internal VSS, so the balance is taken
+* against it.
+let pkg_vss   = v(xpkg.vss)
 let ideal_gen  = v(gen_i)
 let ideal_port = v(xideal.src)
 let ideal_pad  = v(pad_i)
 let ideal_outp = v(outp_i)
 let ideal_outn = v(outn_i)
-write ac.raw pkg_gen pkg_port pkg_pad pkg_outp pkg_outn ideal_gen ideal_port ideal_pad ideal_outp ideal_outn
+write ac.raw pkg_gen pkg_port pkg_pad pkg_outp pkg_outn pkg_vss ideal_gen ideal_port ideal_pad ideal_outp ideal_outn
 .endc
 
 .end

@@ -23,7 +23,8 @@ ac lin 3 1.98e9 2.02e9
 let pad  = v(pad)
 let outp = v(outp)
 let outn = v(outn)
-write mismatch.raw pad outp outn
+let vss  = v(xfix.vss)
+write mismatch.raw pad outp outn vss
 .endc
 
 .end

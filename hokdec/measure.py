@@ -31,7 +31,7 @@ class _Parser(argparse.ArgumentParser):
 
 def measure_ac(path, band):
     raw = rawfile.read(path)
-    names = ["frequency"] + [f"{copy}_{node}" for copy in COPIES for node in NODES]
+    names = ["frequency", "pkg_vss"] + [f"{copy}_{node}" for copy in COPIES for node in NODES]
     plot = raw.plot_with(*names)
     frequency = rf.frequency_vector(plot["frequency"])
 
@@ -42,7 +42,7 @@ def measure_ac(path, band):
         gain[copy] = rf.gain_db(node["pad"], node["outp"], node["outn"])
         s11_db[copy] = rf.db20(rf.s11(node["gen"], node["port"]))
 
-    outp, outn = plot["pkg_outp"], plot["pkg_outn"]
+    outp, outn = (plot[f"pkg_{node}"] - plot["pkg_vss"] for node in ("outp", "outn"))
     imbalance = rf.imbalance_db(outp, outn)
     phase_error = rf.phase_error_deg(outp, outn)
     spot = rf.nearest_index(frequency, SPOT_FREQUENCY)
@@ -63,10 +63,11 @@ def measure_ac(path, band):
 
 def measure_point(path, target, min_gain=None, max_imbalance=None):
     raw = rawfile.read(path)
-    plot = raw.plot_with("frequency", "pad", "outp", "outn")
+    plot = raw.plot_with("frequency", "pad", "outp", "outn", "vss")
     index = rf.nearest_index(plot["frequency"], target)
 
-    pad, outp, outn = (plot[name][index:index + 1] for name in ("pad", "outp", "outn"))
+    pad, outp, outn, vss = (plot[name][index:index + 1] for name in ("pad", "outp", "outn", "vss"))
+    outp, outn = outp - vss, outn - vss
     gain = float(rf.gain_db(pad, outp, outn)[0])
     imbalance = float(rf.imbalance_db(outp, outn)[0])
     phase_error = float(rf.phase_error_deg(outp, outn)[0])

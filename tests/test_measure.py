@@ -33,7 +33,7 @@ def assert_failed(result, *phrases):
 # ---------------------------------------------------------------- ac on ngspice data
 # Response of one copy of ac_two_copies.sp, written out by hand.
 
-def copy_response(frequency, amplitude, cin, taup, taun):
+def copy_response(frequency, amplitude, cin, taup, taun, kref=0.0):
     omega = 2j * np.pi * frequency
     load = 1 / (1 / 100 + omega * cin)
     impedance = 1 / (omega * 1e-9) + load
@@ -43,11 +43,12 @@ def copy_response(frequency, amplitude, cin, taup, taun):
     return {
         "gen": gen, "port": port, "pad": pad,
         "outp": 4 * pad / (1 + omega * taup), "outn": -2 * pad / (1 + omega * taun),
+        "vss": kref * pad,
     }
 
 
 def expected_ac(frequency, band=(0.1e9, 2.5e9)):
-    package = copy_response(frequency, 2, 1.5e-12, 0.3e-9, 0.1e-9)
+    package = copy_response(frequency, 2, 1.5e-12, 0.3e-9, 0.1e-9, kref=0.25)
     ideal = copy_response(frequency, 1, 1e-12, 0.2e-9, 0.1e-9)
     inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
 
@@ -58,7 +59,7 @@ def expected_ac(frequency, band=(0.1e9, 2.5e9)):
         impedance = 50 * copy["port"] / (copy["gen"] - copy["port"])
         return 20 * np.log10(np.abs((impedance - 50) / (impedance + 50)))[inside]
 
-    ratio = (package["outp"] / package["outn"])[inside]
+    ratio = ((package["outp"] - package["vss"]) / (package["outn"] - package["vss"]))[inside]
     spot = np.argmin(np.abs(frequency - 1e9))
     return {
         "gain_min_db": gain(package).min(),
@@ -116,6 +117,11 @@ def test_ac_hand_values_are_not_degenerate(band_grid):
     assert expected["imbalance_max_db"] > 3
     assert expected["phase_error_max_deg"] > 10
 
+    # the reference node moves the balance
+    package = copy_response(sweep_of(band_grid), 2, 1.5e-12, 0.3e-9, 0.1e-9)
+    grounded = np.abs(20 * np.log10(np.abs(package["outp"] / package["outn"]))).max()
+    assert abs(grounded - expected["imbalance_max_db"]) > 1
+
 
 # ---------------------------------------------------------------- ac on shaped data
 # Band 0.1 to 2.5 GHz. The points outside the band hold the most extreme
@@ -156,6 +162,7 @@ def shaped_file(path, worst, sign):
     ):
         for node, vector in values.items():
             vectors[f"{copy}_{node}"] = vector
+    vectors["pkg_vss"] = np.zeros(FREQUENCY.size, dtype=complex)
     return write_raw(path, vectors)
 
 
@@ -250,6 +257,7 @@ def test_point_outputs_swapped(rc_match, tmp_path, max_imbalance, passed):
     plot = rawfile.read(rc_match / "rc_match.raw").plot_with("frequency", "pad")
     path = write_raw(tmp_path / "swapped.raw", {
         "frequency": plot["frequency"], "pad": plot["pad"], "outp": plot["outn"], "outn": plot["outp"],
+        "vss": 0 * plot["pad"],
     })
     result = run_measure("point", path, "--freq", 1e9, "--min-gain", 12.3, "--max-imbalance", max_imbalance)
     assert result.returncode == 0, result.stderr
@@ -259,6 +267,26 @@ def test_point_outputs_swapped(rc_match, tmp_path, max_imbalance, passed):
         "phase_error_deg = 19.3462",
         f"passed = {passed}",
     ]
+
+
+def test_point_balance_against_the_reference(rc_match, tmp_path):
+    # A reference at a quarter of V(pad) moves the balance by a known amount
+    # and leaves the gain, which is taken across the outputs, as it was.
+    from hokdec import rawfile
+    plot = rawfile.read(rc_match / "rc_match.raw").plot_with("frequency", "pad", "outp", "outn")
+    index = int(np.argmin(np.abs(plot["frequency"].real - 1e9)))
+    vss = 0.25 * plot["pad"]
+    path = write_raw(tmp_path / "offset.raw", {
+        "frequency": plot["frequency"], "pad": plot["pad"], "outp": plot["outp"], "outn": plot["outn"], "vss": vss,
+    })
+    outp, outn = plot["outp"][index] - vss[index], plot["outn"][index] - vss[index]
+    result = run_measure("point", path, "--freq", 1e9)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert figures["gain_db"] == printed(12.3124)
+    assert figures["imbalance_db"] == printed(20 * np.log10(abs(outp / outn)))
+    assert figures["phase_error_deg"] == printed(np.angle(-outp / outn, deg=True))
+    assert abs(figures["imbalance_db"] - 3.35093) > 1
 
 
 def test_point_needs_both_limits(rc_match):
@@ -307,7 +335,7 @@ def test_nan_fails(two_copies, tmp_path):
     assert_failed(run_measure("ac", path), "nan.raw", "not finite")
 
 
-@pytest.mark.parametrize("vector", ["pkg_outn", "ideal_gen", "frequency"])
+@pytest.mark.parametrize("vector", ["pkg_outn", "pkg_vss", "ideal_gen", "frequency"])
 def test_missing_vector_fails(two_copies, tmp_path, vector):
     from hokdec import rawfile
     plot = rawfile.read(two_copies).plots[0]

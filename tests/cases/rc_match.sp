@@ -20,6 +20,9 @@ en    sn    0     port 0  -2
 rn    sn    outn  1k
 cn    outn  0     0.1p
 
+* reference of the outputs, at ground
+vref  ref   0     dc 0
+
 .control
 set num_threads=1
 
@@ -32,11 +35,12 @@ write rc_match_binary.raw v(gen) v(port) v(outp) i(vgen)
 
 ac dec 20 1e8 1e10
 let pad = v(port)
+let vss = v(ref)
 set appendwrite
 set filetype=ascii
-write rc_match.raw frequency v(gen) v(port) pad outp outn
+write rc_match.raw frequency v(gen) v(port) pad outp outn vss
 set filetype=binary
-write rc_match_binary.raw frequency v(gen) v(port) pad outp outn
+write rc_match_binary.raw frequency v(gen) v(port) pad outp outn vss
 .endc
 
 .end
