@@ -92,9 +92,9 @@ op-table: setup netlists layout extracted
 decap-admittance: setup netlists
 	signoff sim benches/decap_admittance.toml decap_admittance --corner tt --schematic
 
-# P1dB, IIP3 and IIP2 by transient tones at typical
-linearity: setup netlists
-	signoff sim benches/linearity.toml linearity --corner tt --schematic
+# P1dB, IIP3 and IIP2 by transient tones at typical, on the extracted core
+linearity: setup netlists layout extracted
+	signoff sim benches/linearity.toml linearity --corner tt
 
 # rail transfer with both decaps and with neither, on the schematic
 rail-transfer: setup netlists
