@@ -23,14 +23,21 @@ PLAN = ROOT / "benches/startup.toml"
 STEPS_US = (1.0, 0.7, 0.5, 0.3, 0.2, 0.1)
 
 
+def volts(value, level):
+    """A PWL level in volts from a share of level, or from a table {v = volts}."""
+    if isinstance(value, dict):
+        return float(value["v"])
+    return float(value) * level
+
+
 def pwl(points, level, extra=()):
-    """A PWL source value from (time in us, share of level) points, with more corners at the times in extra."""
+    """A PWL source value from (time in us, level) points, with more corners at the times in extra."""
     times = np.array([time for time, _ in points], dtype=float)
-    shares = np.array([share for _, share in points], dtype=float)
+    levels = np.array([volts(value, level) for _, value in points])
     if np.any(np.diff(times) <= 0):
         raise startup.StartupError(f"PWL times do not rise: {points}")
     merged = np.union1d(times, [time for time in extra if times[0] < time < times[-1]])
-    values = np.interp(merged, times, shares) * level
+    values = np.interp(merged, times, levels)
     return "pwl(" + " ".join(f"{time:.9g}u {value:.6g}" for time, value in zip(merged, values)) + ")"
 
 
@@ -43,6 +50,8 @@ def checks(copy, check):
             times.append(event["reference_us"])
         else:
             times += [event["at_us"] + check["early_us"], event["at_us"] + check["settle_us"]]
+        if "since_us" in event:
+            times += list(np.arange(event["since_us"], event["at_us"] + check["early_us"], check["zero_step_us"]))
     return times
 
 

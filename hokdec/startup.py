@@ -137,7 +137,8 @@ def stuck_stages(runs, plan, corner, supplies):
     fixed window, within the tolerance of its settled value, and with its
     start-up device released. Below VIL less the margin every stage must
     carry under off_a. Inside the band the stages must agree, so once one
-    of them is on, all of them are judged as on.
+    of them is on, all of them are judged as on. An event with since_us
+    also holds every reference above zero from then on (held_references).
     """
     check = plan["check"]
     currents = plan["current"].get(corner)
@@ -211,7 +212,7 @@ def stuck_stages(runs, plan, corner, supplies):
                         if not low <= first[stage] <= high:
                             reason = (f"{first[stage] * 1e3:.4g} mA outside the window {low * 1e3:.4g} to "
                                       f"{high * 1e3:.4g} mA with EN at {level:.3f} V")
-                        elif abs(first[stage] - last) > check["tolerance"] * last:
+                        elif abs(first[stage] - last) > event.get("tolerance", check["tolerance"]) * last:
                             reason = f"{first[stage] * 1e3:.4g} mA against {last * 1e3:.4g} mA settled"
                         elif "startup" in wave:
                             at = when if "from_us" in event else reference
@@ -224,7 +225,56 @@ def stuck_stages(runs, plan, corner, supplies):
                     if reason:
                         seen.add(key)
                         findings.append(Finding(name, event["what"], stage, first[stage] * 1e3, last * 1e3, reason))
+
+            if "since_us" in event:
+                for stage, reason in held_references(vectors, time, event, plan, levels, vih):
+                    key = (name, event["what"], stage)
+                    if key not in seen:
+                        seen.add(key)
+                        early, late = ((event["at_us"] + check[offset]) * US for offset in ("early_us", "settle_us"))
+                        findings.append(Finding(name, event["what"], stage,
+                                                _sample(time, waves[stage]["bias"], early, stage) * 1e3,
+                                                _sample(time, waves[stage]["bias"], late, stage) * 1e3, reason))
     return findings, settled
+
+
+def held_references(vectors, time, event, plan, levels, vih):
+    """(stage, reason) for each reference that falls to zero between since_us and the event's early check.
+
+    A reference is judged while EN lies above VIH plus the margin and the
+    supply of its own block is up, and it is at zero below zero_share of its
+    settled current.
+    """
+    check = plan["check"]
+    start, stop = event["since_us"] * US, (event["at_us"] + check["early_us"]) * US
+    if not start < stop:
+        raise StartupError(f"{event['what']}: since_us must lie before at_us")
+    settle = (event["at_us"] + check["settle_us"]) * US
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise StartupError(f"{event['what']}: the run has no points between {start:g} and {stop:g} s")
+    span = time[inside]
+    steps = np.diff(span)
+    enable = _vector(vectors, "en")[inside]
+
+    found = []
+    for stage, probes in plan["stage"].items():
+        if "reference" not in probes:
+            continue
+        rail = probes.get("supply", "vdd")
+        if rail not in levels:
+            raise StartupError(f"stage {stage}: no supply {rail}")
+        wave = np.abs(_vector(vectors, vector_name(stage, "reference")))
+        floor = check["zero_share"] * _sample(time, wave, settle, stage)
+        enabled = (enable >= vih + check["margin_v"]) & \
+                  (_vector(vectors, rail)[inside] >= check["up_share"] * levels[rail])
+        zero = enabled & (wave[inside] < floor)
+
+        if np.any(zero):
+            spent = float(np.sum(steps * (zero[:-1].astype(float) + zero[1:]) / 2))
+            found.append((stage, f"reference at zero for about {spent * 1e9:.3g} ns while enabled, "
+                                 f"from {span[np.argmax(zero)] * 1e6:.6g} us"))
+    return found
 
 
 # ---------------------------------------------------------------- windows

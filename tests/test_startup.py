@@ -24,7 +24,8 @@ VIL, VIH = 0.43, 0.73
 # 70 us, with its thresholds taken from its own receiver output.
 
 CHECK = {"early_us": 1, "settle_us": 9, "sample_us": 1, "tolerance": 0.05, "startup_share": 0.01,
-         "window": [0.5, 2.0], "margin_v": 0.05, "off_a": 1e-6, "up_share": 0.95, "down_share": 0.1}
+         "window": [0.5, 2.0], "margin_v": 0.05, "off_a": 1e-6, "up_share": 0.95, "down_share": 0.1,
+         "zero_share": 0.1}
 STAGES = {"input": {"bias": {}, "reference": {}, "startup": {}}, "decap": {"bias": {}}}
 STEPPED = {"name": "s", "events": [{"what": "ramp end", "at_us": 10}, {"what": "EN fall", "at_us": 40},
                                    {"what": "EN rise", "at_us": 60}]}
@@ -214,6 +215,90 @@ def test_findings_of_both_copies_count_in_either_order(order):
         sorted([("s", "input")] * 2 + [("r", "decap")] * 3)
     first = order[0]
     assert settled["input"] == pytest.approx(CURRENT * (3 if first == "s" else 1), rel=1e-3)
+
+
+# ---------------------------------------------------------------- supply dip
+# Copy s with VDD down from 30 to 31 us, EN held high, judged from 30 us on.
+
+DIPPED = {"name": "s", "events": [{"what": "ramp end", "at_us": 10},
+                                  {"what": "VDD dip", "at_us": 31, "since_us": 30, "tolerance": 0.2}]}
+DIPPED_EN = pwl([(0, 0), (5, VDD), (100, VDD)])
+DIPPED_VDD = pwl([(0, 0), (5, VDD), (30, VDD), (30.01, 0.5), (31, 0.5), (31.01, VDD), (100, VDD)])
+
+
+def dipped(**changes):
+    vectors = run(DIPPED_EN, [(5.5, 200)], vdd=DIPPED_VDD)
+    vectors.update(changes)
+    return vectors
+
+
+def gap(wave, start, stop):
+    """wave with zero from start to stop in us, both ends on the 10 ns grid."""
+    return np.where((TIME >= start * US - 1e-12) & (TIME <= stop * US + 1e-12), 0.0, wave)
+
+
+def test_reference_held_through_the_dip_passes():
+    assert judge(DIPPED, **dipped())[0] == []
+
+
+def test_reference_at_zero_after_the_dip_is_stuck():
+    # Zero on the points 31.10 to 31.15 us, 50 ns between the outer points
+    # and 5 ns of each step beside them.
+    vectors = dipped()
+    vectors["ref_input"] = gap(vectors["ref_input"], 31.10, 31.15)
+    findings, _ = judge(DIPPED, **vectors)
+    assert [(finding.event, finding.stage) for finding in findings] == [("VDD dip", "input")]
+    assert "at zero for about 60 ns" in findings[0].reason
+
+
+def test_reference_at_zero_while_its_supply_is_down_passes():
+    vectors = dipped()
+    vectors["ref_input"] = gap(vectors["ref_input"], 30.2, 30.8)
+    assert judge(DIPPED, **vectors)[0] == []
+
+
+@pytest.mark.parametrize("share, tolerance, stuck", [(0.85, 0.2, False), (0.75, 0.2, True), (0.85, None, True)])
+def test_dip_takes_its_own_tolerance(share, tolerance, stuck):
+    # The decap is at share of its bias 1 us after the dip and settled by 40 us.
+    copy = {"name": "s", "events": [dict(DIPPED["events"][0]), dict(DIPPED["events"][1])]}
+    if tolerance is None:
+        del copy["events"][1]["tolerance"]
+    vectors = dipped()
+    vectors["decap"] = np.where((TIME > 31 * US) & (TIME < 35 * US), share * CURRENT, vectors["decap"])
+    findings, _ = judge(copy, **vectors)
+    assert [finding.stage for finding in findings] == (["decap"] if stuck else [])
+
+
+@pytest.mark.parametrize("order", [("input", "decap"), ("decap", "input")])
+def test_both_references_at_zero_count_in_either_order(order):
+    stages = {"input": STAGES["input"], "decap": {"bias": {}, "reference": {}, "supply": "vddq"}}
+    chosen = plan(DIPPED)
+    chosen["stage"] = {name: stages[name] for name in order}
+    vectors = dipped()
+    vectors["ref_input"] = gap(vectors["ref_input"], 31.10, 31.15)
+    vectors["ref_decap"] = gap(vectors["decap"] / 20, 30.2, 30.25)
+    findings, _ = stuck_stages({"s": vectors}, chosen, "tt", {"vdd": VDD, "vddq": VDD})
+    assert sorted(finding.stage for finding in findings) == ["decap", "input"]
+
+
+def test_dip_that_ends_before_it_starts_fails():
+    copy = {"name": "s", "events": [{"what": "VDD dip", "at_us": 29, "since_us": 31}]}
+    with pytest.raises(StartupError, match="since_us must lie before at_us"):
+        judge(copy, **dipped())
+
+
+def test_reference_on_an_unknown_supply_fails():
+    chosen = plan(DIPPED)
+    chosen["stage"] = {"input": {**STAGES["input"], "supply": "vbias"}, "decap": STAGES["decap"]}
+    with pytest.raises(StartupError, match="no supply vbias"):
+        stuck_stages({"s": dipped()}, chosen, "tt", {"vdd": VDD, "vddq": VDD})
+
+
+def test_dip_with_a_missing_reference_fails():
+    vectors = dipped()
+    del vectors["ref_input"]
+    with pytest.raises(StartupError, match="no vector ref_input"):
+        judge(DIPPED, **vectors)
 
 
 # ---------------------------------------------------------------- failures
