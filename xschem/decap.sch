@@ -32,7 +32,7 @@ C {lab_pin.sym} 0 -130 0 1 {name=l9 sig_type=std_logic lab=out}
 C {lab_pin.sym} 0 -70 0 1 {name=l10 sig_type=std_logic lab=gn}
 T {self-bias, far above 1/gds} 120 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RB w=5e-07 l=5.566e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 70 0 1 {name=l11 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 0 70 0 1 {name=l11 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 0 130 0 1 {name=l12 sig_type=std_logic lab=gp}
 T {3k: MP gate settles well within 1 us} 120 90 0 0 0.2 0.2 {}
 T {constant-gm reference} 560 -620 0 0 0.4 0.4 {}
@@ -136,6 +136,30 @@ C {lab_pin.sym} 1780 700 0 0 {name=l82 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1820 730 0 1 {name=l83 sig_type=std_logic lab=VSSQ}
 C {lab_pin.sym} 1820 700 0 1 {name=l84 sig_type=std_logic lab=VSS}
 T {EN low: out and gn to VSSQ} 1920 690 0 0 0.2 0.2 {}
+T {bias copy} 2360 -620 0 0 0.4 0.4 {}
+T {RB loads pm, not pb, so a rail edge cannot drive the reference to zero} 2360 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -500 0 0 {name=MPB l=0.18u w=15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -530 0 1 {name=l85 sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 2380 -500 0 0 {name=l86 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 2420 -470 0 1 {name=l87 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 2420 -500 0 1 {name=l88 sig_type=std_logic lab=VDDQ}
+T {matches MPD} 2520 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -300 0 0 {name=MNB l=0.5u w=800u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -330 0 1 {name=l89 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 2380 -300 0 0 {name=l90 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2420 -270 0 1 {name=l91 sig_type=std_logic lab=nsb}
+C {lab_pin.sym} 2420 -300 0 1 {name=l92 sig_type=std_logic lab=VSS}
+T {matches MREFK, so pm sits at pb} 2520 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 -100 0 0 {name=RREFB w=1e-06 l=1.463e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 -130 0 1 {name=l93 sig_type=std_logic lab=nsb}
+C {lab_pin.sym} 2400 -70 0 1 {name=l94 sig_type=std_logic lab=VSSQ}
+T {matches RREF} 2520 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 100 0 0 {name=MENPB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 70 0 1 {name=l95 sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 2380 100 0 0 {name=l96 sig_type=std_logic lab=enq}
+C {lab_pin.sym} 2420 130 0 1 {name=l97 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 2420 100 0 1 {name=l98 sig_type=std_logic lab=VDDQ}
+T {EN low: MP off} 2520 90 0 0 0.2 0.2 {}
 T {capacitors, 27.18u units under the 30u plate limit} -40 880 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CINN1 model=cap_cmim w=27.18u l=27.18u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 970 0 1 {name=lc1 sig_type=std_logic lab=gn}
