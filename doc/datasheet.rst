@@ -222,6 +222,13 @@ level-shifted copy on VDDQ to the decaps, so no EN level leaves one block on
 and another off. With EN held inside the hysteresis band either every block
 is on or every block is off.
 
+With EN high, a dip of VDD to 0.5 V for 1 us with 10 ns edges leaves every
+stage within 20 % of its bias 1 us after VDD is back, and no reference falls
+below a tenth of its settled current at any corner (start-up bench on the
+schematic of 091def1, 2026-12-23). Each decap feeds the gate of its PMOS from
+a copy of its reference's PMOS branch, so that the charge that a rail edge
+couples into that gate never reaches the reference.
+
 9. Layout
 =========
 
@@ -250,6 +257,21 @@ second-order products of the two paths do not match. The specification's stretch
 row of a median IIP2 of +30 dBm over the mismatch samples is printed by the
 sign-off and missed, with 0 of 40 samples at +30 dBm or more.
 
+The rail peak relies on the resistance of the bond wires. With 0.1 ohm per
+wire instead of 0.2 ohm it reaches 11.73 dB at ss_cold and at least 10.38 dB
+at every corner, so the stretch row of 10 dB with low-loss bonds is printed
+and missed. Twice the decap current would still leave 10.5 dB at ss_cold and
+would raise the power at tt to about 34.6 mW, so the decaps keep the current
+that the 25 mW power row allows. The trade is given in the failure note Rail
+peak with low-loss bond wires.
+
+The differential output follows the outer VDD with up to +12.56 dB (ss_cold)
+between 10 MHz and 2.5 GHz, against a design target of -20 dB. Its highest
+value lies at the supply resonance, where the internal VSS moves against the
+board ground to which the source returns (failure note Differential output
+follows the outer supply). Both figures come from the supply bench on the
+schematic of 091def1, 2026-12-23.
+
 11. Runs
 ========
 
@@ -259,7 +281,9 @@ runs named after 391b59d were made outside CI in a working tree whose
 circuit, benches and kit settings are those of that commit, with the
 rail-transfer bench added. The circuit and the layout are the same in
 1353c99, and only the benches, the model and the documents changed between
-them.
+them. From 091def1 on, the decap schematic holds the copy of the reference's
+PMOS branch (Section 8), which the drawn core does not have yet, so the runs
+on 091def1 simulate the schematic.
 
 =========================================================  ===================================================  ==========
 Run                                                        Command                                              Netlist
@@ -276,6 +300,10 @@ make linearity on the circuit of 391b59d, 2026-12-23       ``signoff sim benches
 model bench on the working tree of 671b078, 2026-12-23     ``signoff sim signoff/hokdec.toml model --corner     schematic
                                                            tt --schematic``
 make layout-png on commit 391b59d, 2026-12-23              ``doc/layout_plot.py`` on the core's GDS             layout
+supply bench on the schematic of 091def1, 2026-12-23       ``signoff sim signoff/hokdec.toml supply``, five     schematic
+                                                           corners, ``--schematic``
+start-up bench on the schematic of 091def1, 2026-12-23     ``signoff sim signoff/hokdec.toml startup``, five    schematic
+                                                           corners, ``--schematic``
 =========================================================  ===================================================  ==========
 
 The table of Section 5 and the EN table of Section 4 are written by

@@ -101,9 +101,9 @@ at one corner on one core (tt), measured on 2026-12-23 with
 |---|---|---|
 | ac | AC, two copies (package, ideal rails) | 11 s |
 | noise | .noise | 10 s |
-| supply | AC, outer VDD and VSS driven | 10 s |
+| supply | AC, outer VDD and VSS driven, with 0.2 ohm and with 0.1 ohm bond wires | 13 s |
 | stability | Tian probes in four loops | 17 s |
-| startup | five transient copies (ramps, EN toggles, slow EN ramps, EN levels) | 43 s |
+| startup | six transient copies (ramps, EN toggles, slow EN ramps, EN levels, VDD dip) | 61 s |
 | power | transient, enabled and disabled | 11 s |
 | function | transient, 1 GHz tone | 53 s |
 | mismatch | AC at 2 GHz, one sample | 2.5 s |
