@@ -144,7 +144,7 @@ proc core::draw {} {
     # edge, and the receiver sits left of them. The margin on the left
     # carries the receiver's risers down to the channel.
     set margin 8.0
-    set channel 11.6
+    set channel 17.6
     set gap 14.0
     set vdd_x $margin
     set vss_x [expr {$vdd_x + $decap_width + $gap}]
@@ -156,8 +156,8 @@ proc core::draw {} {
     # ------------------------------------------------------------ lower channel
     # Metal3 buses, each decap's Metal4 trunk dropping to its own bus
     set enq_bus  {0.0 1.0}
-    set vssq_bus {1.8 5.8}
-    set vss_bus  {6.6 9.6}
+    set vssq_bus {1.8 11.8}
+    set vss_bus  {12.6 15.6}
     set overlap [expr {$channel + 0.5}]
     draw::rect m3 0.0 [lindex $enq_bus 0] [expr {$vss_x + 168.0}] [lindex $enq_bus 1]
     draw::rect m3 0.0 [lindex $vssq_bus 0] [expr {$vss_x + 76.0}] [lindex $vssq_bus 1]
@@ -177,7 +177,7 @@ proc core::draw {} {
 
     # ------------------------------------------------------------ VDDQ bus
     # Above both decaps, fed by each decap's VDDQ trunk at its upper edge
-    set vddq_bus [list [expr {$decap_top + 3.0}] [expr {$decap_top + 7.0}]]
+    set vddq_bus [list [expr {$decap_top + 3.0}] [expr {$decap_top + 13.0}]]
     lassign [trunk decap vddb] t1 t2
     draw::rect m3 0.0 {*}[lindex $vddq_bus 0] [expr {$vss_x + $t2 + 1.0}] [lindex $vddq_bus 1]
     foreach x0 [list $vdd_x $vss_x] {
