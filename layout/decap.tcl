@@ -48,31 +48,6 @@ namespace eval decap {
     }
 }
 
-# ---------------------------------------------------------------- rows
-# Gate bar above the fingers, drain and source bars beside the centre, all
-# to trunks on the right. RING names the trunk of the guard ring, or is
-# "ring" where the ring is the source.
-
-proc decap::row {name type w l nf x y gatenet drain source ring bars} {
-    set device [mos $name $type $w $l $nf $x $y]
-    set c [dict get $device centre]
-    lassign $bars inner outer
-    if {$nf == 1} {gate_pads $device}
-    gate $device $gatenet
-    columns $device drains $drain [expr {$c + $inner}] [expr {$c + $outer}]
-    columns $device sources $source [expr {$c - $outer}] [expr {$c - $inner}] [expr {$ring eq "ring"}]
-    if {$ring ne "ring"} {ring_side $device $ring}
-    return $device
-}
-
-proc decap::resistor {name w l x y foot head ring} {
-    set resistor [rppd $name $w $l $x $y]
-    head $resistor foot $foot
-    head $resistor head $head
-    resistor_ring $resistor $ring
-    return $resistor
-}
-
 # ---------------------------------------------------------------- capacitors
 # Unit plates of 27.18 um on a 28.98 um pitch. CINN and CINP take three
 # columns by three rows each, CM three columns by six.

@@ -190,13 +190,17 @@ proc draw::channel {names y1 y2} {
 # device is mirrored.
 
 proc draw::mos {name type w l nf x y args} {
-    set options [dict merge {mirror 0 polycov 100 sdvia 1 split 0 glc 1 grc 1 viagr 100} $args]
+    set options [dict merge {mirror 0 polycov 100 sdvia 1 split 0 glc 1 grc 1 viagr 100 guard 1 centred 0 \
+        topc 1 botc 1} $args]
     set mirror [dict get $options mirror]
     set polycov [dict get $options polycov]
-    set params [list w $w l $l nf $nf guard 1 viagr [dict get $options viagr] polycov $polycov viagate $polycov]
-    foreach side {glc grc} {
+    set params [list w $w l $l nf $nf guard [dict get $options guard] viagr [dict get $options viagr] \
+        polycov $polycov viagate $polycov]
+    foreach side {glc grc topc botc} {
         if {![dict get $options $side]} {lappend params $side 0}
     }
+    # A missing row of gate contacts shortens its end of the box by 0.19 um.
+    set offset [expr {0.095 * ([dict get $options topc] - [dict get $options botc])}]
     if {$nf > 1} {lappend params conn_gates 1}
     # From 0.42 um of length the generator's drain and source Metal2 would
     # end 0.105 um from the gate contacts, so they are shortened to 85 %.
@@ -205,15 +209,27 @@ proc draw::mos {name type w l nf x y args} {
 
     # A split device keeps its drain Metal2 in the upper half of the
     # fingers and its source Metal2 in the lower half, so that the two do
-    # not run side by side over the whole finger.
-    if {[dict get $options split]} {lappend params viadrn -50 viasrc +50}
+    # not run side by side over the whole finger; split -1 swaps the halves.
+    switch -- [dict get $options split] {
+        1  {lappend params viadrn -50 viasrc +50}
+        -1 {lappend params viadrn +50 viasrc -50}
+    }
 
     box values 0 0 0 0
     magic::gencell sg13g2::sg13_lv_$type $name {*}$params
+
+    # A centred device has X Y at the middle of its box.
+    if {[dict get $options centred]} {
+        select cell $name
+        lassign [box values] bx1 by1 bx2 by2
+        select clear
+        set x [expr {$x - ($bx2 - $bx1) / 2.0}]
+        set y [expr {$y + $offset - ($by2 - $by1) / 2.0}]
+    }
     set bb [place $name $x $y $mirror]
     lassign $bb bx1 by1 bx2 by2
     set ox [expr {($bx1 + $bx2) / 2.0}]
-    set oy [expr {($by1 + $by2) / 2.0}]
+    set oy [expr {($by1 + $by2) / 2.0 - $offset}]
 
     # The substrate box of an nmos reaches 0.28 past the drawn ring.
     set hw [expr {($bx2 - $bx1) / 2.0}]
@@ -273,6 +289,50 @@ proc draw::rppd {name w l x y} {
     return [dict create ox $ox oy $oy hw $hw hh $hh w $w \
         head [expr {$oy + $l / 2.0 + 0.24}] foot [expr {$oy - $l / 2.0 - 0.24}] \
         ringx [expr {$ox + $hw - 0.18}] box $bb]
+}
+
+# Substrate ring of Activ, pSD and Metal1 with contact centres on the box
+# X1 Y1 X2 Y2, and Via1 with Metal2 along its lower side. The kit's
+# generator wants internal units.
+proc draw::ring {x1 y1 x2 y2} {
+    set params [dict merge $sg13g2::ruleset [sg13g2::sg13_lv_nmos_defaults] \
+        {plus_diff_type psd plus_contact_type psc sub_type psub viagb 100}]
+    box values [expr {($x1 + $x2) / 2.0}]um [expr {($y1 + $y2) / 2.0}]um \
+        [expr {($x1 + $x2) / 2.0}]um [expr {($y1 + $y2) / 2.0}]um
+    units internal
+    sg13g2::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $params
+    units microns
+    select clear
+}
+
+# ---------------------------------------------------------------- rows
+# Gate bar on the upper contacts, drain bar above the centre and source bar
+# below it, over heights BARS from the centre ({0.3 auto} runs to 0.2 um
+# inside the finger's Metal2). RING names the trunk of the guard ring, or
+# is "ring" where the ring joins the source bar.
+
+proc draw::row {name type w l nf x y gatenet drain source ring bars args} {
+    set device [mos $name $type $w $l $nf $x $y {*}$args]
+    set c [dict get $device centre]
+    lassign $bars inner outer
+    if {$outer eq "auto"} {set outer [expr {[dict get $device half] - 0.2}]}
+    if {$nf == 1} {gate_pads $device}
+    gate $device $gatenet
+    columns $device drains $drain [expr {$c + $inner}] [expr {$c + $outer}]
+    columns $device sources $source [expr {$c - $outer}] [expr {$c - $inner}] [expr {$ring eq "ring"}]
+    if {$ring ne "ring"} {ring_side $device $ring}
+    return $device
+}
+
+# Resistor between trunks FOOT and HEAD. RING names the trunk of its guard
+# ring, or is "foot" where the ring joins the foot's bar. WIDE heads carry
+# a row of Via2.
+proc draw::resistor {name w l x y foot head ring {wide 0}} {
+    set resistor [rppd $name $w $l $x $y]
+    head $resistor foot $foot [expr {$ring eq "foot"}] $wide
+    head $resistor head $head 0 $wide
+    if {$ring ne "foot"} {resistor_ring $resistor $ring}
+    return $resistor
 }
 
 # Capacitor unit with its bottom plate (Metal5) box at X Y; top plate
@@ -484,16 +544,6 @@ proc draw::ring_top {device name} {
     rect m2 [expr {$x - 0.145}] [expr {$top - 1.0}] [expr {$x + 0.145}] [expr {$top + 0.95}]
     via2 $x [expr {$top + 0.4}] [expr {$top + 0.9}]
     bar $name [far $name [expr {$x - 0.2}] [expr {$x + 0.2}]] [expr {$top + 0.35}] [expr {$top + 0.95}]
-}
-
-# Metal1 of a 0.15 um wide finger drawn by the generator's own pins: the
-# source joins the ring, the drain grows to the minimum area.
-proc draw::narrow_pads {device} {
-    set c [dict get $device centre]
-    set source [lindex [dict get $device sources] 0]
-    set drain [lindex [dict get $device drains] 0]
-    rect m1 [dict get $device ringx] [expr {$c - 0.105}] $source [expr {$c + 0.105}]
-    rect m1 [expr {$drain - 0.15}] [expr {$c - 0.14}] [expr {$drain + 0.2}] [expr {$c + 0.14}]
 }
 
 # Source of a single finger joined to its guard ring on Metal2, unless

@@ -1,9 +1,6 @@
 # ============================================================================
-# lna.tcl    Three gain stages with their common-centroid input group
+# lna.tcl    Three gain stages around one common-centroid group
 # ============================================================================
-#
-# Sourced into a Magic session started with the kit's magicrc, it draws the
-# cell lna and leaves it loaded.
 
 if {![namespace exists draw]} {
     source [file join [file dirname [info script]] draw.tcl]
@@ -11,143 +8,235 @@ if {![namespace exists draw]} {
 
 namespace eval lna {
     variable rail 6.0
+
+    # Common-centroid group: M1 (A), M2 (B) and M3 (C), each split into two
+    # halves, placed A B C C B A in one ring. Every half sits between two
+    # dummy fingers in its own diffusion, with its sources on both ends.
+    #   part  device  w      nf  gate  drain  source
+    variable group {
+        A     m1      6.25   8   X     Y      VSS
+        B     m2      12.25  8   X     OUTN   VSS
+        C     m3      6.0    8   Y     OUTP   SRC
+    }
+    variable order {A B C C B A}
+
+    # Column I1, bottom up: replica reference and its amplifier
+    #   name   type  w     l      nf  gate  drain  source  ring
+    variable reference {
+        mref   nmos  5     0.2    4   VGN   VGN    VSS     ring
+        mbeta  nmos  5     0.2    16  VGN   NB     NRS     VSS
+        rs     rppd  8     6.65   1   -     NRS    VSS     foot
+        moa    nmos  5     0.5    2   NB    NO1    NT      VSS
+        mob    nmos  5     0.5    2   VGN   VGP    NT      VSS
+        mpa    pmos  4     0.2    6   VGP   VGN    VDD     ring
+        mpb    pmos  4     0.2    6   VGP   NB     VDD     ring
+        moc    pmos  4     0.5    1   NO1   NO1    VDD     ring
+        mod    pmos  4     0.5    1   NO1   VGP    VDD     ring
+    }
+
+    # Column I2, bottom up: start-up, enable, detector and RZ. Single
+    # fingers are mirrored, with drain and gate bars on the right.
+    variable startup {
+        mpull  nmos  0.15  40     1   ENV   SU     VSS     -
+        mdl    pmos  0.15  20     1   ENB   DET    VDD     -
+        mot    nmos  4     0.2    1   VGN   NT     VSS     -
+        msense pmos  0.3   0.5    1   VGP   SU     VDD     -
+        msu    pmos  1     0.13   1   SU    VGN    VDD     -
+        mensu  pmos  0.3   0.13   1   ENV   SU     VDD     -
+        menp   pmos  1     0.13   1   ENV   VGP    VDD     -
+        menn   nmos  1     0.13   1   ENB   VGN    VSS     -
+        menx   nmos  2     0.13   1   ENB   X      VSS     -
+        mdet   nmos  0.5   0.2    1   X     DET    VSS     -
+        mdoff  nmos  0.3   0.13   1   ENB   DET    VSS     -
+        mdinp  pmos  0.5   0.13   1   DET   DETB   VDD     -
+        mdinn  nmos  0.3   0.13   1   DET   DETB   VSS     -
+        menbp  pmos  0.5   0.13   1   ENV   ENB    VDD     -
+        menbn  nmos  0.3   0.13   1   ENV   ENB    VSS     -
+        rz     rppd  2     7.7    1   -     VZ     VGP     VSS
+    }
+
+    # Column I3, bottom up: MP1, MBOOST and the feedback and bias resistors
+    variable input {
+        mp1    pmos  4     0.2    30  GP1   Y      VDD     ring
+        mboost pmos  3     0.13   2   DETB  Y      VDD     ring
+        rf     rppd  4     3.19   1   -     Y      X       VSS
+        rb     rppd  0.5   26.65  1   -     VGP    GP1     VSS
+    }
+
+    # Column S, bottom up: degeneration, loads and the stages' enables.
+    # Rails run on field F5, the other nets on field F4.
+    variable loads {
+        rdeg   rppd  10    0.88   1   -     VSS    SRC     VSS
+        rl3    rppd  8     2.14   1   -     VDD    OUTP    VSS
+        rl2    rppd  10    3.3    1   -     VDD    OUTN    VSS
+        menin3 nmos  1     0.13   1   ENB3  Y      VSS     -
+        menbn3 nmos  0.3   0.13   1   ENV   ENB3   VSS     -
+        menbp3 pmos  0.5   0.13   1   ENV   ENB3   VDD     -
+        menin2 nmos  1     0.13   1   ENB2  X      VSS     -
+        menbn2 nmos  0.3   0.13   1   ENV   ENB2   VSS     -
+        menbp2 pmos  0.5   0.13   1   ENV   ENB2   VDD     -
+    }
+
+    # Capacitors, with the trunks of their top and bottom plates. Each
+    # place is a column and a height: I1 at its foot, GROUP over the group,
+    # S over column S.
+    #   name    size  column  x     y      top     bottom
+    variable capacitors {
+        ccomp1  25.5  I1      1.0   10.0   VZ.2    VDD.2
+        ccomp2  25.5  I1      1.0   38.7   VZ.2    VDD.2
+        cc      26.0  GROUP   0.5   0.0    X.3     GP1.3
+        cdeg1   25.5  GROUP   29.7  0.0    SRC.4   VSS.5
+        cdeg2   25.5  GROUP   0.5   29.2   SRC.4   VSS.5
+        clag    10.5  S       -0.5  0.0    OUTN.4  VSS.5
+    }
+}
+
+# ---------------------------------------------------------------- columns
+# Draw the rows of TABLE upwards from Y at X, with signal nets on trunks of
+# field SIGNAL and rails on field RAILS, and return the height above them.
+
+proc lna::column {table x y signal rails {mirror 1}} {
+    foreach {name type w l nf gatenet drain source ring} $table {
+        foreach var {gatenet drain source ring} {
+            set net [set $var]
+            if {$net in {- ring foot}} {continue}
+            set $var $net.[expr {$net in {VDD VSS} ? $rails : $signal}]
+        }
+        if {$type eq "rppd"} {
+            set device [draw::resistor $name $w $l $x $y $source $drain $ring [expr {$w >= 4}]]
+        } elseif {$ring eq "-"} {
+            lassign [draw::single $name $type $w $l $x $y $drain $gatenet $source $mirror] device y
+            continue
+        } else {
+            set split [expr {$name in {mp1 mboost}}]
+            set device [draw::row $name $type $w $l $nf $x $y $gatenet $drain $source $ring {0.3 auto} split $split]
+        }
+        set y [expr {[lindex [dict get $device box] 3] + 1.2}]
+    }
+    return $y
 }
 
 # ---------------------------------------------------------------- group
-# D A B C C B A D: M1 halves (A), M2 halves (B) and M3 halves (C) with one
-# dummy at each end, all centred on one line. Each half carries its drain
-# bar in the upper half of the fingers and its source bar in the lower
-# half. Metal4 stubs rise to the tracks above the row or fall to SRC and
-# the VSS rail below it. Returns the right end of the row and the middle
-# of the gap after the first B.
-#
-# The M1 and M3 halves are split devices, which cuts the drain to source
-# coupling at Y and OUTP. The M2 halves keep full Metal2 on every finger,
-# because the load this leaves on OUTN delays OUTN about as much as the
-# rest of the wiring at Y and OUTP delays OUTP. Splitting them too widens
-# the phase error by about 1.2 deg.
+# Each island is a dummy finger, a half and a dummy finger in one diffusion,
+# sharing the half's end columns. Even columns carry the source and its
+# Metal2 in the lower half of the fingers, odd columns the drain and its
+# Metal2 in the upper half. Returns the right end of the row, the middle of
+# the gap after the first B and the ring's lower side.
 
 proc lna::group {x0 centre tracks src} {
-    set parts {
-        D  5.0  2 {}    {}    {}
-        A  5.0 10 X     Y     VSS
-        B  4.9 20 X     OUTN  VSS
-        C  6.0  8 Y     OUTP  SRC
-    }
-    set order {D A B C C B A D}
-    set gap 0.6
+    variable group
+    variable order
+    variable rail
+    set pitch 0.58
+    set gap 1.0
     set x $x0
     set index 0
+    set gaps {}
     foreach part $order {
-        set k [lsearch -exact $parts $part]
-        lassign [lrange $parts [expr {$k + 1}] [expr {$k + 5}]] w nf gatenet drainnet sourcenet
-        set mirror [expr {$index >= 4}]
-        set name [string tolower "m$part$index"]
-        set y [expr {$centre - ($w + 2.1) / 2.0}]
-        set device [draw::mos $name nmos $w 0.2 $nf $x $y mirror $mirror split [expr {$part in {A C}}]]
-        if {abs([dict get $device centre] - $centre) > 0.006} {
-            error "$name centred at [dict get $device centre], not $centre"
+        set k [lsearch -exact $group $part]
+        lassign [lrange $group [expr {$k + 1}] [expr {$k + 6}]] device w nf gatenet drainnet sourcenet
+        set name $device[expr {$index < 3 ? "a" : "b"}]
+        set half [draw::mos $name nmos $w 0.2 $nf [expr {$x + (1 + $nf / 2.0) * $pitch}] $centre \
+            centred 1 guard 0 split -1 botc 0]
+        foreach {side at mirror} [list l 0.5 1 r [expr {$nf + 1.5}] 0] {
+            set dummy [draw::mos $name$side nmos $w 0.2 1 [expr {$x + $at * $pitch}] $centre \
+                centred 1 guard 0 split -1 topc 0 mirror $mirror]
+            dummy $dummy $sourcenet [expr {$x + ($side eq "l" ? 0 : $nf + 2) * $pitch}]
         }
-        lassign [dict get $device box] bx1 by1 bx2 by2
-        if {$part eq "D"} {
-            dummy $device
-        } else {
-            half $device $gatenet $drainnet $sourcenet $tracks $src $mirror
-        }
-        if {$index == 2} {set between [expr {$bx2 + $gap / 2.0}]}
-        set x [expr {$bx2 + $gap}]
+        island $half $gatenet $drainnet $sourcenet $tracks $src [expr {$index >= 3}]
+        set x [expr {$x + ($nf + 2) * $pitch + $gap}]
+        lappend gaps [expr {$x - $gap / 2.0}]
         incr index
     }
-    return [list [expr {$x - $gap}] $between]
-}
+    set right [expr {$x - $gap}]
 
-# Track heights by net
-proc lna::track {tracks net} {
-    return [dict get $tracks $net]
+    # one ring around the row, tied to the rail between islands
+    set low $centre
+    set high $centre
+    foreach part [lsort -unique $order] {
+        set k [lsearch -exact $group $part]
+        set w [lindex $group [expr {$k + 2}]]
+        set low [expr {min($low, $centre - $w / 2.0 - 1.0)}]
+        set high [expr {max($high, $centre + $w / 2.0 + 1.0)}]
+    }
+    set low [expr {$low - 0.55}]
+    set high [expr {$high + 0.55}]
+    draw::ring [expr {$x0 - 1.0}] $low [expr {$right + 1.0}] $high
+    foreach at [list [expr {$x0 - 0.5}] {*}[lrange $gaps 0 end-1] [expr {$right + 0.5}]] {
+        draw::via2 $at [expr {$low - 0.1}] [expr {$low + 0.1}]
+        draw::wire VSS m3 [expr {$at - 0.3}] [expr {$low - 0.25}] [expr {$at + 0.3}] [expr {$low + 0.25}]
+        stub VSS $at [expr {$low - 0.25}] [expr {$low + 0.25}] [expr {$rail - 0.5}] $rail 0.3
+    }
+    return [list $right [lindex $gaps 1] $low $high]
 }
 
 # Via3 on a bar at X and a Metal4 stub from it to the heights Y1 to Y2
-proc lna::stub {net x bar1 bar2 y1 y2} {
-    draw::wire $net via3 [expr {$x - 0.3}] $bar1 [expr {$x + 0.3}] $bar2
-    draw::wire $net m4 [expr {$x - 0.5}] [expr {min($bar1, $y1)}] [expr {$x + 0.5}] [expr {max($bar2, $y2)}]
+proc lna::stub {net x bar1 bar2 y1 y2 {half 0.5}} {
+    draw::wire $net via3 [expr {$x - $half + 0.2}] $bar1 [expr {$x + $half - 0.2}] $bar2
+    draw::wire $net m4 [expr {$x - $half}] [expr {min($bar1, $y1)}] [expr {$x + $half}] [expr {max($bar2, $y2)}]
 }
 
-proc lna::half {device gatenet drainnet sourcenet tracks src mirror} {
+# Stub to a track, with its Via3 there
+proc lna::rise {net x bar1 bar2 track} {
+    lassign $track t1 t2
+    stub $net $x $bar1 $bar2 $t1 $t2
+    draw::wire $net via3 [expr {$x - 0.3}] $t1 [expr {$x + 0.3}] $t2
+}
+
+proc lna::island {device gatenet drainnet sourcenet tracks src mirror} {
     variable rail
     set c [dict get $device centre]
-    set half [dict get $device half]
+    set top [expr {$c + [dict get $device half] - 0.2}]
     set g [dict get $device gate]
     set fingers [dict get $device fingers]
-    set drains [dict get $device drains]
-    set sources [dict get $device sources]
+    set drains [dict get $device sources]
+    set sources [dict get $device drains]
     lassign [dict get $device box] bx1 - bx2 -
     set width [expr {$bx2 - $bx1}]
-    set sign [expr {$mirror ? -1.0 : 1.0}]
     set ox [dict get $device ox]
+    set sign [expr {$mirror ? -1.0 : 1.0}]
 
-    # gate bar on every finger
+    # gate, drain and source bars
     foreach x $fingers {draw::via2 $x [expr {$g - 0.145}] [expr {$g + 0.145}]}
-    set gx1 [expr {[tcl::mathfunc::min {*}$fingers] - 0.15}]
-    set gx2 [expr {[tcl::mathfunc::max {*}$fingers] + 0.15}]
-    draw::wire $gatenet m3 $gx1 [expr {$g - 0.25}] $gx2 [expr {$g + 0.25}]
-
-    # drain and source bars
-    set top [expr {$c + $half - 0.2}]
+    draw::wire $gatenet m3 [expr {[tcl::mathfunc::min {*}$fingers] - 0.15}] [expr {$g - 0.25}] \
+        [expr {[tcl::mathfunc::max {*}$fingers] + 0.15}] [expr {$g + 0.25}]
     foreach x $drains {draw::via2 $x [expr {$c + 0.4}] [expr {$top - 0.1}]}
     draw::wire $drainnet m3 [expr {[tcl::mathfunc::min {*}$drains] - 0.11}] [expr {$c + 0.3}] \
         [expr {[tcl::mathfunc::max {*}$drains] + 0.11}] $top
-    set xs $sources
-    if {$sourcenet eq "VSS"} {lappend xs [dict get $device ringx]}
-    foreach x $xs {draw::via2 $x [expr {2.0 * $c - $top + 0.1}] [expr {$c - 0.4}]}
-    draw::wire $sourcenet m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.11}] [expr {2.0 * $c - $top}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.11}] [expr {$c - 0.3}]
+    foreach x $sources {draw::via2 $x [expr {2.0 * $c - $top + 0.1}] [expr {$c - 0.4}]}
+    draw::wire $sourcenet m3 [expr {[tcl::mathfunc::min {*}$sources] - 0.11}] [expr {2.0 * $c - $top}] \
+        [expr {[tcl::mathfunc::max {*}$sources] + 0.11}] [expr {$c - 0.3}]
 
-    # stubs: gate and two drains up, three sources down
-    set xg [expr {$ox - $sign * 0.2 * $width}]
-    lassign [track $tracks $gatenet] t1 t2
-    stub $gatenet $xg [expr {$g - 0.25}] [expr {$g + 0.25}] $t1 $t2
-    draw::wire $gatenet via3 [expr {$xg - 0.3}] $t1 [expr {$xg + 0.3}] $t2
-    lassign [track $tracks $drainnet] t1 t2
-    foreach share {0.1 0.3} {
-        set xd [expr {$ox + $sign * $share * $width}]
-        stub $drainnet $xd [expr {$c + 0.3}] $top $t1 $t2
-        draw::wire $drainnet via3 [expr {$xd - 0.3}] $t1 [expr {$xd + 0.3}] $t2
+    # gate and two drain stubs up, three source stubs down
+    rise $gatenet [expr {$ox - $sign * 0.3 * $width}] [expr {$g - 0.25}] [expr {$g + 0.25}] \
+        [dict get $tracks $gatenet]
+    foreach share {0.0 0.3} {
+        rise $drainnet [expr {$ox + $sign * $share * $width}] [expr {$c + 0.3}] $top [dict get $tracks $drainnet]
     }
-    if {$sourcenet eq "VSS"} {
-        foreach share {-0.3 0.0 0.3} {
-            stub VSS [expr {$ox + $share * $width}] [expr {2.0 * $c - $top}] [expr {$c - 0.3}] [expr {$rail - 0.5}] $rail
+    foreach share {-0.3 0.0 0.3} {
+        set x [expr {$ox + $share * $width}]
+        if {$sourcenet eq "VSS"} {
+            stub VSS $x [expr {2.0 * $c - $top}] [expr {$c - 0.3}] [expr {$rail - 0.5}] $rail
+        } else {
+            rise $sourcenet $x [expr {2.0 * $c - $top}] [expr {$c - 0.3}] $src
         }
-    } else {
-        lassign $src s1 s2
-        foreach share {-0.2 0.0 0.2} {
-            set xs [expr {$ox + $share * $width}]
-            stub $sourcenet $xs [expr {2.0 * $c - $top}] [expr {$c - 0.3}] $s1 $s2
-            draw::wire $sourcenet via3 [expr {$xs - 0.3}] $s1 [expr {$xs + 0.3}] $s2
-        }
-        # guard ring of the degenerated half straight down to the rail
-        set y [dict get $device gatelow]
-        set rx [dict get $device ringx]
-        draw::via2 $rx [expr {$y - 0.145}] [expr {$y + 0.145}]
-        draw::wire VSS m3 [expr {$rx - 0.4}] [expr {$y - 0.25}] [expr {$rx + 0.4}] [expr {$y + 0.25}]
-        stub VSS $rx [expr {$y - 0.25}] [expr {$y + 0.25}] [expr {$rail - 0.5}] $rail
     }
 }
 
-# Dummy: gate, drain, source and ring on one Metal3 plate, down to the rail
-proc lna::dummy {device} {
-    variable rail
+# Dummy finger, with gate contacts only below: its gate and outer column
+# join the half's source bar on a Metal3 plate. The outer column is odd,
+# so its Metal2 lies in the upper half.
+proc lna::dummy {device net outer} {
     set c [dict get $device centre]
-    set half [dict get $device half]
-    set g [dict get $device gate]
-    set fingers [dict get $device fingers]
-    set columns [concat [dict get $device drains] [dict get $device sources] [list [dict get $device ringx]]]
-    foreach x $fingers {draw::via2 $x [expr {$g - 0.145}] [expr {$g + 0.145}]}
-    foreach x $columns {draw::via2 $x [expr {$c - $half + 0.2}] [expr {$c + $half - 0.2}]}
-    set x1 [expr {[tcl::mathfunc::min {*}$columns] - 0.11}]
-    set x2 [expr {[tcl::mathfunc::max {*}$columns] + 0.11}]
-    draw::wire VSS m3 $x1 [expr {$c - $half + 0.1}] $x2 [expr {$g + 0.25}]
-    set ox [dict get $device ox]
-    stub VSS $ox [expr {$c - $half + 0.1}] [expr {$g + 0.25}] [expr {$rail - 0.5}] $rail
+    set x [lindex [dict get $device fingers] 0]
+    set low [dict get $device gatelow]
+    set top [expr {$c + [dict get $device half] - 0.2}]
+    draw::rect m2 [expr {$x - 0.1}] [expr {$low - 0.645}] [expr {$x + 0.1}] [expr {$low + 0.145}]
+    draw::via2 $x [expr {$low - 0.55}] [expr {$low - 0.05}]
+    draw::via2 $outer [expr {$c + 0.4}] [expr {$top - 0.1}]
+    set shared [expr {2.0 * $x - $outer}]
+    draw::wire $net m3 [expr {min($outer, $shared) - 0.11}] [expr {$low - 0.6}] \
+        [expr {max($outer, $shared) + 0.11}] $top
 }
 
 # Metal3 to Metal5 to TopMetal1 at X on a track, and TopMetal1 down to the
@@ -161,8 +250,6 @@ proc lna::exit {net x y1 y2} {
     draw::wire $net m6 [expr {$x - 1.0}] 0.0 [expr {$x + 1.0}] [expr {$y2 + 0.8}]
 }
 
-# ---------------------------------------------------------------- rails
-
 proc lna::rail {net y1 y2 width} {
     draw::wire $net m3 0 $y1 $width $y2
     draw::wire $net m5 0 $y1 $width $y2
@@ -170,10 +257,23 @@ proc lna::rail {net y1 y2 width} {
     draw::wire $net via4 0.3 [expr {$y1 + 0.3}] [expr {$width - 0.3}] [expr {$y2 - 0.3}]
 }
 
+proc lna::trunks {x names {pitch 0.8}} {
+    foreach {name width} $names {
+        draw::trunk $name $x [expr {$x + $width}] [lindex [split $name .] 0]
+        set x [expr {$x + $width + $pitch}]
+    }
+    return $x
+}
+
 # ---------------------------------------------------------------- the cell
 
 proc lna::draw {} {
     variable rail
+    variable reference
+    variable startup
+    variable input
+    variable loads
+    variable capacitors
     draw::start lna
 
     # ------------------------------------------------------------ fields
@@ -182,230 +282,61 @@ proc lna::draw {} {
     # field F3, the group, field F4, column S (stage loads and enables),
     # field F5, from left to right.
     set i1 2.0
+    set x [trunks 14.5 {VGN.1 0.6 NB.1 0.6 NRS.1 0.6 NT.1 0.6 NO1.1 0.6 VGP.1 0.6}]
+    set i2 [expr {[trunks $x {VSS.1 2.0 VDD.1 2.0 VSS.2 2.0 VDD.2 2.0}] + 0.2}]
 
-    # F1: column I1 signals and rails, then the source rails of I2
-    set x 14.5
-    foreach name {VGN NB NRS NT NO1 VGP} {
-        draw::trunk $name.1 $x [expr {$x + 0.6}] $name
-        set x [expr {$x + 1.4}]
-    }
-    foreach name {VSS.1 VDD.1 VSS.2 VDD.2} {
-        draw::trunk $name $x [expr {$x + 2.0}] [lindex [split $name .] 0]
-        set x [expr {$x + 2.8}]
-    }
-    set i2 [expr {$x + 0.2}]
-
-    # F2: column I2 drains and gates. MPULL and MDL, at the foot of the
-    # column, reach on under the field and under column I3.
-    set x [expr {$i2 + 5.0}]
-    foreach name {NT VGN VGP VZ SU ENV ENB DET DETB X} {
-        draw::trunk $name.2 $x [expr {$x + 0.6}] $name
-        set x [expr {$x + 1.3}]
-    }
+    # MPULL and MDL, at the foot of column I2, reach on under F2 and I3.
+    set x [trunks [expr {$i2 + 5.0}] {NT.2 0.6 VGN.2 0.6 VGP.2 0.6 VZ.2 0.6 SU.2 0.6 \
+        ENV.2 0.6 ENB.2 0.6 DET.2 0.6 DETB.2 0.6 X.2 0.6} 0.7]
     set i3 [expr {$x + 0.8}]
-
-    # F3: column I3 and the left ends of the X and Y tracks, right of MP1
-    set x [expr {$i3 + 19.9 + 0.9}]
-    foreach {name width} {VDD 2.0 VSS 1.2 GP1 0.6 VGP 0.6 DETB 0.6 X 1.0 Y 1.0} {
-        draw::trunk $name.3 $x [expr {$x + $width}] $name
-        set x [expr {$x + $width + 0.8}]
-    }
-    set gx [expr {$x + 0.6}]
+    set x [trunks [expr {$i3 + 19.9 + 0.9}] {VDD.3 2.0 VSS.3 1.2 GP1.3 0.6 VGP.3 0.6 DETB.3 0.6 X.3 1.0 Y.3 1.0}]
+    set gx [expr {$x + 1.6}]
 
     # ------------------------------------------------------------ group
-    set centre 12.05
-    set tracks [dict create X {17.0 18.0} Y {18.6 19.8} OUTN {20.4 21.8} OUTP {22.4 23.8}]
+    set centre 16.0
+    set tracks {}
+    foreach {name y1 y2} {X 7.2 8.2 Y 8.8 10.0 OUTN 10.6 12.0 OUTP 12.6 14.0} {
+        dict set tracks $name [list [expr {$centre + $y1}] [expr {$centre + $y2}]]
+    }
     set src {6.6 7.6}
     lassign [group $gx $centre $tracks $src] gend between
     set middle [expr {($gx + $gend) / 2.0}]
     set bc [expr {$middle - $between}]
 
-    # F4: right ends of the tracks and column S drains and gates
-    set x [expr {$gend + 1.4}]
-    foreach {name width} {X 1.0 Y 1.2 OUTN 1.4 OUTP 1.4 SRC 1.2 ENV 0.6 ENB2 0.6 ENB3 0.6} {
-        draw::trunk $name.4 $x [expr {$x + $width}] $name
-        set x [expr {$x + $width + 0.8}]
-    }
+    # F4 clears the capacitors over the group.
+    set capy [expr {[lindex [dict get $tracks OUTP] 1] + 2.7}]
+    set f4 [expr {max($gend, $gx + 56.0) + 1.4}]
+    set x [trunks $f4 {X.4 1.0 Y.4 1.2 OUTN.4 1.4 OUTP.4 1.4 SRC.4 1.2 ENV.4 0.6 ENB2.4 0.6 ENB3.4 0.6}]
     set s [expr {$x + 1.2}]
 
     # tracks: X and Y reach both fields, OUTN and OUTP the right one
-    draw::bar X.3 $gx {*}[track $tracks X]
-    draw::bar X.4 $gx {*}[track $tracks X]
-    draw::bar Y.3 $gx {*}[track $tracks Y]
-    draw::bar Y.4 $gx {*}[track $tracks Y]
-    draw::bar OUTN.4 $gx {*}[track $tracks OUTN]
-    draw::bar OUTP.4 $gx {*}[track $tracks OUTP]
+    foreach name {X.3 X.4 Y.3 Y.4 OUTN.4 OUTP.4} {
+        draw::bar $name $gx {*}[dict get $tracks [lindex [split $name .] 0]]
+    }
     draw::bar SRC.4 $gx {*}$src
 
-    # ------------------------------------------------------------ column I1
-    set y 8.5
-    set d [draw::mos mref nmos 5 0.2 4 $i1 $y]
-    set c [dict get $d centre]
-    set h [expr {[dict get $d half] - 0.2}]
-    draw::gate $d VGN.1
-    draw::columns $d drains VGN.1 [expr {$c + 0.3}] [expr {$c + $h}]
-    draw::columns $d sources VSS.1 [expr {$c - $h}] [expr {$c - 0.3}] 1
-    set y [expr {[lindex [dict get $d box] 3] + 1.2}]
-
-    set d [draw::mos mbeta nmos 5 0.2 16 $i1 $y]
-    set c [dict get $d centre]
-    draw::gate $d VGN.1
-    draw::columns $d drains NB.1 [expr {$c + 0.3}] [expr {$c + $h}]
-    draw::columns $d sources NRS.1 [expr {$c - $h}] [expr {$c - 0.3}]
-    draw::ring_side $d VSS.1
-    set y [expr {[lindex [dict get $d box] 3] + 1.2}]
-
-    set r [draw::rppd rs 8 6.65 $i1 $y]
-    draw::head $r head NRS.1
-    draw::head $r foot VSS.1 1
-    set y [expr {[lindex [dict get $r box] 3] + 1.2}]
-
-    foreach {name drain gatenet} {moa NO1 NB mob VGP VGN} {
-        set d [draw::mos $name nmos 5 0.5 2 $i1 $y]
-        set c [dict get $d centre]
-        set h [expr {[dict get $d half] - 0.2}]
-        draw::gate $d $gatenet.1
-        draw::columns $d drains $drain.1 [expr {$c + 0.3}] [expr {$c + $h}]
-        draw::columns $d sources NT.1 [expr {$c - $h}] [expr {$c - 0.3}]
-        draw::ring_side $d VSS.1
-        set y [expr {[lindex [dict get $d box] 3] + 1.2}]
-    }
-
-    foreach {name drain nf} {mpa VGN 6 mpb NB 6} {
-        set d [draw::mos $name pmos 4 0.2 $nf $i1 $y]
-        set c [dict get $d centre]
-        set h [expr {[dict get $d half] - 0.2}]
-        draw::gate $d VGP.1
-        draw::columns $d drains $drain.1 [expr {$c + 0.3}] [expr {$c + $h}]
-        draw::columns $d sources VDD.1 [expr {$c - $h}] [expr {$c - 0.3}] 1
-        set y [expr {[lindex [dict get $d box] 3] + 1.2}]
-    }
-
-    foreach {name drain} {moc NO1 mod VGP} {
-        set d [draw::mos $name pmos 4 0.5 1 $i1 $y]
-        set c [dict get $d centre]
-        set h [expr {[dict get $d half] - 0.2}]
-        draw::gate_pads $d
-        draw::gate $d NO1.1
-        draw::columns $d drains $drain.1 [expr {$c + 0.3}] [expr {$c + $h}]
-        draw::columns $d sources VDD.1 [expr {$c - $h}] [expr {$c - 0.3}] 1
-        set y [expr {[lindex [dict get $d box] 3] + 1.2}]
-    }
-
-    set tops [list $y]
-
-    # ------------------------------------------------------------ column I2
-    # mirrored single fingers: drain and gate bars right, source bar left
-    set y 8.5
-    foreach {name type w l drain gatenet source} {
-        mpull  nmos 0.15 40   SU   ENV  VSS
-        mdl    pmos 0.15 20   DET  ENB  VDD
-        mot    nmos 4    0.2  NT   VGN  VSS
-        msense pmos 0.3  0.5  SU   VGP  VDD
-        msu    pmos 1    0.13 VGN  SU   VDD
-        mensu  pmos 0.3  0.13 SU   ENV  VDD
-        menp   pmos 1    0.13 VGP  ENV  VDD
-        menn   nmos 1    0.13 VGN  ENB  VSS
-        menx   nmos 2    0.13 X    ENB  VSS
-        mdet   nmos 0.5  0.2  DET  X    VSS
-        mdoff  nmos 0.3  0.13 DET  ENB  VSS
-        mdinp  pmos 0.5  0.13 DETB DET  VDD
-        mdinn  nmos 0.3  0.13 DETB DET  VSS
-        menbp  pmos 0.5  0.13 ENB  ENV  VDD
-        menbn  nmos 0.3  0.13 ENB  ENV  VSS
-    } {
-        lassign [draw::single $name $type $w $l $i2 $y $drain.2 $gatenet.2 $source.2] d y
-    }
-    set r [draw::rppd rz 2 7.7 $i2 $y]
-    draw::head $r head VZ.2
-    draw::head $r foot VGP.2
-    draw::resistor_ring $r VSS.2
-    set y [expr {[lindex [dict get $r box] 3] + 1.2}]
-    lappend tops $y
-
-    # ------------------------------------------------------------ column I3
-    set y 25.5
-    foreach {name w l nf gatenet} {mp1 4 0.2 30 GP1.3 mboost 3 0.13 2 DETB.3} {
-        set d [draw::mos $name pmos $w $l $nf $i3 $y split 1]
-        set c [dict get $d centre]
-        set h [expr {[dict get $d half] - 0.2}]
-        draw::gate $d $gatenet
-        draw::columns $d drains Y.3 [expr {$c + 0.3}] [expr {$c + $h}]
-        draw::columns $d sources VDD.3 [expr {$c - $h}] [expr {$c - 0.3}] 1
-        set y [expr {[lindex [dict get $d box] 3] + 1.2}]
-    }
-
-    set r [draw::rppd rf 4 3.19 $i3 $y]
-    draw::head $r head Y.3 0 1
-    draw::head $r foot X.3 0 1
-    draw::resistor_ring $r VSS.3
-    set y [expr {[lindex [dict get $r box] 3] + 1.2}]
-
-    set r [draw::rppd rb 0.5 26.65 $i3 $y]
-    draw::head $r head VGP.3
-    draw::head $r foot GP1.3
-    draw::resistor_ring $r VSS.3
-    set y [expr {[lindex [dict get $r box] 3] + 1.2}]
-    lappend tops $y
-
-    # ------------------------------------------------------------ column S
-    # rails on the right in F5, signals on the left in F4
+    # ------------------------------------------------------------ columns
     set right [expr {$s + 12.6}]
     draw::trunk VDD.5 $right [expr {$right + 3.0}] VDD
     draw::trunk VSS.5 [expr {$right + 3.8}] [expr {$right + 6.8}] VSS
     set width [expr {$right + 8.8}]
 
-    set y 25.5
-    foreach {name w l low high} {rdeg 10 0.88 SRC VSS rl3 8 2.14 OUTP VDD rl2 10 3.3 OUTN VDD} {
-        set r [draw::rppd $name $w $l $s $y]
-        draw::head $r foot $low.4 0 1
-        draw::head $r head $high.5 0 1
-        draw::resistor_ring $r VSS.5
-        set y [expr {[lindex [dict get $r box] 3] + 1.2}]
-    }
-    foreach {name type w l drain gatenet source} {
-        menin3 nmos 1   0.13 Y    ENB3 VSS
-        menbn3 nmos 0.3 0.13 ENB3 ENV  VSS
-        menbp3 pmos 0.5 0.13 ENB3 ENV  VDD
-        menin2 nmos 1   0.13 X    ENB2 VSS
-        menbn2 nmos 0.3 0.13 ENB2 ENV  VSS
-        menbp2 pmos 0.5 0.13 ENB2 ENV  VDD
-    } {
-        lassign [draw::single $name $type $w $l $s $y $drain.4 $gatenet.4 $source.5 0] d y
-    }
-    lappend tops $y
+    set tops [list [column $reference $i1 8.5 1 1] [column $startup $i2 8.5 2 2] \
+        [column $input $i3 25.5 3 3] [column $loads $s 25.5 4 5 0]]
 
     # ------------------------------------------------------------ capacitors
-    # CCOMP1 and CCOMP2 sit over column I1 and field F1, CC, CDEG1 and
-    # CDEG2 above the group, and CLAG above column S. Every plate leaves
-    # sideways to a trunk beside it.
-    set caps {}
-    set cx [expr {$gx + 0.5}]
-    set cy [expr {[lindex $tops end] + 1.0}]
-    foreach {name size x y topnet bottomnet} [list \
-            ccomp1 25.5 [expr {$i1 + 1.0}]  10.0 VZ   VDD \
-            ccomp2 25.5 [expr {$i1 + 1.0}]  38.7 VZ   VDD \
-            cc     26.0 $cx                 26.5 X    GP1 \
-            cdeg1  25.5 [expr {$cx + 29.2}] 26.5 SRC  VSS \
-            cdeg2  25.5 $cx                 55.7 SRC  VSS \
-            clag   10.5 [expr {$s - 0.5}]   $cy  OUTN VSS] {
-        dict set caps $name [draw::cap $name $size $size $x $y $topnet $bottomnet]
-    }
-    foreach {name top bottom} {
-        ccomp1 VZ.2   VDD.2
-        ccomp2 VZ.2   VDD.2
-        cc     X.3    GP1.3
-        cdeg1  SRC.4  VSS.5
-        cdeg2  SRC.4  VSS.5
-        clag   OUTN.4 VSS.5
-    } {
-        set cap [dict get $caps $name]
+    # Every plate leaves sideways to a trunk beside it.
+    set origins [dict create I1 [list $i1 0.0] GROUP [list $gx $capy] S [list $s [lindex $tops 3]]]
+    foreach {name size column dx dy top bottom} $capacitors {
+        lassign [dict get $origins $column] x0 y0
+        set cap [draw::cap $name $size $size [expr {$x0 + $dx}] [expr {$y0 + $dy + ($column eq "S")}] \
+            [lindex [split $top .] 0] [lindex [split $bottom .] 0]]
         set y [expr {[dict get $cap y1] + 3.0}]
         draw::cap_top_side $cap $top $y [expr {$y + 2.0}]
         set y [expr {[dict get $cap y2] - 5.0}]
         draw::cap_bottom_side $cap $bottom $y [expr {$y + 2.0}]
+        lappend tops [expr {[dict get $cap y2] + 1.0}]
     }
-    foreach cap [dict values $caps] {lappend tops [expr {[dict get $cap y2] + 1.0}]}
 
     # ------------------------------------------------------------ straps
     # Metal5 lanes above the devices and capacitors, 2 um each
@@ -436,9 +367,9 @@ proc lna::draw {} {
     # ------------------------------------------------------------ ports
     # RFIN leaves at the group's centre, OUTN and OUTP at the gaps between
     # the B and C halves, all on TopMetal1 down to the lower edge.
-    exit X $middle {*}[track $tracks X]
-    exit OUTN [expr {$middle - $bc}] {*}[track $tracks OUTN]
-    exit OUTP [expr {$middle + $bc}] {*}[track $tracks OUTP]
+    exit X $middle {*}[dict get $tracks X]
+    exit OUTN [expr {$middle - $bc}] {*}[dict get $tracks OUTN]
+    exit OUTP [expr {$middle + $bc}] {*}[dict get $tracks OUTP]
     draw::check 0.21
 
     draw::port RFIN m6 [expr {$middle - 1.0}] 0.0 [expr {$middle + 1.0}] 2.0 1
@@ -448,7 +379,7 @@ proc lna::draw {} {
     draw::port VSS m5 0.0 0.0 2.0 $rail 5
     lassign [lindex $lane 3] e1 e2
     draw::port ENV m5 0.0 $e1 1.0 $e2 6
-    lassign [track $tracks Y] y1 y2
+    lassign [dict get $tracks Y] y1 y2
     draw::port Y m3 [expr {$middle - 1.0}] $y1 [expr {$middle + 1.0}] $y2 7
 
     select top cell
