@@ -14,8 +14,8 @@ namespace eval lna {
     # dummy fingers in its own diffusion, with its sources on both ends.
     #   part  device  w      nf  gate  drain  source
     variable group {
-        A     m1      6.25   8   X     Y      VSS
-        B     m2      12.25  8   X     OUTN   VSS
+        A     m1      5.0    10  X     Y      VSS
+        B     m2      4.9    20  X     OUTN   VSS
         C     m3      6.0    8   Y     OUTP   SRC
     }
     variable order {A B C C B A}
