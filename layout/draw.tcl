@@ -621,7 +621,8 @@ proc draw::single {name type w l x y drain gatenet source {mirror 1} {bulk {}}} 
 }
 
 # Bar on one head of a resistor, whose Metal2 grows 0.15 um outwards to
-# the minimum area. A wide head carries a row of Via2 and a 0.9 um bar.
+# the minimum area. A wide head carries a row of Via2 and a 0.9 um bar, or
+# a bar of WIDE um that grows outwards, for a load's current.
 proc draw::head {resistor end name {ring 0} {wide 0}} {
     set y [dict get $resistor $end]
     set x [dict get $resistor ox]
@@ -636,8 +637,11 @@ proc draw::head {resistor end name {ring 0} {wide 0}} {
         via2 [dict get $resistor ringx] [expr {$y - 0.145}] [expr {$y + 0.145}]
         lappend xs [expr {[dict get $resistor ringx] + 0.2}]
     }
-    set half [expr {$wide ? 0.45 : 0.25}]
-    bar $name [far $name [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]] [expr {$y - $half}] [expr {$y + $half}]
+    set inner [expr {$wide ? 0.45 : 0.25}]
+    set outer [expr {$wide > 1 ? $wide - $inner : $inner}]
+    set y1 [expr {$y - $sign * $inner}]
+    set y2 [expr {$y + $sign * $outer}]
+    bar $name [far $name [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]] [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]
 }
 
 # Bar from the guard ring's Metal2 side of a resistor

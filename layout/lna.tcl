@@ -94,6 +94,8 @@ namespace eval lna {
 # ---------------------------------------------------------------- columns
 # Draw the rows of TABLE upwards from Y at X, with signal nets on trunks of
 # field SIGNAL and rails on field RAILS, and return the height above them.
+# Resistors 8 um wide and more carry a stage's current, so their heads get
+# 3 um bars.
 
 proc lna::column {table x y signal rails {mirror 1}} {
     foreach {name type w l nf gatenet drain source ring} $table {
@@ -102,7 +104,12 @@ proc lna::column {table x y signal rails {mirror 1}} {
             if {$net in {- ring foot}} {continue}
             set $var $net.[expr {$net in {VDD VSS} ? $rails : $signal}]
         }
-        if {$type eq "rppd"} {
+        if {$type eq "rppd" && $w >= 8} {
+            set y [expr {$y + 2.1}]
+            set device [draw::resistor $name $w $l $x $y $source $drain $ring 3.0]
+            set y [expr {[lindex [dict get $device box] 3] + 3.3}]
+            continue
+        } elseif {$type eq "rppd"} {
             set device [draw::resistor $name $w $l $x $y $source $drain $ring [expr {$w >= 4}]]
         } elseif {$ring eq "-"} {
             lassign [draw::single $name $type $w $l $x $y $drain $gatenet $source $mirror] device y
@@ -289,13 +296,13 @@ proc lna::draw {} {
     set x [trunks [expr {$i2 + 5.0}] {NT.2 0.6 VGN.2 0.6 VGP.2 0.6 VZ.2 0.6 SU.2 0.6 \
         ENV.2 0.6 ENB.2 0.6 DET.2 0.6 DETB.2 0.6 X.2 0.6} 0.7]
     set i3 [expr {$x + 0.8}]
-    set x [trunks [expr {$i3 + 19.9 + 0.9}] {VDD.3 2.0 VSS.3 1.2 GP1.3 0.6 VGP.3 0.6 DETB.3 0.6 X.3 1.0 Y.3 1.0}]
+    set x [trunks [expr {$i3 + 19.9 + 0.9}] {VDD.3 2.0 VSS.3 1.2 GP1.3 0.6 VGP.3 0.6 DETB.3 0.6 X.3 1.0 Y.3 2.0}]
     set gx [expr {$x + 1.6}]
 
     # ------------------------------------------------------------ group
     set centre 16.0
     set tracks {}
-    foreach {name y1 y2} {X 7.2 8.2 Y 8.8 10.0 OUTN 10.6 12.0 OUTP 12.6 14.0} {
+    foreach {name y1 y2} {X 7.2 8.2 Y 8.8 10.4 OUTN 11.0 14.0 OUTP 14.6 16.0} {
         dict set tracks $name [list [expr {$centre + $y1}] [expr {$centre + $y2}]]
     }
     set src {6.6 7.6}
@@ -306,7 +313,7 @@ proc lna::draw {} {
     # F4 clears the capacitors over the group.
     set capy [expr {[lindex [dict get $tracks OUTP] 1] + 2.7}]
     set f4 [expr {max($gend, $gx + 56.0) + 1.4}]
-    set x [trunks $f4 {X.4 1.0 Y.4 1.2 OUTN.4 1.4 OUTP.4 1.4 SRC.4 1.2 ENV.4 0.6 ENB2.4 0.6 ENB3.4 0.6}]
+    set x [trunks $f4 {X.4 1.0 Y.4 1.2 OUTN.4 3.0 OUTP.4 1.4 SRC.4 1.2 ENV.4 0.6 ENB2.4 0.6 ENB3.4 0.6}]
     set s [expr {$x + 1.2}]
 
     # tracks: X and Y reach both fields, OUTN and OUTP the right one
@@ -317,12 +324,12 @@ proc lna::draw {} {
 
     # ------------------------------------------------------------ columns
     set right [expr {$s + 12.6}]
-    draw::trunk VDD.5 $right [expr {$right + 3.0}] VDD
-    draw::trunk VSS.5 [expr {$right + 3.8}] [expr {$right + 6.8}] VSS
-    set width [expr {$right + 8.8}]
+    draw::trunk VDD.5 $right [expr {$right + 4.0}] VDD
+    draw::trunk VSS.5 [expr {$right + 4.8}] [expr {$right + 7.8}] VSS
+    set width [expr {$right + 9.8}]
 
     set tops [list [column $reference $i1 8.5 1 1] [column $startup $i2 8.5 2 2] \
-        [column $input $i3 25.5 3 3] [column $loads $s 25.5 4 5 0]]
+        [column $input $i3 25.5 3 3] [column $loads $s [expr {$capy - 1.0}] 4 5 0]]
 
     # ------------------------------------------------------------ capacitors
     # Every plate leaves sideways to a trunk beside it.
