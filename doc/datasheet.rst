@@ -225,15 +225,18 @@ is on or every block is off.
 9. Layout
 =========
 
-The core is drawn in Magic and measures 392.6 um by 310.1 um (121,749 um2).
-It passes DRC and LVS in ``signoff run signoff/hokdec_core.toml`` on a fresh
-clone of 1353c99, 2026-12-23. The decap on VDD is placed at the lower left,
+The core is drawn in Magic and measures 392.6 um by 339.0 um (133,070 um2).
+It passes DRC and LVS in ``signoff run signoff/hokdec_core.toml -j 2`` at
+commit 5ffa78c, 2026-12-23. The decap on VDD is placed at the lower left,
 the decap on VSS at the lower right, the gain stages at the upper right and
-the EN receiver at the upper left. The 200 pF bypass is not part of the core.
+the EN receiver at the upper left. VDDQ and VSSQ reach the decaps on 10 um
+of Metal3. M1, M2 and M3 are split into halves placed A B C C B A in one
+substrate ring, each half between two dummy fingers. The 200 pF bypass is
+not part of the core.
 
 .. figure:: layout.png
 
-   The core, drawn from its GDS by ``make layout-png`` on commit 391b59d,
+   The core, drawn from its GDS by ``make layout-png`` on commit 5ffa78c,
    2026-12-23.
 
 10. Known limitations

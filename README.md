@@ -6,7 +6,7 @@ It is a noise-cancelling balun LNA with RC degeneration, and it gives at least
 12 dB of voltage gain from 0.1 to 2.5 GHz behind a real package. Every rail
 reaches the core through a bond wire, and two active decaps damp the 400 MHz
 resonance of the bond-wire loop with the 200 pF on-chip bypass. The core is
-drawn in Magic, 392.6 um by 310.1 um, and every figure below comes from its
+drawn in Magic, 392.6 um by 339.0 um, and every figure below comes from its
 extracted netlist.
 
 ## 1. Block diagram
@@ -71,7 +71,7 @@ The project's own rows follow the locked ones.
 | transient gain at 1 GHz | 12 dB min | 15.04 dB | ss_hot_fastpass | extracted |
 | mismatch yield at 2 GHz, ss_cold | 0.95 min | 1.00 (40 of 40) | ss_cold | extracted |
 | gain of the drawn core (analog configuration) | 12 dB min | 14.07 dB | ss_hot_fastpass | extracted |
-| core area | 200,000 um2 max | 121,750 um2 | | layout |
+| core area | 200,000 um2 max | 133,070 um2 (layout of 5ffa78c) | | layout |
 | model gain error at 1 GHz | 1 dB max | 0.018 dB | ff_cold | model against extracted |
 | median IIP2 (stretch) | +30 dBm | +0.19 dBm, 0 of 40 samples at +30 dBm (missed, gates nothing) | ss_cold | model of extracted |
 | own: amplitude imbalance over the band | 0.5 dB max | 0.68 dB, missed (pending) | ss_hot_fastpass | extracted |
@@ -91,7 +91,8 @@ on the schematic of commit 391b59d, run of 2026-12-23), are in
 `doc/design_review.rst`. The model gives IIP2 +2.8 dBm at tt on the extracted
 core with no mismatch, because the two paths' second-order products differ by
 12.9 dB. Typical figures, the operating points and the
-curves are in the datasheet (`doc/datasheet.rst`).
+curves are in the datasheet (`doc/datasheet.rst`). The core was redrawn
+after that run; the figures of the redrawn core are in Section 6.
 
 Each bench simulates the extracted core. The table below gives its run time
 at one corner on one core (tt), measured on 2026-12-23 with
@@ -223,7 +224,57 @@ a copy, and the sign-off checks that its row catches it.
 | `tests/faults/clag_small.patch` | CLAG drawn 5.25 um square in place of 10.5 um, which also moves the model's phase error | `spec:phase_error` (models configuration) |
 | `tests/faults/miller_column_open.patch` | the last of the three Miller plate columns of each decap left unjoined to the amplifier output in the layout | `lvs` (core configuration) |
 
-## 6. Repository
+## 6. Layout
+
+Each block is drawn by a short Magic Tcl script on the shared placement and
+wiring procedures of `layout/draw.tcl`, and `layout/hokdec_core.tcl` places
+the blocks and draws the buses. The devices, sizes, finger counts and nets
+of the gain stages are read from the tables at the top of `layout/lna.tcl`,
+and those of the decap from the two tables at the top of `layout/decap.tcl`.
+The scripts are listed in the table below, with their line counts before
+the redraw (commit 1674038) and after it (commit 5ffa78c).
+
+| script | draws | lines before | lines after |
+|---|---|---|---|
+| `layout/draw.tcl` | devices, rows, resistors, rings, capacitors, trunks, straps, ports | 609 | 663 |
+| `layout/decap.tcl` | `decap` | 526 | 225 |
+| `layout/lna.tcl` | the three gain stages as one cell, `lna` | 460 | 398 |
+| `layout/en_receiver.tcl` | `en_receiver` | 128 | 128 |
+| `layout/hokdec_core.tcl` | `hokdec_core` | 331 | 331 |
+| `layout/write_gds.tcl` | one block's GDS in a Magic batch run | 14 | 14 |
+| total | | 2,068 | 1,759 |
+
+M1, M2 and M3 are each split into two halves placed A B C C B A in one
+substrate ring. Every half sits between two dummy fingers in its own
+diffusion, with its sources on both ends, so the dummies' gate, drain and
+source share one net. The halves keep the finger widths of the schematic
+(5 um, 4.9 um and 6 um), which the input stage's replicas match, so the
+three devices cannot share one diffusion (failure note "Wider input fingers
+broke the replica"). M2 and M3 have like surroundings and both carry their
+drain and source Metal2 on opposite halves of the fingers. The current
+density of every rail and resistor and the IR drop on the quiet buses are
+in `doc/current_density.rst`.
+
+The table below compares the redrawn core with the first one at tt on both
+extractions. The merged figures come from `signoff sim signoff/hokdec.toml
+ac --corner tt`, the per-finger ones from `signoff sim -D extracted=
+signoff/hokdec_core.toml ac --corner tt`, run on the layout scripts of
+commit 1674038 for the first core and of commit 5ffa78c for the redrawn
+one, on 2026-12-23.
+
+| figure at tt | first core, merged | redrawn, merged | first core, per finger | redrawn, per finger |
+|---|---|---|---|---|
+| gain, 0.1 to 2.5 GHz, minimum | 15.13 dB | 15.24 dB | 14.46 dB | 14.57 dB |
+| S11, 0.1 to 2.5 GHz, maximum | -17.61 dB | -18.00 dB | -13.28 dB | -13.50 dB |
+| amplitude imbalance, maximum | 0.16 dB | 0.20 dB | 0.85 dB | 0.80 dB |
+| phase error, maximum | 16.93 deg | 17.12 deg | 23.15 deg | 23.42 deg |
+
+The gap between the two extractions is 0.60 dB and 6.3 deg, against a
+target of 0.2 dB and 2 deg, and is not met. It comes from the fringe
+capacitance that the per-finger extraction gives every finger, and fewer
+fingers need the replicas widened with the input devices.
+
+## 7. Repository
 
 The folders are listed in the table below.
 
