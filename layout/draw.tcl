@@ -1,13 +1,9 @@
 # ============================================================================
 # draw.tcl    Placement and wiring procs for the block scripts
 # ============================================================================
-#
-# Offsets of pins inside a generated device are relative to the instance
-# origin, the centre of its bounding box, and were read from the
-# generators' own output. Every pin reaches its net's vertical Metal4 trunk
-# through a horizontal Metal3 bar, trunks of one net join on Metal5 straps,
-# and every wire from Metal3 up is recorded with its net so that check can
-# find shorts and narrow gaps before the GDS is written.
+
+# Every pin reaches its net's vertical Metal4 trunk through a horizontal
+# Metal3 bar, and wires from Metal3 up are recorded for check.
 
 namespace eval draw {
     variable trunks {}
@@ -125,6 +121,16 @@ proc draw::extend {name y} {
 proc draw::span {name} {
     variable trunks
     return [dict get $trunks $name]
+}
+
+# Trunks side by side from X, each NAME.FIELD of its WIDTH on net NAME,
+# GAP apart; returns the x after the last gap
+proc draw::fields {x names {gap 0.8}} {
+    foreach {name width} $names {
+        trunk $name $x [expr {$x + $width}] [lindex [split $name .] 0]
+        set x [expr {$x + $width + $gap}]
+    }
+    return $x
 }
 
 # End of the span X1..X2 farther from trunk NAME
@@ -654,10 +660,15 @@ proc draw::resistor_ring {resistor name} {
 
 # ---------------------------------------------------------------- ports
 
-proc draw::port {name layer x1 y1 x2 y2 index} {
+# Label NAME on a shape of LAYER, painted too, and make it port INDEX
+# unless that is 0
+proc draw::port {name layer x1 y1 x2 y2 {index 0}} {
+    rect $layer $x1 $y1 $x2 $y2
     box values $x1 $y1 $x2 $y2
     label $name c $layer
-    select area label
-    magic::port make $index
+    if {$index > 0} {
+        select area label
+        magic::port make $index
+    }
     select clear
 }

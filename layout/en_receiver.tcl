@@ -18,27 +18,11 @@ proc en_receiver::draw {} {
     # Column A holds the Schmitt trigger and the VDD buffers, column B the
     # level shifter on VDDQ. Sources and rings go left, drains and gates
     # right.
-    set x 0.0
-    foreach {name width} {VSS.a 1.0 VDD.a 1.0 nm.a 0.6 pm.a 0.6} {
-        draw::trunk $name $x [expr {$x + $width}] [lindex [split $name .] 0]
-        set x [expr {$x + $width + 0.8}]
-    }
-    set columna [expr {$x + 0.2}]
-    set x [expr {$columna + 6.0}]
-    foreach name {EN s pm nm VSS VDD ENV envb} {
-        draw::trunk $name.b $x [expr {$x + 0.6}] $name
-        set x [expr {$x + 1.4}]
-    }
-    foreach {name width} {VSS.c 1.0 VSSQ.c 1.0 VDDQ.c 1.0} {
-        draw::trunk $name $x [expr {$x + $width}] [lindex [split $name .] 0]
-        set x [expr {$x + $width + 0.8}]
-    }
+    set columna [expr {[draw::fields 0.0 {VSS.a 1.0 VDD.a 1.0 nm.a 0.6 pm.a 0.6}] + 0.2}]
+    set x [draw::fields [expr {$columna + 6.0}] {EN.b 0.6 s.b 0.6 pm.b 0.6 nm.b 0.6 VSS.b 0.6 \
+        VDD.b 0.6 ENV.b 0.6 envb.b 0.6 VSS.c 1.0 VSSQ.c 1.0 VDDQ.c 1.0}]
     set columnb [expr {$x + 0.2}]
-    set x [expr {$columnb + 6.6}]
-    foreach name {ENV envb nb na VDD ENQ} {
-        draw::trunk $name.d $x [expr {$x + 0.6}] $name
-        set x [expr {$x + 1.4}]
-    }
+    draw::fields [expr {$columnb + 6.6}] {ENV.d 0.6 envb.d 0.6 nb.d 0.6 na.d 0.6 VDD.d 0.6 ENQ.d 0.6}
 
     # ------------------------------------------------------------ column A
     set y 3.0

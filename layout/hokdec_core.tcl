@@ -1,9 +1,6 @@
 # ============================================================================
 # hokdec_core.tcl    HOKDEC core cell, decaps, gain stages and receiver
 # ============================================================================
-#
-# Sourced into a Magic session started with the kit's magicrc, it draws the
-# block cells and then the cell hokdec_core, and leaves it loaded.
 
 namespace eval core {
     variable here [file dirname [file normalize [info script]]]
@@ -55,17 +52,6 @@ proc core::instance {cell name x y {orientation {}}} {
     select cell $name
     foreach step $orientation {$step}
     return [draw::place $name $x $y]
-}
-
-proc core::pin {name layer x1 y1 x2 y2 {index 0}} {
-    draw::rect $layer $x1 $y1 $x2 $y2
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-    if {$index > 0} {
-        select area label
-        port make $index
-    }
-    select clear
 }
 
 # Metal3 bus and Metal4 stub joined by Via3 where they cross
@@ -228,15 +214,15 @@ proc core::draw {} {
         set index 1
         dict for {name box} $exits {
             lassign $box x1 - x2 -
-            pin $name m6 $x1 [expr {$height - 2.0}] $x2 $height $index
+            draw::port $name m6 $x1 [expr {$height - 2.0}] $x2 $height $index
             incr index
         }
-        pin y m3 {*}[flipped_box lna $lna_x $stages_y [dict get $labels lna Y]]
-        pin env m5 {*}[flipped_box lna $lna_x $stages_y [dict get $labels lna ENV]]
+        draw::port y m3 {*}[flipped_box lna $lna_x $stages_y [dict get $labels lna Y]]
+        draw::port env m5 {*}[flipped_box lna $lna_x $stages_y [dict get $labels lna ENV]]
         foreach {trunk net} {VGN.1 xinput_vgn NB.1 xinput_nb SU.2 xinput_su SRC.4 xstage3_src} {
             lassign [trunk lna $trunk] x1 x2 low high
             set y [expr {($low + $high) / 2.0}]
-            pin $net m4 {*}[flipped_box lna $lna_x $stages_y [list $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]]]
+            draw::port $net m4 {*}[flipped_box lna $lna_x $stages_y [list $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]]]
         }
     }
 
@@ -278,7 +264,7 @@ proc core::draw {} {
         }
         lassign [dict get $tracks EN] y1 y2
         draw::rect m3 0.0 $y1 [lindex [dict get $pins EN] 1] $y2
-        pin EN m3 0.0 $y1 1.0 $y2 8
+        draw::port EN m3 0.0 $y1 1.0 $y2 8
         lassign [dict get $pins VDDQ] x1 x2
         drop $x1 $x2 [lindex $vddq_bus 0] $foot {*}$vddq_bus
 
@@ -307,19 +293,19 @@ proc core::draw {} {
     # on its strap at the right edge.
     set rail_y [expr {$channel + 100.0}]
     draw::rect m7 0.0 $rail_y [expr {$vdd_x + 5.1}] [expr {$rail_y + 20.0}]
-    pin VDD m7 0.0 $rail_y 1.0 [expr {$rail_y + 20.0}] 4
-    pin VSS m7 [expr {$width - 1.0}] $rail_y $width [expr {$rail_y + 20.0}] 5
-    pin VDDQ m3 0.0 [lindex $vddq_bus 0] 1.0 [lindex $vddq_bus 1] 6
-    pin VSSQ m3 0.0 [lindex $vssq_bus 0] 1.0 [lindex $vssq_bus 1] 7
+    draw::port VDD m7 0.0 $rail_y 1.0 [expr {$rail_y + 20.0}] 4
+    draw::port VSS m7 [expr {$width - 1.0}] $rail_y $width [expr {$rail_y + 20.0}] 5
+    draw::port VDDQ m3 0.0 [lindex $vddq_bus 0] 1.0 [lindex $vddq_bus 1] 6
+    draw::port VSSQ m3 0.0 [lindex $vssq_bus 0] 1.0 [lindex $vssq_bus 1] 7
 
     # ------------------------------------------------------------ inner nets
     # Labels on the decaps' own trunks name the nets that benches read.
-    pin enq m3 [expr {$vdd_x + $decap_width + 1.0}] [lindex $enq_bus 0] [expr {$vdd_x + $decap_width + 2.0}] [lindex $enq_bus 1]
+    draw::port enq m3 [expr {$vdd_x + $decap_width + 1.0}] [lindex $enq_bus 0] [expr {$vdd_x + $decap_width + 2.0}] [lindex $enq_bus 1]
     foreach {instance x0} [list xdecap_vdd $vdd_x xdecap_vss $vss_x] {
         foreach net {out gn nb pb sense su} {
             lassign [trunk decap $net] t1 t2 low high
             set y [expr {$channel + ($low + $high) / 2.0}]
-            pin ${instance}_$net m4 [expr {$x0 + $t1}] [expr {$y - 0.3}] [expr {$x0 + $t2}] [expr {$y + 0.3}]
+            draw::port ${instance}_$net m4 [expr {$x0 + $t1}] [expr {$y - 0.3}] [expr {$x0 + $t2}] [expr {$y + 0.3}]
         }
     }
 

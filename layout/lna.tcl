@@ -264,14 +264,6 @@ proc lna::rail {net y1 y2 width} {
     draw::wire $net via4 0.3 [expr {$y1 + 0.3}] [expr {$width - 0.3}] [expr {$y2 - 0.3}]
 }
 
-proc lna::trunks {x names {pitch 0.8}} {
-    foreach {name width} $names {
-        draw::trunk $name $x [expr {$x + $width}] [lindex [split $name .] 0]
-        set x [expr {$x + $width + $pitch}]
-    }
-    return $x
-}
-
 # ---------------------------------------------------------------- the cell
 
 proc lna::draw {} {
@@ -289,14 +281,14 @@ proc lna::draw {} {
     # field F3, the group, field F4, column S (stage loads and enables),
     # field F5, from left to right.
     set i1 2.0
-    set x [trunks 14.5 {VGN.1 0.6 NB.1 0.6 NRS.1 0.6 NT.1 0.6 NO1.1 0.6 VGP.1 0.6}]
-    set i2 [expr {[trunks $x {VSS.1 2.0 VDD.1 2.0 VSS.2 2.0 VDD.2 2.0}] + 0.2}]
+    set x [draw::fields 14.5 {VGN.1 0.6 NB.1 0.6 NRS.1 0.6 NT.1 0.6 NO1.1 0.6 VGP.1 0.6}]
+    set i2 [expr {[draw::fields $x {VSS.1 2.0 VDD.1 2.0 VSS.2 2.0 VDD.2 2.0}] + 0.2}]
 
     # MPULL and MDL, at the foot of column I2, reach on under F2 and I3.
-    set x [trunks [expr {$i2 + 5.0}] {NT.2 0.6 VGN.2 0.6 VGP.2 0.6 VZ.2 0.6 SU.2 0.6 \
+    set x [draw::fields [expr {$i2 + 5.0}] {NT.2 0.6 VGN.2 0.6 VGP.2 0.6 VZ.2 0.6 SU.2 0.6 \
         ENV.2 0.6 ENB.2 0.6 DET.2 0.6 DETB.2 0.6 X.2 0.6} 0.7]
     set i3 [expr {$x + 0.8}]
-    set x [trunks [expr {$i3 + 19.9 + 0.9}] {VDD.3 2.0 VSS.3 1.2 GP1.3 0.6 VGP.3 0.6 DETB.3 0.6 X.3 1.0 Y.3 2.0}]
+    set x [draw::fields [expr {$i3 + 19.9 + 0.9}] {VDD.3 2.0 VSS.3 1.2 GP1.3 0.6 VGP.3 0.6 DETB.3 0.6 X.3 1.0 Y.3 2.0}]
     set gx [expr {$x + 1.6}]
 
     # ------------------------------------------------------------ group
@@ -313,7 +305,7 @@ proc lna::draw {} {
     # F4 clears the capacitors over the group.
     set capy [expr {[lindex [dict get $tracks OUTP] 1] + 2.7}]
     set f4 [expr {max($gend, $gx + 56.0) + 1.4}]
-    set x [trunks $f4 {X.4 1.0 Y.4 1.2 OUTN.4 3.0 OUTP.4 1.4 SRC.4 1.2 ENV.4 0.6 ENB2.4 0.6 ENB3.4 0.6}]
+    set x [draw::fields $f4 {X.4 1.0 Y.4 1.2 OUTN.4 3.0 OUTP.4 1.4 SRC.4 1.2 ENV.4 0.6 ENB2.4 0.6 ENB3.4 0.6}]
     set s [expr {$x + 1.2}]
 
     # tracks: X and Y reach both fields, OUTN and OUTP the right one
