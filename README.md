@@ -232,17 +232,18 @@ the blocks and draws the buses. The devices, sizes, finger counts and nets
 of the gain stages are read from the tables at the top of `layout/lna.tcl`,
 and those of the decap from the two tables at the top of `layout/decap.tcl`.
 The scripts are listed in the table below, with their line counts before
-the redraw (commit 1674038) and after it (commit 5ffa78c).
+the redraw (commit 1674038) and after it (commit 8611cd8, whose GDS is the
+same as that of 5ffa78c).
 
 | script | draws | lines before | lines after |
 |---|---|---|---|
-| `layout/draw.tcl` | devices, rows, resistors, rings, capacitors, trunks, straps, ports | 609 | 663 |
+| `layout/draw.tcl` | devices, rows, resistors, rings, capacitors, trunks, straps, ports | 609 | 674 |
 | `layout/decap.tcl` | `decap` | 526 | 225 |
-| `layout/lna.tcl` | the three gain stages as one cell, `lna` | 460 | 398 |
-| `layout/en_receiver.tcl` | `en_receiver` | 128 | 128 |
-| `layout/hokdec_core.tcl` | `hokdec_core` | 331 | 331 |
+| `layout/lna.tcl` | the three gain stages as one cell, `lna` | 460 | 390 |
+| `layout/en_receiver.tcl` | `en_receiver` | 128 | 112 |
+| `layout/hokdec_core.tcl` | `hokdec_core` | 331 | 317 |
 | `layout/write_gds.tcl` | one block's GDS in a Magic batch run | 14 | 14 |
-| total | | 2,068 | 1,759 |
+| total | | 2,068 | 1,732 |
 
 M1, M2 and M3 are each split into two halves placed A B C C B A in one
 substrate ring. Every half sits between two dummy fingers in its own
