@@ -274,8 +274,13 @@ four cap_cmim units more.
 +18.3 dBm at tt, with the product at OUTP 7.7 dB below that at OUTN,
 against +33.4 dBm and 0.1 dB from the model. The two-tone found IIP3
 -0.83 dBm and an input P1dB of -7.3 dBm. The model's copies are stepped in
-vgs and vds only, so the body term of M3 is left out, and M3's source now
-swings with about two thirds of its gate. Because the second circuit
-cancels the two outputs' products against each other, a term that the
-model leaves out no longer stays small beside the difference.
+vgs and vds only, so the body term of M3 is left out, although M3's source
+now swings with about two thirds of its gate. A scratch copy with M3's body
+tied to SRC read +19.9 dBm and 6.5 dB, so the body term accounts for a
+small part of the gap. The rest is not yet found. The terms that the model
+leaves out are the body terms of every device, the switches of the trim in
+triode, and the nonlinear capacitances, and because the second circuit
+cancels the two outputs' products against each other, a term that stays
+small beside either product no longer stays small beside their
+difference.
 

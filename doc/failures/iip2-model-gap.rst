@@ -1,0 +1,32 @@
+Two-tone IIP2 below the model in the second circuit
+===================================================
+
+The figures below come from ``make linearity`` and the model bench on the
+schematic of the second circuit at tt.
+
+1. Failure
+----------
+
+The model gives IIP2 +33.4 dBm at tt with the products at OUTP and OUTN
+within 0.1 dB, while the transient two-tone reads +18.3 dBm with the
+product at OUTP 7.7 dB below that at OUTN, against the design target of
++20 dBm untrimmed.
+
+2. Cause
+--------
+
+The second circuit sets IIP2 by cancelling the two outputs' products, so
+any second-order term that the model leaves out counts against their small
+difference. The model's device copies are stepped in vgs and vds only. A
+scratch copy with M3's body tied to its source read +19.9 dBm and 6.5 dB,
+so the body term of M3 is a small part. The switches of the trim, which sit
+in triode under swinging sources, and the nonlinear capacitances are not in
+the model either.
+
+3. Status
+---------
+
+Open. The model needs copies stepped in vbs as well, and the switches of
+the trim as curved devices, before it can centre the cancellation. The
+product at OUTP is the smaller in the two-tone, so less degeneration of M3
+or a higher trim code moves the balance the right way.

@@ -229,7 +229,7 @@ a copy, and the sign-off checks that its row catches it.
 | fault | slip | caught by |
 |---|---|---|
 | `tests/faults/rl3_wide.patch` | RL3 entered 24 um wide in place of 8 um | `spec:gain` (models configuration) |
-| `tests/faults/clag_small.patch` | CLAG drawn 5.25 um square in place of 10.5 um, which also moves the model's phase error | `spec:phase_error` (models configuration) |
+| `tests/faults/clag_small.patch` | CLAG drawn with half its side (5.25 um in place of 10.5 um in the layout, 7.43 um in place of 14.85 um in the schematic), which also moves the model's phase error | `spec:phase_error` (models configuration) |
 | `tests/faults/miller_column_open.patch` | the last of the three Miller plate columns of each decap left unjoined to the amplifier output in the layout | `lvs` (core configuration) |
 
 ## 6. Repository
