@@ -275,7 +275,9 @@ four cap_cmim units more.
 against +33.4 dBm and 0.1 dB from the model. The two-tone found IIP3
 -0.83 dBm and an input P1dB of -7.3 dBm. The model's copies are stepped in
 vgs and vds only, so the body term of M3 is left out, although M3's source
-now swings with about two thirds of its gate. A scratch copy with M3's body
+now swings with about two thirds of its gate. At trim code 15 (``signoff sim benches/linearity.toml linearity
+--corner tt --schematic --at trim=15``) the two-tone reads +19.2 dBm and
+4.9 dB, so the code moves the measured balance the right way. A scratch copy with M3's body
 tied to SRC read +19.9 dBm and 6.5 dB, so the body term accounts for a
 small part of the gap. The rest is not yet found. The terms that the model
 leaves out are the body terms of every device, the switches of the trim in

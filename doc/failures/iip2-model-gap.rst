@@ -29,4 +29,6 @@ the model either.
 Open. The model needs copies stepped in vbs as well, and the switches of
 the trim as curved devices, before it can centre the cancellation. The
 product at OUTP is the smaller in the two-tone, so less degeneration of M3
-or a higher trim code moves the balance the right way.
+or a higher trim code moves the balance the right way. At code 15 the
+two-tone reads +19.2 dBm with OUTP 4.9 dB below OUTN, so the code's range
+covers only part of the gap.
