@@ -270,19 +270,22 @@ four cap_cmim units more.
 6.4 Against the two-tone
 ------------------------
 
-``make linearity`` on the schematic of 3487201 (2026-12-23) reads IIP2
-+18.3 dBm at tt, with the product at OUTP 7.7 dB below that at OUTN,
-against +33.4 dBm and 0.1 dB from the model. The two-tone found IIP3
--0.83 dBm and an input P1dB of -7.3 dBm. The model's copies are stepped in
-vgs and vds only, so the body term of M3 is left out, although M3's source
-now swings with about two thirds of its gate. At trim code 15 (``signoff sim benches/linearity.toml linearity
---corner tt --schematic --at trim=15``) the two-tone reads +19.2 dBm and
-4.9 dB, so the code moves the measured balance the right way. A scratch copy with M3's body
-tied to SRC read +19.9 dBm and 6.5 dB, so the body term accounts for a
-small part of the gap. The rest is not yet found. The terms that the model
-leaves out are the body terms of every device, the switches of the trim in
-triode, and the nonlinear capacitances, and because the second circuit
+``make linearity`` on the schematic of 3487201 (2026-12-23) reads IIP2 +18.3
+dBm at tt, with the product at OUTP 7.7 dB below that at OUTN, against +33.4
+dBm and 0.1 dB from the model. The two-tone found IIP3 -0.83 dBm and an
+input P1dB of -7.3 dBm. The model's copies are stepped in vgs and vds only,
+so the body term of M3 is left out, although M3's source now swings with
+about two thirds of its gate. At trim code 15 (``signoff sim
+benches/linearity.toml linearity --corner tt --schematic --at trim=15``) the
+two-tone reads +19.2 dBm and 4.9 dB, so the code moves the measured balance
+the right way. A scratch copy with M3's body tied to SRC read +19.9 dBm and
+6.5 dB, so the body term accounts for a small part of the gap. A scratch
+copy without the trim's units and switches read +17.3 dBm and 9.6 dB against
++25.6 dBm and 1.1 dB from the model, so the trim is not the cause either.
+The rest is not yet found. The product at OUTP is itself a difference, M3's
+term against those of M1 and MP1, which makes it sensitive to an error in
+either. The terms that the model leaves out are the body terms of every
+device and the nonlinear capacitances, and because the second circuit
 cancels the two outputs' products against each other, a term that stays
-small beside either product no longer stays small beside their
-difference.
+small beside either product no longer stays small beside their difference.
 
