@@ -9,17 +9,26 @@ if {![namespace exists draw]} {
 namespace eval decap {
     namespace path ::draw
 
-    # Column B, bottom up: the amplifier, its feedback and bias resistors.
-    # A row's drain bar spans BARS above its centre and its source bar as
-    # far below it.
+    # Column B, bottom up: the amplifier, its feedback and bias resistors,
+    # and the copy of the reference's PMOS branch that holds the far end of
+    # RB. A row's drain bar spans BARS above its centre and its source bar
+    # as far below it.
     #   name   type  w     l      nf   gate  drain source ring   bars
     variable amplifier {
         mn     nmos  20    0.25   80   gn    out   vssb   vsub   {0.8 9.2}
         moff   nmos  2     0.13   1    enbb  out   vssb   vsub   {0.15 0.7}
         rfb    rppd  0.5   38.65  1    -     out   gn     vsub   -
-        mpa    pmos  15    0.18   100  gp    out   vddb   ring   {0.8 6.8}
-        mpb    pmos  15    0.18   100  gp    out   vddb   ring   {0.8 6.8}
-        rb     rppd  0.5   5.566  1    -     pbb   gp     vsub   -
+        mp1    pmos  15    0.18   100  gp    out   vddb   ring   {0.8 6.8}
+        mp2    pmos  15    0.18   100  gp    out   vddb   ring   {0.8 6.8}
+        rb     rppd  0.5   5.566  1    -     pm    gp     vsub   -
+        mnb    nmos  16    0.5    50   nbb   pm    nsb    vsub   {0.3 auto}
+        mpb    pmos  15    0.18   1    pm    pm    vddb   ring   {0.8 6.8}
+    }
+
+    # Beside RFB, bottom up: the branch's resistor and its enable pull-up
+    variable branch {
+        rrefb  rppd  1     14.63  1    -     nsb   vssb   vsub   -
+        menpb  pmos  2     0.13   1    enqb  pm    vddb   ring   {0.15 0.7}
     }
 
     # Column A, bottom up: the constant-gm reference, its start-up and the
@@ -137,12 +146,14 @@ proc decap::exits {net x0 count edge bar1 bar2 pitch} {
 
 proc decap::draw {} {
     variable amplifier
+    variable branch
     variable reference
     start decap
 
     # ------------------------------------------------------------ floorplan
     # Plates cover x 6 to 179.28 and y 3.6 to 179.48, over the devices.
-    # Column B holds the amplifier, column A the bias and enable.
+    # Column B holds the amplifier, column A the bias and enable, and the
+    # branch fills the free space right of RFB.
     set ax 6.0
     set ay 3.6
     set pitch 28.98
@@ -150,6 +161,7 @@ proc decap::draw {} {
     set top [expr {$ay + 6 * $pitch + 2.0}]
     set columnb 8.0
     set columna 104.0
+    set columnc 13.0
 
     # ------------------------------------------------------------ trunks
     # The VDDQ, VSSQ and out trunks carry the amplifier current and are
@@ -158,8 +170,8 @@ proc decap::draw {} {
     # of its single fingers.
     foreach {name x1 x2} {
         vsub  67.0  69.0    vssb  69.8  75.2    gn    76.0  78.0
-        gp    76.0  78.0    out   82.0  88.5    enbb  89.4  90.0
-        pbb   90.8  91.4    vddb  92.2  98.2
+        gp    76.0  78.0    nsb   78.8  79.4    out   82.0  88.5
+        enbb  89.4  90.0    pm    90.8  91.4    vddb  92.2  98.2
         vssl  99.0 100.2    vddl 100.8 102.0    vsubl 102.6 103.4
         vdda 149.0 151.5    vssa 152.5 155.0    pb   156.0 156.6
         nb   157.5 158.1    ns   159.0 159.6    sense 160.5 161.1
@@ -168,10 +180,13 @@ proc decap::draw {} {
     } {
         trunk $name $x1 $x2
     }
+    trunk nbb 78.8 79.4 nb
+    trunk enqb 80.2 80.8 enq
 
     # ------------------------------------------------------------ columns
-    foreach {x devices} [list $columnb $amplifier $columna $reference] {
-        set y [expr {$ay + 7.0}]
+    # NSB and NBB share one track, NSB below the gate of MNB and NBB above.
+    foreach {x y devices} [list $columnb [expr {$ay + 7.0}] $amplifier \
+            $columna [expr {$ay + 7.0}] $reference $columnc 42.6 $branch] {
         foreach {name type w l nf gatenet drain source ring bars} $devices {
             if {$type eq "rppd"} {
                 set device [resistor $name $w $l $x $y $source $drain $ring]
@@ -185,9 +200,9 @@ proc decap::draw {} {
             set gap [expr {[string match mrefk* $name] ? 1.2 : 1.6}]
             set y [expr {[lindex [dict get $device box] 3] + $gap}]
         }
-    }
-    if {$y > $top - 7.0} {
-        error "column A reaches $y, above the channels at [expr {$top - 7.0}]"
+        if {$y > $top - 8.0} {
+            error "a column reaches $y, too near the channels, limit [expr {$top - 8.0}]"
+        }
     }
 
     # ------------------------------------------------------------ channels
@@ -196,7 +211,8 @@ proc decap::draw {} {
     channel {vsub vsubl vsuba} [expr {$ay - 2.6}] [expr {$ay - 0.6}]
     channel {vddb vddl vdda} [expr {$top - 3.5}] [expr {$top - 1.5}]
     channel {enbb enb} [expr {$top - 5.0}] [expr {$top - 4.5}]
-    channel {pbb pb} [expr {$top - 6.2}] [expr {$top - 5.7}]
+    channel {nbb nb} [expr {$top - 6.2}] [expr {$top - 5.7}]
+    channel {enqb enq} [expr {$top - 7.4}] [expr {$top - 6.9}]
 
     # ------------------------------------------------------------ capacitors
     capacitors $ax $ay $pitch
