@@ -21,13 +21,20 @@ namespace eval decap {
         mp1    pmos  15    0.18   100  gp    out   vddb   ring   {0.8 6.8}
         mp2    pmos  15    0.18   100  gp    out   vddb   ring   {0.8 6.8}
         rb     rppd  0.5   5.566  1    -     pm    gp     vsub   -
-        mnb    nmos  16    0.5    50   nbb   pm    nsb    vsub   {0.3 auto}
+        rrefb  rppd  1     14.63  1    -     vssb  nsb    vsub   -
         mpb    pmos  15    0.18   1    pm    pm    vddb   ring   {0.8 6.8}
     }
 
-    # Beside RFB, bottom up: the branch's resistor and its enable pull-up
+    # Beside RFB, MNB in four rows of 40 fingers like MREFK, whose 5 um
+    # fingers it must keep: 16 um fingers shifted PM enough to raise MP's
+    # current by a fifth. Beside RREFB, MENPB.
     variable branch {
-        rrefb  rppd  1     14.63  1    -     nsb   vssb   vsub   -
+        mnb1   nmos  5     0.5    40   nbb   pm    nsb    vsub   {0.3 2.2}
+        mnb2   nmos  5     0.5    40   nbb   pm    nsb    vsub   {0.3 2.2}
+        mnb3   nmos  5     0.5    40   nbb   pm    nsb    vsub   {0.3 2.2}
+        mnb4   nmos  5     0.5    40   nbb   pm    nsb    vsub   {0.3 2.2}
+    }
+    variable pullup {
         menpb  pmos  2     0.13   1    enqb  pm    vddb   ring   {0.15 0.7}
     }
 
@@ -142,18 +149,41 @@ proc decap::exits {net x0 count edge bar1 bar2 pitch} {
     extend $net [expr {$y2 + 0.2}]
 }
 
+# ---------------------------------------------------------------- stacks
+# Place DEVICES bottom up from X Y and return the height free above them
+proc decap::stack {x y devices} {
+    variable placed
+    foreach {name type w l nf gatenet drain source ring bars} $devices {
+        if {$type eq "rppd"} {
+            set device [resistor $name $w $l $x $y $source $drain $ring]
+        } elseif {$bars eq "-"} {
+            set bulk [expr {$ring eq "-" ? "" : $ring}]
+            lassign [single $name $type $w $l $x $y $drain $gatenet $source 1 $bulk] device y
+            dict set placed $name $device
+            continue
+        } else {
+            set device [row $name $type $w $l $nf $x $y $gatenet $drain $source $ring $bars]
+        }
+        dict set placed $name $device
+        set gap [expr {[regexp {^(mrefk|mnb)} $name] ? 1.2 : 1.6}]
+        set y [expr {[lindex [dict get $device box] 3] + $gap}]
+    }
+    return $y
+}
+
 # ---------------------------------------------------------------- the cell
 
 proc decap::draw {} {
     variable amplifier
     variable branch
+    variable pullup
     variable reference
     start decap
 
     # ------------------------------------------------------------ floorplan
     # Plates cover x 6 to 179.28 and y 3.6 to 179.48, over the devices.
-    # Column B holds the amplifier, column A the bias and enable, and the
-    # branch fills the free space right of RFB.
+    # Column B holds the amplifier, column A the bias and enable, and
+    # column C the free space right of RFB and RREFB.
     set ax 6.0
     set ay 3.6
     set pitch 28.98
@@ -167,7 +197,8 @@ proc decap::draw {} {
     # The VDDQ, VSSQ and out trunks carry the amplifier current and are
     # wide. Wide Metal4 keeps 0.8 um to its neighbours, above the 0.6 um of
     # the wide-metal rule. Left of column A run the sources and NMOS rings
-    # of its single fingers.
+    # of its single fingers. NSB and ENQB share a track, NSB below RREFB's
+    # foot and ENQB above it.
     foreach {name x1 x2} {
         vsub  67.0  69.0    vssb  69.8  75.2    gn    76.0  78.0
         gp    76.0  78.0    nsb   78.8  79.4    out   82.0  88.5
@@ -180,30 +211,25 @@ proc decap::draw {} {
     } {
         trunk $name $x1 $x2
     }
-    trunk nbb 78.8 79.4 nb
-    trunk enqb 80.2 80.8 enq
+    trunk nbb 80.2 80.8 nb
+    trunk enqb 78.8 79.4 enq
 
     # ------------------------------------------------------------ columns
-    # NSB and NBB share one track, NSB below the gate of MNB and NBB above.
-    foreach {x y devices} [list $columnb [expr {$ay + 7.0}] $amplifier \
-            $columna [expr {$ay + 7.0}] $reference $columnc 42.6 $branch] {
-        foreach {name type w l nf gatenet drain source ring bars} $devices {
-            if {$type eq "rppd"} {
-                set device [resistor $name $w $l $x $y $source $drain $ring]
-            } elseif {$bars eq "-"} {
-                set bulk [expr {$ring eq "-" ? "" : $ring}]
-                lassign [single $name $type $w $l $x $y $drain $gatenet $source 1 $bulk] device y
-                continue
-            } else {
-                set device [row $name $type $w $l $nf $x $y $gatenet $drain $source $ring $bars]
-            }
-            set gap [expr {[string match mrefk* $name] ? 1.2 : 1.6}]
-            set y [expr {[lindex [dict get $device box] 3] + $gap}]
-        }
+    # Beside RFB and RREFB the rows keep clear of the resistors' Metal3
+    # bars. Two rows of MNB sit between RFB's foot and ring bars and two
+    # between its ring and head bars, and MENPB between RREFB's foot and
+    # ring bars.
+    variable placed [dict create]
+    foreach {x devices} [list $columnb $amplifier $columna $reference] {
+        set y [stack $x [expr {$ay + 7.0}] $devices]
         if {$y > $top - 8.0} {
             error "a column reaches $y, too near the channels, limit [expr {$top - 8.0}]"
         }
     }
+    set rfb [dict get $placed rfb]
+    stack $columnc [expr {[dict get $rfb foot] + 0.2}] [lrange $branch 0 19]
+    stack $columnc [expr {[dict get $rfb oy] + 0.4}] [lrange $branch 20 end]
+    stack $columnc [expr {[dict get $placed rrefb foot] - 0.5}] $pullup
 
     # ------------------------------------------------------------ channels
     # Metal3 below and above both columns joins the split trunks.

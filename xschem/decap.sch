@@ -144,12 +144,12 @@ C {lab_pin.sym} 2380 -500 0 0 {name=l86 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 2420 -470 0 1 {name=l87 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 2420 -500 0 1 {name=l88 sig_type=std_logic lab=VDDQ}
 T {matches MPD} 2520 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -300 0 0 {name=MNB l=0.5u w=800u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -300 0 0 {name=MNB l=0.5u w=800u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -330 0 1 {name=l89 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 2380 -300 0 0 {name=l90 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 2420 -270 0 1 {name=l91 sig_type=std_logic lab=nsb}
 C {lab_pin.sym} 2420 -300 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {MREFK width and L, so pm sits at pb. 16u fingers fit one row of the layout} 2520 -310 0 0 0.2 0.2 {}
+T {matches MREFK, so pm sits at pb} 2520 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 -100 0 0 {name=RREFB w=1e-06 l=1.463e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -130 0 1 {name=l93 sig_type=std_logic lab=nsb}
 C {lab_pin.sym} 2400 -70 0 1 {name=l94 sig_type=std_logic lab=VSSQ}
