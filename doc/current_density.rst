@@ -44,11 +44,20 @@ Decap VDDQ trunk                               Metal4     6.0         5.48      
 Decap VSSQ trunk                               Metal4     5.4         5.48       1.02      2
 Decap output trunk                             Metal4     6.5         5.44       0.84      2
 MN source and drain bars                       Metal3     8.4         5.44       0.65      2
-MPA and MPB source and drain bars, each        Metal3     6.0         2.72       0.45      2
+MP1 and MP2 source and drain bars, each        Metal3     6.0         2.72       0.45      2
+Bias copy PM, NSB and NB trunks                Metal4     0.6         0.028      0.05      2
+RREFB head and foot bars                       Metal3     0.5         0.028      0.06      2
+MNB drain and source bars, each row            Metal3     1.9         0.028      0.01      2
 VDD pin                                        TopMetal2  20.0        9.58       0.48      16
 VDD and VSS straps beside the decaps           TopMetal2  5.1         9.58       1.88      16
 VDD band under the gain stages                 TopMetal1  5.5         9.58       1.74      15
 =============================================  =========  ==========  =========  ========  =====
+
+The rows of the decap's bias copy (MPB, MNB, RREFB and MENPB) come from
+``signoff sim signoff/hokdec.toml op --corner ff_cold`` on the extracted core
+of commit 82c249c, 2026-12-23. The copy carries the reference current, which
+that run gives as 0.028 mA in MREF, with 5.44 mA in each decap amplifier and
+11.01 mA from VDDQ. MENPB carries no current with EN high.
 
 Before 2edc87c both quiet buses were 4 um of Metal3, which gave 2.74 mA/um
 on the first stretch.
@@ -102,6 +111,7 @@ RL3         8           1.60       0.20      1.2
 RDEG        10          1.60       0.16      1.2
 RS          8           0.43       0.05      1.2
 RREF        1           0.028      0.028     1.2
+RREFB       1           0.028      0.028     1.2
 ==========  ==========  =========  ========  =====
 
 5. IR drop to the far decap
@@ -126,6 +136,6 @@ VDDQ, first to second decap              1.754      5.48       9.6
 The far decap therefore sees 17.3 mV on VSSQ and 19.5 mV on VDDQ, 36.9 mV
 of its supply in all, against 92.2 mV with the 4 um buses. Its own trunks
 add 1.6 mV on VSSQ (18.5 um of 5.4 um Metal4 up to MN) and 7.1 mV on VDDQ
-(79 um of 6 um Metal4 down to MPB and 19 um more to MPA), and the Via3
+(79 um of 6 um Metal4 down to MP2 and 19 um more to MP1), and the Via3
 arrays of the drops under 0.2 mV. The drop is within the supply range that every corner
 already covers (1.08 V to 1.32 V).

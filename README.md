@@ -71,7 +71,7 @@ The project's own rows follow the locked ones.
 | transient gain at 1 GHz | 12 dB min | 15.04 dB | ss_hot_fastpass | extracted |
 | mismatch yield at 2 GHz, ss_cold | 0.95 min | 1.00 (40 of 40) | ss_cold | extracted |
 | gain of the drawn core (analog configuration) | 12 dB min | 14.07 dB | ss_hot_fastpass | extracted |
-| core area | 200,000 um2 max | 133,070 um2 (layout of 5ffa78c) | | layout |
+| core area | 200,000 um2 max | 133,070 um2 (layout of 82c249c) | | layout |
 | model gain error at 1 GHz | 1 dB max | 0.018 dB | ff_cold | model against extracted |
 | median IIP2 (stretch) | +30 dBm | +0.19 dBm, 0 of 40 samples at +30 dBm (missed, gates nothing) | ss_cold | model of extracted |
 | own: amplitude imbalance over the band | 0.5 dB max | 0.68 dB, missed (pending) | ss_hot_fastpass | extracted |
@@ -230,20 +230,21 @@ Each block is drawn by a short Magic Tcl script on the shared placement and
 wiring procedures of `layout/draw.tcl`, and `layout/hokdec_core.tcl` places
 the blocks and draws the buses. The devices, sizes, finger counts and nets
 of the gain stages are read from the tables at the top of `layout/lna.tcl`,
-and those of the decap from the two tables at the top of `layout/decap.tcl`.
+and those of the decap from the tables at the top of `layout/decap.tcl`.
 The scripts are listed in the table below, with their line counts before
-the redraw (commit 1674038) and after it (commit 8611cd8, whose GDS is the
-same as that of 5ffa78c).
+the redraw (commit 1674038) and now (commit 82c249c, which adds the decap's
+copy of its reference's PMOS branch). The copy sits in the free space right
+of RFB and RREFB and leaves the core at 392.6 um by 339.0 um.
 
 | script | draws | lines before | lines after |
 |---|---|---|---|
 | `layout/draw.tcl` | devices, rows, resistors, rings, capacitors, trunks, straps, ports | 609 | 674 |
-| `layout/decap.tcl` | `decap` | 526 | 225 |
+| `layout/decap.tcl` | `decap` | 526 | 267 |
 | `layout/lna.tcl` | the three gain stages as one cell, `lna` | 460 | 390 |
 | `layout/en_receiver.tcl` | `en_receiver` | 128 | 112 |
 | `layout/hokdec_core.tcl` | `hokdec_core` | 331 | 317 |
 | `layout/write_gds.tcl` | one block's GDS in a Magic batch run | 14 | 14 |
-| total | | 2,068 | 1,732 |
+| total | | 2,068 | 1,774 |
 
 M1, M2 and M3 are each split into two halves placed A B C C B A in one
 substrate ring. Every half sits between two dummy fingers in its own
