@@ -25,9 +25,9 @@ namespace eval decap {
         mpb    pmos  15    0.18   1    pm    pm    vddb   ring   {0.8 6.8}
     }
 
-    # Beside RFB, MNB in four rows of 40 fingers like MREFK, whose 5 um
-    # fingers it must keep: 16 um fingers shifted PM enough to raise MP's
-    # current by a fifth. Beside RREFB, MENPB.
+    # Beside RFB, MNB in four rows of 40 fingers of 5 um like MREFK. Wider
+    # fingers move PM away from PB and raised MP's current by a fifth.
+    # Beside RREFB, MENPB.
     variable branch {
         mnb1   nmos  5     0.5    40   nbb   pm    nsb    vsub   {0.3 2.2}
         mnb2   nmos  5     0.5    40   nbb   pm    nsb    vsub   {0.3 2.2}
