@@ -331,3 +331,133 @@ error target is missed: a CLAG of 12.5 um gives 12.3 to 14.1 deg on the
 schematic but lifts the imbalance at 2 GHz, and the mismatch yield at
 ss_cold and 1.32 V fell to 36 of 40 with it, so CLAG stays at 10.5 um
 (R4).
+
+6. Findings of the drawn core's review
+======================================
+
+The drawn core was reviewed once its every locked row held on the merged
+extraction. The table below gives each finding with its failing case, the
+fix taken and the row, test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The balance depends on how the extraction counts finger
+       capacitance. On signoff's per-finger extraction at tt the
+       imbalance reads 0.85 dB instead of 0.09 dB at 2.5 GHz, the phase
+       error 23.2 deg instead of 16.9 deg, S11 -13.3 dB instead of
+       -17.6 dB and the lowest gain 14.46 dB instead of 15.13 dB.
+     - Serious
+     - ``signoff/hokdec_core.toml`` signs off on signoff's own per-finger
+       extraction, with own rows for S11, NF, the rail peak, the
+       imbalance and the phase error beside the locked gain row, at five
+       corners. The models configuration keeps the merged netlist for its
+       transient benches. The kit's convention and the figures on both
+       netlists are in "HOKDEC extraction of the drawn core".
+     - The rows of ``signoff/hokdec_core.toml``. The imbalance row is
+       missed on the per-finger extraction and stands on the pending
+       list with its best figures.
+   * - C2
+     - The balance was measured against the board ground, while the
+       mixer's inputs see the internal VSS. Against VSS, ss_cold reads
+       0.657 dB and 19.3 deg instead of 0.604 dB and 18.2 deg.
+     - Moderate
+     - The ac and mismatch benches write the internal VSS, and the
+       imbalance and phase error are taken from OUTP and OUTN against
+       it. The gain stays the differential output over the pad.
+     - ``imbalance``, ``phase_error`` and the mismatch rows; the tests
+       with a reference node at a quarter of the pad voltage, in the ac
+       case and the point case.
+   * - C3
+     - VDDQ and VSSQ ran on 4 um of Metal3 and carried both decaps'
+       11 mA, 2.7 mA/um against 2 mA/um.
+     - Serious
+     - Buses of 10 um of Metal3 (1.10 mA/um at ff_cold). Tabulating every
+       DC path found four more paths in the gain stages over the limit,
+       which were widened.
+     - The table of "Current density and IR drop", from the op bench at
+       ff_cold. No simulation checks it, since the extraction holds
+       capacitance only.
+   * - C4
+     - The centroid group's dummies shielded nothing, because each half
+       of M1, M2 and M3 sat in its own ring.
+     - Moderate
+     - The halves sit A B C C B A in one ring, each between dummy
+       fingers in its own diffusion, and M2 and M3 have like surroundings
+       and like Metal2. The group is not interdigitated in shared
+       diffusion, because the three finger widths differ (failure note
+       "Group finger width"). Open.
+     - LVS of the core; the layout picture in the datasheet.
+   * - C5
+     - With 0.1 ohm per bond wire the rail peaks at up to 11.9 dB.
+     - Moderate
+     - The supply bench prints the peak with 0.1 ohm wires, and the
+       stretch row ``supply_peak_low_loss`` holds it to 10 dB. It reads
+       up to 11.73 dB (ss_cold) and is missed. Twice the decap current
+       still leaves 10.5 dB and passes the power row (failure note "Rail
+       peak with low-loss bond wires").
+     - ``supply_peak_low_loss`` (stretch, printed at every corner).
+   * - C6
+     - After a VDD dip to 0.5 V the VDD decap's reference stayed at zero
+       for 39 to 82 ns while enabled, because the recovery edge reached
+       its PMOS bias node through RB.
+     - Moderate
+     - RB takes its bias from a copy of the reference's PMOS branch, so
+       the edge charge never reaches the reference (failure note "Decap
+       reference stopped by a VDD edge").
+     - ``startup``: a VDD dip to 0.5 V for 1 us with 10 ns edges, every
+       block within 20 % of its bias 1 us later, no reference under 10 %
+       of its current while its block is enabled.
+   * - C7
+     - A 50 mV step on the outer VDD gave a 28.8 mV peak across the
+       outputs at ff_cold.
+     - Moderate
+     - The supply bench prints the differential output over the outer
+       VDD from 10 MHz to 2.5 GHz. It reads +11.0 to +12.6 dB against
+       the -20 dB target, because the internal VSS moves against the
+       board ground to which the source returns, and the LNA amplifies
+       that as input (failure note "Differential output follows the
+       outer supply"). Missed, with no row.
+     - ``supply.output_vdd_db``, printed at every corner.
+   * - C8
+     - 2.1k lines of layout Tcl, with eleven forked copies of drawing
+       procedures in the decap script.
+     - Moderate
+     - One short script per block on the shared procedures of
+       ``layout/draw.tcl``, devices read from tables, no forked copies.
+       The line counts are in the README, Section 6.
+     - ``duplicates`` over ``layout/``; DRC and LVS of the core.
+
+7. Findings of the balance plan's review
+========================================
+
+The plan for the balance and the trim was reviewed before the second
+circuit was designed. The table below gives the finding that concerns this
+circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P4
+     - Rows not marked untrimmed were checked only at the middle code,
+       and a switched auxiliary device moves the gain by about 0.6 dB.
+     - Moderate
+     - Each trim bit swaps plain units of M3 against self-degenerated
+       units of nearly equal gm, so a step moves the second-order product
+       with little change to the gain. The ac and noise benches also run
+       at codes 0 and 15.
+     - ``gain_trim_ends``, ``s11_trim_ends`` and ``nf_trim_ends`` at
+       every corner; the mismatch rows stay untrimmed.
