@@ -147,7 +147,7 @@ listed in the table below.
 | target | what it does |
 |---|---|
 | `make crossings` | Runs each block's shortest benches at the corner crossings on the extracted core. |
-| `make linearity` | Runs two-tone and compression transients at tt on the extracted core, untrimmed and on mismatch sample 1 at the trim code that the iip2 bench chooses for it. |
+| `make linearity` | Runs two-tone and compression transients at tt on the schematic. |
 | `make decap-admittance` | Prints the damping of each decap alone on the schematic. |
 | `make op-table` | Runs the op bench at the five corners and writes the operating-point tables. |
 | `make rail-transfer` | Runs the supply bench at tt on the schematic with both decaps and with both decap instances taken out of a copy of the core. |
