@@ -75,7 +75,6 @@ class Parameters:
     decaps: dict
     bypass: tuple
     wiring: list = field(default_factory=list)
-    trim: list = field(default_factory=list)
 
 
 def decap_point(mn, mp, input_n, input_p, miller):
@@ -226,37 +225,12 @@ def second_stage(network, p):
     """CS stage on X: A2 = -gm2 / (gds2 + 1/RL2 + s C(outn))."""
     network.mos(p.mos["m2"], name="m2", d="outn", g="x", s="vss", b="vss")
     network.conductance("vdd", "outn", 1 / p.resistance["rl2"], p.temperature, "rl2")
-    network.capacitor("outn", "vss", p.capacitance.get("clag", 0.0))
+    network.capacitor("outn", "vss", p.capacitance["clag"])
 
 
 def third_stage(network, p):
-    """CS stage on Y with RDEG || CDEG: A3 near -gm3 RL3 / (1 + gm3 Zs).
-
-    Where CC3 couples Y to the gate, RB3's far end is the diode of the
-    bias replica, taken as AC ground.
-    """
-    gate = "y"
-    if "cc3" in p.capacitance:
-        gate = "g3"
-        network.capacitor("y", gate, p.capacitance["cc3"])
-        network.conductance(gate, "vss", 1 / p.resistance["rb3"], p.temperature, "rb3")
-    network.mos(p.mos["m3"], name="m3", d="outp", g=gate, s="src3", b="vss")
-    trim(network, p)
-
-
-def trim(network, p):
-    """The trim's units, switches, resistors and capacitors at the code of the operating point.
-
-    A unit that its switch leaves off has no gm at its operating point, so
-    the model follows the code through the operating point alone.
-    """
-    for kind, name, a, b, c, *value in p.trim:
-        if kind == "mos":
-            network.mos(value[0], name=name, d=a, g=b, s=c, b="vss")
-        elif kind == "resistor":
-            network.conductance(a, b, 1 / c, p.temperature, name)
-        else:
-            network.capacitor(a, b, c)
+    """CS stage on Y with RDEG || CDEG: A3 near -gm3 RL3 / (1 + gm3 Zs)."""
+    network.mos(p.mos["m3"], name="m3", d="outp", g="y", s="src3", b="vss")
     network.conductance("vdd", "outp", 1 / p.resistance["rl3"], p.temperature, "rl3")
     network.conductance("src3", "vss", 1 / p.resistance["rdeg"], p.temperature, "rdeg")
     network.capacitor("src3", "vss", p.capacitance["cdeg"])
@@ -384,54 +358,6 @@ class SecondOrder:
         return float(20 * np.log10(self.outp / self.outn))
 
 
-TERMS = ("k_gg", "k_gd", "k_dd")
-
-
-@dataclass(frozen=True)
-class Contribution:
-    device: str
-    term: str
-    outp: complex
-    outn: complex
-
-
-def _term_currents(first, d, g, s, curvature):
-    """The f1 + f2 drain current of each second-order term of one device."""
-    k_gg, k_gd, k_dd = curvature
-    vgs = [_at(v, g) - _at(v, s) for v in first]
-    vds = [_at(v, d) - _at(v, s) for v in first]
-    return (k_gg * vgs[0] * vgs[1],
-            k_gd * (vgs[0] * vds[1] + vgs[1] * vds[0]) / 2,
-            k_dd * vds[0] * vds[1])
-
-
-def _injected(network, d, s, current):
-    vector = np.zeros(len(network.nodes), dtype=complex)
-    if d is not None:
-        vector[d] -= current
-    if s is not None:
-        vector[s] += current
-    return vector
-
-
-def breakdown(network, tones=TONES):
-    """The f1 + f2 product at OUTP and OUTN of every device and term, per volt squared of EMF.
-
-    The products add linearly, so the sum over the list is what
-    second_order leaves at each output.
-    """
-    if not network.curvatures:
-        raise MeasurementError("the model holds no device with a second-order coefficient")
-    first = [network.solve(tone, DRIVE) for tone in tones]
-    outputs = [network.index(node) for node in OUTPUTS]
-    found = []
-    for name, d, g, s, curvature in network.curvatures:
-        for term, current in zip(TERMS, _term_currents(first, d, g, s, curvature)):
-            second = network.solve(sum(tones), _injected(network, d, s, current))
-            found.append(Contribution(name, term, complex(second[outputs[0]]), complex(second[outputs[1]])))
-    return found
-
-
 def second_order(network, tones=TONES):
     """IM2 at f1 + f2 per volt squared of each tone's EMF, by the method of nonlinear currents.
 
@@ -446,8 +372,14 @@ def second_order(network, tones=TONES):
         raise MeasurementError("the model holds no device with a second-order coefficient")
     first = [network.solve(tone, DRIVE) for tone in tones]
     injected = np.zeros(len(network.nodes), dtype=complex)
-    for _, d, g, s, curvature in network.curvatures:
-        injected += _injected(network, d, s, sum(_term_currents(first, d, g, s, curvature)))
+    for _, d, g, s, (k_gg, k_gd, k_dd) in network.curvatures:
+        vgs = [_at(v, g) - _at(v, s) for v in first]
+        vds = [_at(v, d) - _at(v, s) for v in first]
+        current = k_gg * vgs[0] * vgs[1] + k_gd * (vgs[0] * vds[1] + vgs[1] * vds[0]) / 2 + k_dd * vds[0] * vds[1]
+        if d is not None:
+            injected[d] -= current
+        if s is not None:
+            injected[s] += current
     second = network.solve(sum(tones), injected)
     outp, outn = (second[network.index(node)] for node in OUTPUTS)
     fundamental = first[0][network.index("outp")] - first[0][network.index("outn")]
