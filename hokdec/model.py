@@ -358,6 +358,54 @@ class SecondOrder:
         return float(20 * np.log10(self.outp / self.outn))
 
 
+TERMS = ("k_gg", "k_gd", "k_dd")
+
+
+@dataclass(frozen=True)
+class Contribution:
+    device: str
+    term: str
+    outp: complex
+    outn: complex
+
+
+def _term_currents(first, d, g, s, curvature):
+    """The f1 + f2 drain current of each second-order term of one device."""
+    k_gg, k_gd, k_dd = curvature
+    vgs = [_at(v, g) - _at(v, s) for v in first]
+    vds = [_at(v, d) - _at(v, s) for v in first]
+    return (k_gg * vgs[0] * vgs[1],
+            k_gd * (vgs[0] * vds[1] + vgs[1] * vds[0]) / 2,
+            k_dd * vds[0] * vds[1])
+
+
+def _injected(network, d, s, current):
+    vector = np.zeros(len(network.nodes), dtype=complex)
+    if d is not None:
+        vector[d] -= current
+    if s is not None:
+        vector[s] += current
+    return vector
+
+
+def breakdown(network, tones=TONES):
+    """The f1 + f2 product at OUTP and OUTN of every device and term, per volt squared of EMF.
+
+    The products add linearly, so the sum over the list is what
+    second_order leaves at each output.
+    """
+    if not network.curvatures:
+        raise MeasurementError("the model holds no device with a second-order coefficient")
+    first = [network.solve(tone, DRIVE) for tone in tones]
+    outputs = [network.index(node) for node in OUTPUTS]
+    found = []
+    for name, d, g, s, curvature in network.curvatures:
+        for term, current in zip(TERMS, _term_currents(first, d, g, s, curvature)):
+            second = network.solve(sum(tones), _injected(network, d, s, current))
+            found.append(Contribution(name, term, complex(second[outputs[0]]), complex(second[outputs[1]])))
+    return found
+
+
 def second_order(network, tones=TONES):
     """IM2 at f1 + f2 per volt squared of each tone's EMF, by the method of nonlinear currents.
 
@@ -372,14 +420,8 @@ def second_order(network, tones=TONES):
         raise MeasurementError("the model holds no device with a second-order coefficient")
     first = [network.solve(tone, DRIVE) for tone in tones]
     injected = np.zeros(len(network.nodes), dtype=complex)
-    for _, d, g, s, (k_gg, k_gd, k_dd) in network.curvatures:
-        vgs = [_at(v, g) - _at(v, s) for v in first]
-        vds = [_at(v, d) - _at(v, s) for v in first]
-        current = k_gg * vgs[0] * vgs[1] + k_gd * (vgs[0] * vds[1] + vgs[1] * vds[0]) / 2 + k_dd * vds[0] * vds[1]
-        if d is not None:
-            injected[d] -= current
-        if s is not None:
-            injected[s] += current
+    for _, d, g, s, curvature in network.curvatures:
+        injected += _injected(network, d, s, sum(_term_currents(first, d, g, s, curvature)))
     second = network.solve(sum(tones), injected)
     outp, outn = (second[network.index(node)] for node in OUTPUTS)
     fundamental = first[0][network.index("outp")] - first[0][network.index("outn")]

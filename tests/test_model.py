@@ -211,6 +211,23 @@ def test_matched_paths_cancel_their_products():
         model.second_order(network)
 
 
+def test_breakdown_by_device_and_term_by_hand():
+    # vgs = E and vds = -gm R E, so the three terms give -k_gg R, +k_gd gm R^2
+    # and -k_dd (gm R)^2 R at OUTP, and nothing at OUTN.
+    network = Network()
+    network.conductance("src", GROUND, 1 / model.SOURCE_RESISTANCE)
+    network.mos(device(gm=10e-3, curvature=(0.05, 2e-3, 1e-3)), d="outp", g="src", s=GROUND, b=GROUND, name="m")
+    network.conductance("outp", GROUND, 1 / 500.0)
+    network.conductance("outn", GROUND, 1.0)
+    found = {(one.device, one.term): one for one in model.breakdown(network)}
+    assert sorted(found) == [("m", "k_dd"), ("m", "k_gd"), ("m", "k_gg")]
+    assert found["m", "k_gg"].outp == pytest.approx(-0.05 * 500, rel=1e-9)
+    assert found["m", "k_gd"].outp == pytest.approx(2e-3 * 10e-3 * 500 ** 2, rel=1e-9)
+    assert found["m", "k_dd"].outp == pytest.approx(-1e-3 * 25 * 500, rel=1e-9)
+    assert all(abs(one.outn) < 1e-12 for one in found.values())
+    assert abs(sum(one.outp for one in found.values())) == pytest.approx(model.second_order(network).outp, rel=1e-9)
+
+
 def test_no_curvature_fails():
     network = Network()
     network.conductance("src", GROUND, 1 / model.SOURCE_RESISTANCE)
