@@ -133,3 +133,35 @@ to 21.7 deg. The ac bench on the extracted core of a patched clone of
 391b59d read 23.8 deg at tt and 25.9 deg at ss_cold against
 16.9 and 18.2 deg as drawn, and the sign-off's fault check found the row
 ``phase_error`` missed (sign-off run on a fresh clone of 1353c99).
+
+6. Where the f1+f2 product comes from
+=====================================
+
+The model gives the product at each output as a sum over devices and over
+the three terms of each device's drain current: the square law
+(``k_gg``), the cross term of gate and drain voltage (``k_gd``) and the
+output conductance (``k_dd``). The tables below come from
+``doc/im2_breakdown.py``. At each output the terms add as phasors, so the
+phase in degrees is given with each magnitude.
+
+.. include:: im2_breakdown.rst
+
+M3's square-law term dominates at OUTP. M3 sees A1 (about 3.5) times the
+swing of X with little degeneration at 2 GHz, where CDEG bypasses RDEG, so
+its product at OUTP is three times M2's at OUTN. The products of M1 and
+MP1 reach OUTP through stage 3 and partly cancel M3's, and M2's cross term
+cancels a quarter of its square-law term. The difference of the two
+outputs is therefore almost the whole OUTP product, and the worst corner
+is ss_cold, where the devices run nearest weak inversion.
+
+Two changes make the OUTP product small. Degenerating M3 with an RDEG that
+is not bypassed in the band divides its square-law term by about
+(1 + gm3 RDEG) cubed against its gain, which needs M3's gate AC-coupled
+with its own bias, since the degeneration drop of a DC-coupled M3 is held
+under 50 mV. The residue at the two outputs must then be set equal in
+amplitude and phase, which a trim of the OUTP path can do. A second
+circuit built on these lines is described in the failure note "Second
+gain-stage circuit on the drawn core". It met its IIP2 target in the model
+on the schematic but not its balance once drawn, so the core above keeps
+the first circuit.
+
