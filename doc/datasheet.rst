@@ -232,9 +232,10 @@ couples into that gate never reaches the reference.
 9. Layout
 =========
 
-The core is drawn in Magic and measures 392.6 um by 339.0 um (133,070 um2).
-It passes DRC and LVS in ``signoff run signoff/hokdec_core.toml -j 2`` at
-commit 5ffa78c, 2026-12-23. The decap on VDD is placed at the lower left,
+The core is drawn in Magic and measures 392.6 um by 355.4 um (139,508 um2).
+It passes DRC and LVS in ``signoff run signoff/hokdec_core.toml -j 2`` with
+the gain stages of commit 2c097fb and the decap script of commit fe1c139,
+2026-12-23. The decap on VDD is placed at the lower left,
 the decap on VSS at the lower right, the gain stages at the upper right and
 the EN receiver at the upper left. VDDQ and VSSQ reach the decaps on 10 um
 of Metal3. M1, M2 and M3 are split into halves placed A B C C B A in one

@@ -6,7 +6,7 @@ It is a noise-cancelling balun LNA with RC degeneration, and it gives at least
 12 dB of voltage gain from 0.1 to 2.5 GHz behind a real package. Every rail
 reaches the core through a bond wire, and two active decaps damp the 400 MHz
 resonance of the bond-wire loop with the 200 pF on-chip bypass. The core is
-drawn in Magic, 392.6 um by 339.0 um, and every figure below comes from its
+drawn in Magic, 392.6 um by 355.4 um, and every figure below comes from its
 extracted netlist.
 
 ## 1. Block diagram
@@ -50,11 +50,11 @@ The blocks are listed in the table below.
 The schematics hold the second circuit, in which M3's gate is AC-coupled
 and biased from a replica so that RDEG can linearize it, and stage 3 holds
 the IIP2 trim TRIM<3:0> (static levels on VDD, code 8 untrimmed). The
-benches' fixture sets the code from its parameter `trim`. The drawn core and
-the figures of Section 2 are still those of the first circuit, so until the
-core is redrawn the second circuit is simulated with `--schematic`, and its
-breakdown of the even-order products, trim and figures are in
-`doc/model.rst`, Section 6.
+benches' fixture sets the code from its parameter `trim`. The core is drawn
+with the second circuit (Section 6), while the figures of Section 2 are still
+those of the first circuit's sign-off run. The second circuit's breakdown of
+the even-order products, trim and schematic figures are in `doc/model.rst`,
+Section 6.
 
 ## 2. Results
 
@@ -80,7 +80,7 @@ The project's own rows follow the locked ones.
 | transient gain at 1 GHz | 12 dB min | 15.04 dB | ss_hot_fastpass | extracted |
 | mismatch yield at 2 GHz, ss_cold | 0.95 min | 1.00 (40 of 40) | ss_cold | extracted |
 | gain of the drawn core (analog configuration) | 12 dB min | 14.07 dB | ss_hot_fastpass | extracted |
-| core area | 200,000 um2 max | 133,070 um2 (layout of 5ffa78c) | | layout |
+| core area | 200,000 um2 max | 139,508 um2 (layout of 2c097fb) | | layout |
 | model gain error at 1 GHz | 1 dB max | 0.018 dB | ff_cold | model against extracted |
 | median IIP2 (stretch) | +30 dBm | +0.19 dBm, 0 of 40 samples at +30 dBm (missed, gates nothing) | ss_cold | model of extracted |
 | own: amplitude imbalance over the band | 0.5 dB max | 0.68 dB, missed (pending) | ss_hot_fastpass | extracted |
@@ -230,7 +230,7 @@ a copy, and the sign-off checks that its row catches it.
 | fault | slip | caught by |
 |---|---|---|
 | `tests/faults/rl3_wide.patch` | RL3 entered 24 um wide in place of 8 um | `spec:gain` (models configuration) |
-| `tests/faults/clag_small.patch` | CLAG drawn with half its side (5.25 um in place of 10.5 um in the layout, 7.43 um in place of 14.85 um in the schematic), which also moves the model's phase error | `spec:phase_error` (models configuration) |
+| `tests/faults/clag_small.patch` | CLAG drawn with half its side (7.43 um in place of 14.85 um, in the schematic and the layout), which also moves the model's phase error | `spec:phase_error` (models configuration) |
 | `tests/faults/miller_column_open.patch` | the last of the three Miller plate columns of each decap left unjoined to the amplifier output in the layout | `lvs` (core configuration) |
 
 ## 6. Layout
@@ -241,29 +241,62 @@ the blocks and draws the buses. The devices, sizes, finger counts and nets
 of the gain stages are read from the tables at the top of `layout/lna.tcl`,
 and those of the decap from the two tables at the top of `layout/decap.tcl`.
 The scripts are listed in the table below, with their line counts before
-the redraw (commit 1674038) and after it (commit 8611cd8, whose GDS is the
-same as that of 5ffa78c).
+the redraw (commit 1674038), after it (commit 8611cd8, whose GDS is the
+same as that of 5ffa78c) and with the second circuit drawn (commit 2c097fb).
 
-| script | draws | lines before | lines after |
-|---|---|---|---|
-| `layout/draw.tcl` | devices, rows, resistors, rings, capacitors, trunks, straps, ports | 609 | 674 |
-| `layout/decap.tcl` | `decap` | 526 | 225 |
-| `layout/lna.tcl` | the three gain stages as one cell, `lna` | 460 | 390 |
-| `layout/en_receiver.tcl` | `en_receiver` | 128 | 112 |
-| `layout/hokdec_core.tcl` | `hokdec_core` | 331 | 317 |
-| `layout/write_gds.tcl` | one block's GDS in a Magic batch run | 14 | 14 |
-| total | | 2,068 | 1,732 |
+| script | draws | lines before | lines after | second circuit |
+|---|---|---|---|---|
+| `layout/draw.tcl` | devices, rows, resistors, rings, capacitors, trunks, straps, ports | 609 | 674 | 676 |
+| `layout/decap.tcl` | `decap` | 526 | 225 | 225 |
+| `layout/lna.tcl` | the three gain stages as one cell, `lna` | 460 | 390 | 504 |
+| `layout/en_receiver.tcl` | `en_receiver` | 128 | 112 | 112 |
+| `layout/hokdec_core.tcl` | `hokdec_core` | 331 | 317 | 320 |
+| `layout/write_gds.tcl` | one block's GDS in a Magic batch run | 14 | 14 | 14 |
+| total | | 2,068 | 1,732 | 1,851 |
 
 M1, M2 and M3 are each split into two halves placed A B C C B A in one
 substrate ring. Every half sits between two dummy fingers in its own
 diffusion, with its sources on both ends, so the dummies' gate, drain and
 source share one net. The halves keep the finger widths of the schematic
-(5 um, 4.9 um and 6 um), which the input stage's replicas match, so the
+(5 um, 4.9 um and 7.5 um), which the input stage's replicas match, so the
 three devices cannot share one diffusion (failure note "Wider input fingers
 broke the replica"). M2 and M3 have like surroundings and both carry their
 drain and source Metal2 on opposite halves of the fingers. The current
 density of every rail and resistor and the IR drop on the quiet buses are
 in `doc/current_density.rst`.
+
+Right of the load column, the second circuit's stage 3 adds four columns:
+the trim units on G3 and OUTP (T), the G3 bias with RB3, MRD3, RDR3 and
+the PMOS mirror (B), the plain units' switches with RTB0 to RTB3 (U), and
+the degenerated units' switches with each bit's inverter (V). Trim fingers
+under 0.58 um (MTAi, MSAi, MSBi) are drawn as single-finger devices, 2^i
+for bit i, because no Via1 fits between the gate contacts of a narrower
+multi-finger row, and LVS merges them into the schematic's devices. G3
+leaves the group on the lowest track, and column T takes OUTP on its left
+and G3 on its right (failure note "G3 wiring against balance on the drawn
+core"). TRIM0 to TRIM3 leave on Metal5 at the core's right edge. RL3 sits
+at the foot of the load column, under the tracks.
+
+The table below gives the drawn second circuit at tt and ss_hot_fastpass on
+both extractions, from `signoff sim signoff/hokdec.toml ac noise --corner
+tt,ss_cold,ss_hot,ss_hot_fastpass,ff_cold -j 2` and `signoff sim
+signoff/hokdec_core.toml ac noise --corner tt,ss_hot_fastpass -j 2` on the
+layout scripts of commit 2c097fb with the decap script of commit fe1c139,
+which matches the decap schematic (2026-12-23). The schematic column comes
+from the first command with `--schematic`.
+
+| figure | schematic, tt | merged, tt | merged, ss_hot_fastpass | per finger, tt | per finger, ss_hot_fastpass |
+|---|---|---|---|---|---|
+| gain, 0.1 to 2.5 GHz, minimum | 14.56 dB | 13.66 dB | 12.69 dB | 12.78 dB | 11.94 dB |
+| S11, 0.1 to 2.5 GHz, maximum | -16.48 dB | -17.03 dB | -17.15 dB | -13.17 dB | -13.19 dB |
+| amplitude imbalance, maximum | 0.43 dB | 1.08 dB | 2.04 dB | 2.34 dB | 3.17 dB |
+| phase error, maximum | 19.24 deg | 27.96 deg | 27.63 deg | 35.07 deg | 34.73 deg |
+| NF, 0.2 to 2.5 GHz, maximum | | 4.31 dB | 5.10 dB | 4.54 dB | 5.31 dB |
+
+On the merged extraction the phase error row (21.2 deg) is missed at all
+five corners, and the per-finger gain at ss_hot_fastpass misses the locked
+12 dB of the analog configuration. The G3 node carries about 120 fF of
+wiring that the schematic does not hold, and CC3 passes it onto Y.
 
 The table below compares the redrawn core with the first one at tt on both
 extractions. The merged figures come from `signoff sim signoff/hokdec.toml
