@@ -294,8 +294,12 @@ from the first command with `--schematic`.
 | NF, 0.2 to 2.5 GHz, maximum | | 4.31 dB | 5.10 dB | 4.54 dB | 5.31 dB |
 
 On the merged extraction the phase error row (21.2 deg) is missed at all
-five corners, and the per-finger gain at ss_hot_fastpass misses the locked
-12 dB of the analog configuration. The G3 node carries about 120 fF of
+five corners. `signoff run signoff/hokdec_core.toml -j 2` on the same
+scripts (2026-12-23) passes DRC, LVS, the area goal (139,508 um2), S11
+(-11.65 dB), NF (5.35 dB), the rail peak (8.80 dB) and the layout fault,
+and misses the locked gain row (11.63 dB at ss_hot against 12 dB), the
+phase error row (36.14 deg at ss_cold against 28.5 deg) and the pending
+imbalance row (3.17 dB at ss_hot_fastpass). The G3 node carries about 120 fF of
 wiring that the schematic does not hold, and CC3 passes it onto Y.
 
 The table below compares the redrawn core with the first one at tt on both
