@@ -455,9 +455,11 @@ circuit.
      - Rows not marked untrimmed were checked only at the middle code,
        and a switched auxiliary device moves the gain by about 0.6 dB.
      - Moderate
-     - Each trim bit swaps plain units of M3 against self-degenerated
-       units of nearly equal gm, so a step moves the second-order product
-       with little change to the gain. The ac and noise benches also run
-       at codes 0 and 15.
-     - ``gain_trim_ends``, ``s11_trim_ends`` and ``nf_trim_ends`` at
-       every corner; the mismatch rows stay untrimmed.
+     - Designed in the second gain-stage circuit: each trim bit swaps
+       plain units of M3 against self-degenerated units of nearly equal
+       gm, and on the schematic codes 0 and 15 moved the lowest gain by
+       0.1 dB or less and NF by 0.02 dB or less. That circuit missed its
+       rows once drawn and is not in the tree (failure note "Second
+       gain-stage circuit on the drawn core"), so the core has no trim.
+       Open.
+     - None in the tree. The rows at codes 0 and 15 come with the trim.

@@ -67,7 +67,7 @@ namespace eval lna {
     # Rails run on field F5, the other nets on field F4.
     variable loads {
         rdeg   rppd  10    0.88   1   -     VSS    SRC     VSS
-        rl3    rppd  8     2.14   1   -     VDD    OUTP    VSS
+        rl3    rppd  8     2.10   1   -     VDD    OUTP    VSS
         rl2    rppd  10    3.3    1   -     VDD    OUTN    VSS
         menin3 nmos  1     0.13   1   ENB3  Y      VSS     -
         menbn3 nmos  0.3   0.13   1   ENV   ENB3   VSS     -

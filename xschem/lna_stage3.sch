@@ -15,10 +15,10 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {within 2x M1 current density} 40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 0 0 0 {name=RL3 w=8e-6 l=2.14e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 0 0 0 {name=RL3 w=8e-6 l=2.10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 30 0 0 {name=l6 sig_type=std_logic lab=OUT}
-T {sets A3 for balance} 460 50 0 0 0.2 0.2 {}
+T {sets A3 for balance at 2 GHz, ss_cold} 460 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=RDEG w=10e-6 l=0.88e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 -30 0 0 {name=l7 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} 840 30 0 0 {name=l8 sig_type=std_logic lab=VSS}
