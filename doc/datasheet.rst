@@ -130,6 +130,21 @@ Gain from the source EMF at 1 GHz          9.78 dB     schematic
 f1+f2 product, OUTP over OUTN              12.7 dB     schematic
 =========================================  ==========  =========
 
+``make linearity`` now runs the same tones on the merged extraction. On the
+core of 4b15bdb (2026-12-23, RL3 2 % longer than in the core now drawn) it
+gives the figures in the table below. No trimmed figure exists, because
+the core has no IIP2 trim.
+
+=========================================  ==========  =========
+Parameter                                  Value       Source
+=========================================  ==========  =========
+IIP3                                       -0.80 dBm   extracted
+IIP2, untrimmed                            +4.13 dBm   extracted
+Input P1dB at 1 GHz                        -8.64 dBm   extracted
+Gain from the source EMF at 1 GHz          9.80 dB     extracted
+f1+f2 product, OUTP over OUTN              12.7 dB     extracted
+=========================================  ==========  =========
+
 The small-signal model gives IIP2 from the second-order coefficients of M1,
 MP1, M2 and M3 and the first-order voltages of the same network. Its figures
 are in the table below, for the same tones.
@@ -249,16 +264,26 @@ not part of the core.
 10. Known limitations
 =====================
 
-The amplitude imbalance over the band reaches 0.68 dB at ss_hot_fastpass and
-0.60 dB at ss_cold on the extracted core, above the 0.5 dB that the project
-holds itself to. The row stands on the sign-off's pending list, and the
-models configuration ends in SIGNOFF OPEN. OUTP lags the inverse of OUTN by
-15 to 18 degrees at 2.5 GHz at every corner.
+The amplitude imbalance over the band, taken against the internal VSS,
+reaches 0.84 dB at ss_hot_fastpass and 0.57 dB at ss_cold on the merged
+extraction, and 1.35 dB at ss_hot_fastpass on the per-finger extraction,
+above the 0.5 dB that the project holds itself to. OUTP lags the inverse of
+OUTN by 16.8 to 19.3 degrees (merged) and 22.6 to 25.5 degrees (per finger)
+at the top of the band, against a design target of 5 degrees. These figures
+come from the ac bench at the five corners on the core of 5a36e26
+(HOKDEC extraction of the drawn core, Section 3). Both imbalance rows stand
+on the sign-off's pending list.
 
 IIP2 is about +3 dBm at tt with no mismatch (Section 6), because the
-second-order products of the two paths do not match. The specification's stretch
-row of a median IIP2 of +30 dBm over the mismatch samples is printed by the
-sign-off and missed, with 0 of 40 samples at +30 dBm or more.
+second-order products of the two paths do not match: M3's square-law term
+at OUTP is three times M2's at OUTN (the model notes, Section 6). The core
+has no IIP2 trim, so the untrimmed figure is the only one. The
+specification's stretch row of a median IIP2 of +30 dBm over the mismatch
+samples is printed by the sign-off and missed. A second gain-stage circuit
+with an AC-coupled, degenerated M3 and a 4-bit trim reached a model median
+of +24.2 dBm untrimmed and +29.7 dBm trimmed on the schematic, but missed
+its balance and gain once drawn (failure note Second gain-stage circuit on
+the drawn core).
 
 The rail peak relies on the resistance of the bond wires. With 0.1 ohm per
 wire instead of 0.2 ohm it reaches 11.73 dB at ss_cold and at least 10.38 dB

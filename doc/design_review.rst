@@ -463,3 +463,34 @@ circuit.
        gain-stage circuit on the drawn core"), so the core has no trim.
        Open.
      - None in the tree. The rows at codes 0 and 15 come with the trim.
+
+8. Design targets of the balance
+================================
+
+The targets below were set for the second circuit, on the merged
+extraction at every corner unless marked. The table below gives the figure
+that the core in the tree reaches, and the second circuit's figure where it
+was measured, with the run that made each.
+
+==========================================  ===============  =============================  =====================================  ====
+Target                                      Limit            Core in the tree               Second circuit                         Met
+==========================================  ===============  =============================  =====================================  ====
+IIP2, model, no mismatch, untrimmed         +20 dBm min      +0.1 dBm (ss_cold)             +23.6 dBm (ss_hot_fastpass, schematic)  no
+IIP2, model, median of 40 at ss_cold        +30 dBm min      +0.2 dBm, untrimmed            +29.7 dBm trimmed, +24.2 untrimmed     no
+                                                                                            (schematic)
+Phase error, 0.1 to 2.5 GHz                 5 deg max        19.3 deg (ss_cold)             28.7 deg (ss_cold, drawn)              no
+Amplitude imbalance, 0.1 to 2.5 GHz         0.5 dB max       0.84 dB (ss_hot_fastpass)      2.04 dB (ss_hot_fastpass, drawn)       no
+IIP3 at 1 GHz, tt                           0 dBm min        -0.80 dBm                      -0.83 dBm (schematic)                  no
+Gap between extractions, imbalance          0.2 dB max       0.67 dB (ff_cold)              1.13 dB (ss_hot_fastpass, drawn)       no
+Gap between extractions, phase error        2 deg max        6.2 deg (ss_cold)              7.4 deg (ss_cold, drawn)               no
+==========================================  ===============  =============================  =====================================  ====
+
+The core's IIP2 figures come from the model bench at the five corners on
+the core drawn at a6d6cad (the model notes, Section 6) and the sign-off's
+iip2 bench, its balance figures from the ac bench on the core of 5a36e26
+(HOKDEC extraction of the drawn core, Section 3), and its IIP3 from ``make
+linearity`` on the merged extraction at 4b15bdb, before RL3 was shortened
+by 2 %. The second circuit's figures are those of the failure note "Second
+gain-stage circuit on the drawn core". None of the targets is met. The
+phase error needs a higher Y pole or an OUTN path with the same poles as
+OUTP, and each costs gain, noise or power that the locked rows hold.

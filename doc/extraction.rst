@@ -39,20 +39,22 @@ model's count of the fringe differs. The design must hold on both.
 The table below gives the ac bench on both netlists, with the balance taken
 against the internal VSS. It comes from ``signoff sim signoff/hokdec.toml ac``
 (merged) and ``signoff sim signoff/hokdec_core.toml ac`` (per finger) at the
-five corners, on the core of commit b98d212 (2026-12-23).
+five corners, on the core of commit 5a36e26 (2026-12-23).
 
 ================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 Corner            Gain min    Gain min    S11 max     S11 max     Imbalance   Imbalance   Phase err.  Phase err.
                   merged      per finger  merged      per finger  merged      per finger  merged      per finger
 ================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
-tt                15.13 dB    14.46 dB    -17.61 dB   -13.28 dB   0.20 dB     0.70 dB     18.16 deg   24.25 deg
-ss_cold           15.01 dB    14.26 dB    -16.70 dB   -12.83 dB   0.66 dB     0.31 dB     19.34 deg   25.49 deg
-ss_hot            14.21 dB    13.49 dB    -15.36 dB   -12.17 dB   0.45 dB     0.47 dB     19.24 deg   25.47 deg
-ss_hot_fastpass   14.07 dB    13.52 dB    -16.68 dB   -12.97 dB   0.70 dB     1.27 dB     16.89 deg   22.70 deg
-ff_cold           15.93 dB    15.32 dB    -16.95 dB   -13.51 dB   0.28 dB     1.00 dB     17.14 deg   23.00 deg
+tt                15.18 dB    14.52 dB    -17.99 dB   -13.50 dB   0.21 dB     0.77 dB     18.08 deg   24.24 deg
+ss_cold           15.08 dB    14.33 dB    -17.14 dB   -13.08 dB   0.57 dB     0.39 dB     19.29 deg   25.52 deg
+ss_hot            14.27 dB    13.56 dB    -15.74 dB   -12.40 dB   0.37 dB     0.55 dB     19.16 deg   25.47 deg
+ss_hot_fastpass   14.11 dB    13.57 dB    -16.97 dB   -13.16 dB   0.84 dB     1.35 dB     16.78 deg   22.62 deg
+ff_cold           15.97 dB    15.37 dB    -16.94 dB   -13.67 dB   0.41 dB     1.08 dB     17.08 deg   22.98 deg
 ================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 
-The gap between the two is up to 0.72 dB of imbalance (ff_cold) and 6.3 deg
-of phase error (ss_cold) on this core. Every locked row holds on both, but
-the own imbalance row of the per-finger configuration is missed at tt,
-ss_hot_fastpass and ff_cold and stands on the pending list.
+The gap between the two is up to 0.67 dB of imbalance (ff_cold) and 6.2 deg
+of phase error (ss_cold), against a design target of 0.2 dB and 2 deg. Every
+locked row holds on both, but the own imbalance row of each configuration
+is missed at some corners and stands on the pending list. Fewer, wider
+fingers in the input group did not shrink the gap (failure note "Wider
+input fingers broke the replica").

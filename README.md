@@ -49,50 +49,53 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-The table below gives every locked row at its worst corner, from the
-sign-off run `signoff run signoff/hokdec.toml -j 8` of `.ci/run` on a fresh
-clone of 1353c99 (2026-12-23), on the extracted core (five corners: tt, ss_cold, ss_hot, ss_hot_fastpass,
-ff_cold), and the gain row of `signoff run signoff/hokdec_core.toml -j 8`.
-The project's own rows follow the locked ones.
+The table below gives every locked row at its worst corner, from
+`.ci/run` on a fresh clone of 87f6dcc (2026-12-23) with the shared lock
+beside it: `signoff run signoff/hokdec.toml -j 8` on the merged extraction
+of the core at five corners (tt, ss_cold, ss_hot, ss_hot_fastpass, ff_cold),
+and `signoff run signoff/hokdec_core.toml -j 8` on signoff's per-finger
+extraction. The project's own rows follow the locked ones. The balance is
+taken against the internal VSS.
 
 | row | limit | figure | worst corner | source |
 |---|---|---|---|---|
-| gain, 0.1 to 2.5 GHz, with package | 12 dB min | 14.07 dB | ss_hot_fastpass | extracted |
-| S11, 0.1 to 2.5 GHz, with package | -8 dB max | -15.36 dB | ss_hot | extracted |
-| gain with package against ideal rails | 1.5 dB max | 0.15 dB | ss_hot_fastpass | extracted |
-| NF, 0.2 to 2.5 GHz | 5.5 dB max | 4.64 dB | ss_hot_fastpass | extracted |
-| outer supply to inner rail peak | 10 dB max | 8.74 dB | ss_cold | extracted |
-| decap loop phase margin, VDD | 55 deg min | 148.8 deg | ff_cold | extracted |
-| decap loop phase margin, VSS | 55 deg min | 148.8 deg | ff_cold | extracted |
-| input loop phase margin | 55 deg min | 142.8 deg | ss_hot | extracted |
-| stuck stages after start-up and EN | 0 | 0 | all | extracted |
-| total power | 25 mW max | 23.69 mW | tt | extracted |
-| transient gain at 1 GHz, typical | 12 dB min | 16.33 dB | tt | extracted |
-| transient gain at 1 GHz | 12 dB min | 15.04 dB | ss_hot_fastpass | extracted |
-| mismatch yield at 2 GHz, ss_cold | 0.95 min | 1.00 (40 of 40) | ss_cold | extracted |
-| gain of the drawn core (analog configuration) | 12 dB min | 14.07 dB | ss_hot_fastpass | extracted |
-| core area | 200,000 um2 max | 133,070 um2 (layout of 82c249c) | | layout |
-| model gain error at 1 GHz | 1 dB max | 0.018 dB | ff_cold | model against extracted |
-| median IIP2 (stretch) | +30 dBm | +0.19 dBm, 0 of 40 samples at +30 dBm (missed, gates nothing) | ss_cold | model of extracted |
-| own: amplitude imbalance over the band | 0.5 dB max | 0.68 dB, missed (pending) | ss_hot_fastpass | extracted |
-| own: phase error over the band | 21.2 deg max | 18.15 deg | ss_cold | extracted |
-| own: bias loop phase margin | 55 deg min | 66.6 deg | ff_cold | extracted |
-| own: mismatch yield at tt | 0.95 min | 1.00 (40 of 40) | tt | extracted |
-| own: mismatch yield at ss_cold and 1.32 V | 0.95 min | 1.00 (40 of 40) | ss_cold | extracted |
+| gain, 0.1 to 2.5 GHz, with package | 12 dB min | 14.11 dB | ss_hot_fastpass | extracted, merged |
+| S11, 0.1 to 2.5 GHz, with package | -8 dB max | -15.74 dB | ss_hot | extracted, merged |
+| gain with package against ideal rails | 1.5 dB max | 0.15 dB | ss_hot_fastpass | extracted, merged |
+| NF, 0.2 to 2.5 GHz | 5.5 dB max | 4.62 dB | ss_hot_fastpass | extracted, merged |
+| outer supply to inner rail peak | 10 dB max | 8.73 dB | ss_cold | extracted, merged |
+| decap loop phase margin, VDD | 55 deg min | 148.6 deg | ff_cold | extracted, merged |
+| decap loop phase margin, VSS | 55 deg min | 148.6 deg | ff_cold | extracted, merged |
+| input loop phase margin | 55 deg min | 142.8 deg | ss_hot | extracted, merged |
+| stuck stages after start-up, EN and a VDD dip | 0 | 0 | all | extracted, merged |
+| total power | 25 mW max | 23.74 mW | tt | extracted, merged |
+| transient gain at 1 GHz, typical | 12 dB min | 16.29 dB | tt | extracted, merged |
+| transient gain at 1 GHz | 12 dB min | 15.00 dB | ss_hot_fastpass | extracted, merged |
+| mismatch yield at 2 GHz, ss_cold | 0.95 min | 1.00 (40 of 40) | ss_cold | extracted, merged |
+| model gain error at 1 GHz | 1 dB max | 0.013 dB | ff_cold | model against extracted |
+| median IIP2 (stretch), untrimmed | +30 dBm | +0.18 dBm, 0 of 40 samples at +30 dBm (missed, gates nothing) | ss_cold | model of extracted |
+| gain of the drawn core | 12 dB min | 13.56 dB | ss_hot | extracted, per finger |
+| core area | 200,000 um2 max | 133,070 um2 | | layout |
+| own: amplitude imbalance over the band | 0.5 dB max | 0.84 dB, missed (pending) | ss_hot_fastpass | extracted, merged |
+| own: phase error over the band | 21.2 deg max | 19.29 deg | ss_cold | extracted, merged |
+| own: bias loop phase margin | 55 deg min | 66.7 deg | ff_cold | extracted, merged |
+| own: mismatch yield at tt | 0.95 min | 1.00 (40 of 40) | tt | extracted, merged |
+| own: mismatch yield at ss_cold and 1.32 V | 0.95 min | 0.975 (39 of 40) | ss_cold | extracted, merged |
+| own, stretch: rail peak with 0.1 ohm bond wires | 10 dB max | 11.74 dB (missed, gates nothing) | ss_cold | extracted, merged |
+| own, core: S11 | -8 dB max | -12.40 dB | ss_hot | extracted, per finger |
+| own, core: NF | 5.5 dB max | 4.81 dB | ss_hot | extracted, per finger |
+| own, core: rail peak | 10 dB max | 8.81 dB | ss_cold | extracted, per finger |
+| own, core: amplitude imbalance | 0.5 dB max | 1.35 dB, missed (pending) | ss_hot_fastpass | extracted, per finger |
+| own, core: phase error | 28.5 deg max | 25.52 deg | ss_cold | extracted, per finger |
 
-The amplitude imbalance also reads 0.60 dB at ss_cold, and it is the one
-row on the pending list (Section 5). The model's agreement with the
-transistors, its noise and its IIP2 against the transient two-tone are in
-`doc/model.rst`. The five corner crossings
-hold every row on the extracted core (`doc/crossings.rst`). The design
-targets set for the schematic before drawing, and the linearity from
-`make linearity` (IIP3 -0.76 dBm, IIP2 +4.4 dBm, input P1dB -8.6 dBm at tt,
-on the schematic of commit 391b59d, run of 2026-12-23), are in
-`doc/design_review.rst`. The model gives IIP2 +2.8 dBm at tt on the extracted
-core with no mismatch, because the two paths' second-order products differ by
-12.9 dB. Typical figures, the operating points and the
-curves are in the datasheet (`doc/datasheet.rst`). The core was redrawn
-after that run; the figures of the redrawn core are in Section 6.
+The differential output over the outer VDD, from 10 MHz to 2.5 GHz, reads
++11.0 to +12.6 dB over the corners (+12.55 dB at ss_cold) in the same run,
+against a design target of -20 dB that is missed (failure note
+"Differential output follows the outer supply"). The core has no IIP2 trim,
+so the IIP2 figures are untrimmed. The model breaks the f1+f2 product down
+by device in `doc/model.rst`, Section 6, and the targets of the balance and
+their figures are in `doc/design_review.rst`, Section 8. The current density
+of every rail and resistor is tabulated in `doc/current_density.rst`.
 
 Each bench simulates the extracted core. The table below gives its run time
 at one corner on one core (tt), measured on 2026-12-23 with
@@ -112,11 +115,12 @@ at one corner on one core (tt), measured on 2026-12-23 with
 | iip2 | operating point and device copies of one mismatch sample, model | 18 s |
 | enable, op | not judged, for the datasheet and the start-up windows | 14 s, 8 s |
 
-In that run the spec check of `signoff/hokdec.toml` took 108 s and its two
-faults 42 s, and the whole `signoff/hokdec_core.toml` (DRC, LVS, pex, the
-gain row and the layout fault) about 80 s. The whole of `.ci/run` (set-up,
-tests, both configurations) took 3 min 57 s of wall time on 8 cores, with the
-shared lock beside the clone, and ended with exit code 0.
+In the run of 87f6dcc the spec check of `signoff/hokdec.toml` took 241 s
+and its two faults 43 s, with a second clone running beside it. The whole
+of `.ci/run` (set-up, tests, both configurations) took 8 min 48 s of wall
+time on 8 cores with the shared lock beside the clone, and 8 min 52 s in a
+clone with nothing beside it and an empty HOME, the two running at the same
+time. Both ended with exit code 0.
 
 ## 3. Set-up and use
 
@@ -138,7 +142,7 @@ listed in the table below.
 | target | what it does |
 |---|---|
 | `make crossings` | Runs each block's shortest benches at the corner crossings on the extracted core. |
-| `make linearity` | Runs two-tone and compression transients at tt on the schematic. |
+| `make linearity` | Runs two-tone and compression transients at tt on the merged extraction. |
 | `make decap-admittance` | Prints the damping of each decap alone on the schematic. |
 | `make op-table` | Runs the op bench at the five corners and writes the operating-point tables. |
 | `make rail-transfer` | Runs the supply bench at tt on the schematic with both decaps and with both decap instances taken out of a copy of the core. |
@@ -203,17 +207,23 @@ because of its common-mode termination. At 1 GHz the two-port itself gives S11 o
 
 `signoff` is the project's sign-off tool, and the project needs it. Two
 configurations are run whole. `signoff/hokdec.toml` (kind models) runs every
-bench at every corner on the extracted core and holds each figure to the
-locked limits of `signoff/hokdec.limits.toml`. `signoff/hokdec_core.toml`
-(kind analog) checks the drawn core for zero DRC errors, an LVS match and the
-gain row of `signoff/hokdec_core.limits.toml`, holds the core area, and
-plants the layout fault. Only a last line of SIGNOFF PASS is signed off. The
-core configuration ends in SIGNOFF PASS. The models configuration ends in
-SIGNOFF OPEN, because the project's own imbalance row is missed at
-ss_hot_fastpass and ss_cold. That row stands in `signoff/pending` with its
-best figure and the three attempts of the failure note "Balance centred at
-typical", and the list is printed at the end of every CI run. The stretch
-row on IIP2 is printed and missed, and gates nothing.
+bench at every corner on the merged extraction of the core and holds each
+figure to the locked limits of `signoff/hokdec.limits.toml`.
+`signoff/hokdec_core.toml` (kind analog) checks the drawn core for zero DRC
+errors and an LVS match, and runs the ac, noise and supply benches on
+signoff's own extraction, which simulates every finger, with the locked
+gain row of `signoff/hokdec_core.limits.toml` and own rows for S11, NF, the
+rail peak, the imbalance and the phase error. It also holds the core area
+and plants the layout fault. The two extractions differ in how the kit's
+model counts the fringe capacitance of fingers (`doc/extraction.rst`).
+
+Only a last line of SIGNOFF PASS is signed off. Both configurations end in
+SIGNOFF OPEN, because the project's own imbalance row is missed on each
+extraction (0.84 dB and 1.35 dB at ss_hot_fastpass, against 0.5 dB). Both
+rows stand in `signoff/pending` with their best figures and attempts, and
+the list is printed at the end of every CI run. Two stretch rows are printed
+and missed, and gate nothing: the median IIP2 over the mismatch samples, and
+the rail peak with 0.1 ohm bond wires (11.74 dB at ss_cold, against 10 dB).
 
 The planted faults are listed in the table below. Each is a patch applied to
 a copy, and the sign-off checks that its row catches it.
@@ -262,7 +272,9 @@ extractions. The merged figures come from `signoff sim signoff/hokdec.toml
 ac --corner tt`, the per-finger ones from `signoff sim -D extracted=
 signoff/hokdec_core.toml ac --corner tt`, run on the layout scripts of
 commit 1674038 for the first core and of commit 5ffa78c for the redrawn
-one, on 2026-12-23.
+one, on 2026-12-23, with the configuration and benches of 1674038, which
+took the balance against the board ground. The figures of the current core
+on both extractions, against the internal VSS, are in `doc/extraction.rst`.
 
 | figure at tt | first core, merged | redrawn, merged | first core, per finger | redrawn, per finger |
 |---|---|---|---|---|
