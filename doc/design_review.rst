@@ -393,7 +393,7 @@ fix taken and the row, test or run that covers it.
        fingers in its own diffusion, and M2 and M3 have like surroundings
        and like Metal2. The group is not interdigitated in shared
        diffusion, because the three finger widths differ (failure note
-       "Group finger width"). Open.
+       "Wider input fingers broke the replica"). Open.
      - LVS of the core; the layout picture in the datasheet.
    * - C5
      - With 0.1 ohm per bond wire the rail peaks at up to 11.9 dB.
