@@ -455,7 +455,7 @@ def main_devices(found):
         "mp1":     widest(found, pmos, d="y", s="vdd"),
         "mref_in": diode_connected(connected(found, "y", CORE_PORTS), nmos, "vss"),
         "m2":      widest(found, nmos, g="rfin", d="outn"),
-        "m3":      widest(found, nmos, g="y", d="outp"),
+        "m3":      widest(found, nmos, d="outp"),
     }
     for rail in ("vdd", "vss"):
         output, _ = decap_output(found, rail)

@@ -11,6 +11,7 @@ from hokdec import MeasurementError, bench, devices, model, rawfile
 CORE = bench.CORE
 TOP = "xfix.xdut"
 SIGNAL_DEVICES = ("m1", "mp1", "m2", "m3")
+TRIM_UNITS = ("mta", "mtb")
 
 # PSP outputs read for every MOS unit. The overlap capacitances are apart
 # from cgs and cgd, and the junctions apart from both.
@@ -62,25 +63,72 @@ def between(found, kind, first, second):
     return units
 
 
+def gate_bias(found, gate, device):
+    """The rppd units that bias an AC-coupled gate."""
+    units = [one for one in found if one.model == "rppd" and gate in (one.nets["p"], one.nets["n"])]
+    if not units:
+        raise devices.NetlistError(f"no rppd on the gate of {device} ({gate})")
+    return units
+
+
+def trim_parts(found, chosen, gate, stops):
+    """{name: [unit]} of the trim: the gain units beside M3 on its gate, and the parts below their sources.
+
+    Each unit's source is followed through the switches, resistors and
+    capacitors below it until it reaches a net in stops. Every part keeps its own
+    name, so that the model takes each one at its own operating point.
+    """
+    main = {one.path for one in chosen["m3"]}
+    units = [one for one in found if one.model == "sg13_lv_nmos" and one.nets["d"] == "outp"
+             and one.nets["g"] == gate and one.path not in main]
+    parts, nets = {}, set()
+    for one in units:
+        parts[one.path.split(".")[-1][1:]] = [one]
+        nets.add(one.nets["s"])
+    queue = sorted(nets - stops)
+    while queue:
+        net = queue.pop()
+        for one in found:
+            name = one.path.split(".")[-1][1:]
+            if name in parts:
+                continue
+            if one.model in ("rppd", "cap_cmim"):
+                ends = {one.nets["p"], one.nets["n"]}
+            elif one.model == "sg13_lv_nmos":
+                ends = {one.nets["d"], one.nets["s"]}
+            else:
+                continue
+            if net in ends:
+                parts[name] = [one]
+                for other in ends - nets - stops:
+                    nets.add(other)
+                    queue.append(other)
+    return parts
+
+
 def parts(text):
-    """{name: units} of every device and passive that the model reads."""
+    """{name: units} of every device and passive that the model reads, and the model's node of each net."""
     found = devices.flatten(text)
     chosen = devices.main_devices(found)
     gp1 = chosen["mp1"][0].nets["g"]
+    g3 = chosen["m3"][0].nets["g"]
     src3 = chosen["m3"][0].nets["s"]
-    rb = [one for one in found if one.model == "rppd" and gp1 in (one.nets["p"], one.nets["n"])]
-    if not rb:
-        raise devices.NetlistError(f"no rppd on the gate of MP1 ({gp1})")
     chosen.update({
         "rf":   between(found, "rppd", "y", "rfin"),
-        "rb":   rb,
+        "rb":   gate_bias(found, gp1, "MP1"),
         "rl2":  between(found, "rppd", "vdd", "outn"),
         "rl3":  between(found, "rppd", "vdd", "outp"),
         "rdeg": between(found, "rppd", src3, "vss"),
         "cc":   between(found, "cap_cmim", "rfin", gp1),
-        "clag": between(found, "cap_cmim", "outn", "vss"),
         "cdeg": between(found, "cap_cmim", src3, "vss"),
     })
+    if g3 != "y":
+        chosen["cc3"] = between(found, "cap_cmim", "y", g3)
+        chosen["rb3"] = gate_bias(found, g3, "M3")
+    lag = [one for one in found if one.model == "cap_cmim" and {one.nets["p"], one.nets["n"]} == {"outn", "vss"}]
+    if lag:
+        chosen["clag"] = lag
+    chosen.update(trim_parts(found, chosen, g3, {"vss", src3}))
     for rail in ("vdd", "vss"):
         output, miller = devices.decap_output(found, rail)
         chosen[f"cm_{rail}"] = miller
@@ -88,7 +136,7 @@ def parts(text):
             gate = chosen[f"m{kind}_{rail}"][0].nets["g"]
             chosen[f"cin{kind}_{rail}"] = between(found, "cap_cmim", gate, rail)
     return found, chosen, {"rfin": "x", "y": "y", "outp": "outp", "outn": "outn", "vdd": "vdd", "vss": "vss",
-                           gp1: "gp1", src3: "src3"}
+                           gp1: "gp1", g3: "g3" if g3 != "y" else "y", src3: "src3"}
 
 
 def bypass_units(core_text):
@@ -149,10 +197,16 @@ def operating_deck(header, text, chosen, transistors=True):
     return bench.deck("HOKDEC model: operating point and transistors at 1 GHz", header, text, lines, control)
 
 
+def signal_devices(chosen):
+    """The devices whose curvature the model holds: the four of the signal path and the trim's gain units."""
+    return [*SIGNAL_DEVICES, *sorted(name for name in chosen if name.startswith(TRIM_UNITS))]
+
+
 def copies_deck(header, chosen, points):
     """Copies of the signal devices at their operating voltages, stepped in vgs and vds together."""
     lines = ["vstep_g  step_g 0 dc 0", "vstep_d  step_d 0 dc 0"]
-    for name in SIGNAL_DEVICES:
+    names = signal_devices(chosen)
+    for name in names:
         units = chosen[name]
         sign = -1.0 if units[0].model.endswith("pmos") else 1.0
         vgs, vds, vsb = (points[name][voltage] for voltage in VOLTAGES)
@@ -162,7 +216,7 @@ def copies_deck(header, chosen, points):
         for index, unit in enumerate(units):
             sizes = " ".join(f"{key}={value:.9g}" for key, value in unit.params.items())
             lines.append(f"x{name}_{index} d_{name} g_{name} 0 b_{name} {unit.model} {sizes}")
-    currents = " ".join(f"i(vd_{name})" for name in SIGNAL_DEVICES)
+    currents = " ".join(f"i(vd_{name})" for name in names)
     control = ["set num_threads=1", "set filetype=ascii",
                f"dc vstep_g {-STEP} {STEP} {STEP} vstep_d {-STEP} {STEP} {STEP}",
                f"write model_copies.raw v(step_g) v(step_d) {currents}"]
@@ -206,7 +260,7 @@ def operating_points(path, chosen):
     return points
 
 
-def curvatures(path):
+def curvatures(path, names=SIGNAL_DEVICES):
     """{device: (k_gg, k_gd, k_dd)} from the stepped copies, by central differences.
 
     The drain current is the current into the drain, i_d = -i(vd), and the
@@ -228,7 +282,7 @@ def curvatures(path):
         return -values[found[0]]
 
     found = {}
-    for name in SIGNAL_DEVICES:
+    for name in names:
         key = f"vd_{name}"
         if key not in table:
             raise MeasurementError(f"{path}: no current i(vd_{name})")
@@ -248,7 +302,32 @@ def mos(point, curvature=(0.0, 0.0, 0.0)):
                      cdb=point["cjd"], csb=point["cjs"], sid=point["sid"], curvature=curvature)
 
 
-def parameters(points, bends, bypass, loads, temperature):
+def trim_elements(chosen, points, bends, nets):
+    """The trim's parts as model elements on the model's nodes.
+
+    The switches' gates sit on static code levels, so they are AC ground.
+    """
+    def node(net):
+        return nets.get(net, net)
+
+    elements = []
+    for name in sorted(chosen):
+        if not name.startswith(("mt", "ms", "rt", "ct")):
+            continue
+        one = chosen[name][0]
+        if name.startswith(TRIM_UNITS):
+            elements.append(("mos", name, node(one.nets["d"]), node(one.nets["g"]), node(one.nets["s"]),
+                             mos(points[name], bends.get(name, (0.0, 0.0, 0.0)))))
+        elif name.startswith("ms"):
+            elements.append(("mos", name, node(one.nets["d"]), "vss", node(one.nets["s"]), mos(points[name])))
+        elif name.startswith("rt"):
+            elements.append(("resistor", name, node(one.nets["p"]), node(one.nets["n"]), points[name]["r"]))
+        else:
+            elements.append(("capacitor", name, node(one.nets["p"]), node(one.nets["n"]), points[name]["c"]))
+    return elements
+
+
+def parameters(points, bends, bypass, loads, temperature, trim=()):
     """The model's parameters from the operating points, curvatures and bypass."""
     transistors = {name: mos(points[name], bends.get(name, (0.0, 0.0, 0.0))) for name in SIGNAL_DEVICES}
     decaps = {}
@@ -259,11 +338,12 @@ def parameters(points, bends, bypass, loads, temperature):
     return model.Parameters(
         temperature=temperature,
         mos=transistors,
-        resistance={name: points[name]["r"] for name in ("rf", "rb", "rl2", "rl3", "rdeg")},
-        capacitance={name: points[name]["c"] for name in ("cc", "clag", "cdeg")},
+        resistance={name: points[name]["r"] for name in ("rf", "rb", "rb3", "rl2", "rl3", "rdeg") if name in points},
+        capacitance={name: points[name]["c"] for name in ("cc", "cc3", "clag", "cdeg") if name in points},
         decaps=decaps,
         bypass=bypass,
-        wiring=loads)
+        wiring=loads,
+        trim=list(trim))
 
 
 def bypass(path, text):
@@ -283,16 +363,16 @@ def extract(directory, header, text, temperature, transistors=True):
     devices.simulate(directory, "model_op", operating_deck(header, text, chosen, transistors))
     points = operating_points(directory / "model_op.raw", chosen)
     devices.simulate(directory, "model_copies", copies_deck(header, chosen, points))
-    return _assemble(directory, text, nets, points, temperature)
+    return _assemble(directory, text, chosen, nets, points, temperature)
 
 
 def read(directory, text, temperature):
     """The model's parameters from the raw files that extract left in directory."""
     _, chosen, nets = parts(text)
-    return _assemble(directory, text, nets, operating_points(directory / "model_op.raw", chosen), temperature)
+    return _assemble(directory, text, chosen, nets, operating_points(directory / "model_op.raw", chosen), temperature)
 
 
-def _assemble(directory, text, nets, points, temperature):
-    bends = curvatures(directory / "model_copies.raw")
+def _assemble(directory, text, chosen, nets, points, temperature):
+    bends = curvatures(directory / "model_copies.raw", signal_devices(chosen))
     return parameters(points, bends, bypass(directory / "model_op.raw", text), wiring(text, nets),
-                      temperature + 273.15)
+                      temperature + 273.15, trim_elements(chosen, points, bends, nets))
