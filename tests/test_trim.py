@@ -59,3 +59,42 @@ def test_search_refuses_a_residue_that_is_not_finite():
 def test_search_refuses_codes_without_its_probe():
     with pytest.raises(MeasurementError, match="codes 8 and 12"):
         trim.search(line(3.0), codes=range(10))
+
+
+# ---------------------------------------------------------------- header
+
+HEADER = """* ss_cold sample 3
+.lib models.lib mos_ss_mismatch
+.option seed=3 method=gear
+.temp -40
+.param vdd=1.08
+.param vddq=1.08
+.param trim=15
+"""
+
+
+def test_header_at_test_conditions_keeps_process_and_seed():
+    lines = trim.header_at(HEADER, 5, 27.0, 1.2).splitlines()
+    assert ".lib models.lib mos_ss_mismatch" in lines
+    assert ".option seed=3 method=gear" in lines
+    assert ".temp 27" in lines and ".temp -40" not in lines
+    assert ".param vdd=1.2" in lines and ".param vddq=1.2" in lines
+    assert [line for line in lines if "trim" in line] == [".param trim=5"]
+
+
+def test_header_at_the_corner_changes_only_the_code():
+    lines = trim.header_at(HEADER, 8).splitlines()
+    assert ".temp -40" in lines
+    assert ".param vdd=1.08" in lines and ".param vddq=1.08" in lines
+    assert lines[-1] == ".param trim=8"
+
+
+@pytest.mark.parametrize("dropped, name", [(".temp -40\n", "temp"), (".param vddq=1.08\n", "vddq")])
+def test_header_without_a_condition_fails(dropped, name):
+    with pytest.raises(MeasurementError, match=name):
+        trim.header_at(HEADER.replace(dropped, ""), 8, 27.0, 1.2)
+
+
+def test_header_with_a_condition_twice_fails():
+    with pytest.raises(MeasurementError, match="vdd"):
+        trim.header_at(HEADER + ".param vdd=1.2\n", 8, 27.0, 1.2)
