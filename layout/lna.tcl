@@ -16,7 +16,7 @@ namespace eval lna {
     variable group {
         A     m1      5.0    10  X     Y      VSS
         B     m2      4.9    20  X     OUTN   VSS
-        C     m3      6.0    8   Y     OUTP   SRC
+        C     m3      7.5    8   G3    OUTP   SRC
     }
     variable order {A B C C B A}
 
@@ -63,18 +63,52 @@ namespace eval lna {
         rb     rppd  0.5   26.65  1   -     VGP    GP1     VSS
     }
 
-    # Column S, bottom up: degeneration, loads and the stages' enables.
-    # Rails run on field F5, the other nets on field F4.
+    # Column S, bottom up: degeneration, loads, MR3 and the stages'
+    # enables. Rails run on field F5, the other nets on field F4.
     variable loads {
-        rdeg   rppd  10    0.88   1   -     VSS    SRC     VSS
-        rl3    rppd  8     2.10   1   -     VDD    OUTP    VSS
+        rdeg   rppd  10    3.77   1   -     VSS    SRC     VSS
+        rl3    rppd  8     3.86   1   -     VDD    OUTP    VSS
         rl2    rppd  10    3.3    1   -     VDD    OUTN    VSS
+        mr3    nmos  2     0.2    1   Y     PB3    VSS     -
         menin3 nmos  1     0.13   1   ENB3  Y      VSS     -
+        meng3  nmos  1     0.13   1   ENB3  G3     VSS     -
         menbn3 nmos  0.3   0.13   1   ENV   ENB3   VSS     -
         menbp3 pmos  0.5   0.13   1   ENV   ENB3   VDD     -
         menin2 nmos  1     0.13   1   ENB2  X      VSS     -
         menbn2 nmos  0.3   0.13   1   ENV   ENB2   VSS     -
         menbp2 pmos  0.5   0.13   1   ENV   ENB2   VDD     -
+    }
+
+    # Columns T, U and V, bottom up by bit: the trim units on G3 and OUTP
+    # (T), the plain units' switches and the degenerated units' resistors
+    # (U), the degenerated units' switches and each bit's inverter (V). Bit
+    # i has 2^i fingers in each unit and switch.
+    variable units {}
+    variable switches {}
+    variable inverters {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set k [expr {1 << $bit}]
+        lappend units \
+            mta$bit  nmos 0.34 0.2  $k G3        OUTP       TA$bit VSS \
+            mtb$bit  nmos 1.6  0.2  $k G3        OUTP       TB$bit VSS
+        lappend switches \
+            msa$bit  nmos 0.5  0.13 $k TRIM$bit  TA$bit     VSS    - \
+            rtb$bit  rppd [expr {0.5 * $k}] 9.0 1 - TB$bit  SB$bit VSS
+        lappend inverters \
+            msb$bit  nmos 0.5  0.13 $k TRIMB$bit SB$bit     VSS    - \
+            mtip$bit pmos 0.5  0.13 1  TRIM$bit  TRIMB$bit  VDD    - \
+            mtin$bit nmos 0.3  0.13 1  TRIM$bit  TRIMB$bit  VSS    -
+    }
+    unset bit k
+
+    # Column B, bottom up: the replica bias of G3. Single fingers are
+    # mirrored, with drain and gate bars on the right.
+    variable bias {
+        mrd3   nmos  3     0.2    1   GB3   GB3    SR3     VSS
+        rdr3   rppd  1     15.9   1   -     SR3    VSS     VSS
+        mpb3   pmos  10    1.0    4   PB3   GB3    VDD     ring
+        mpa3   pmos  10    1.0    4   PB3   PB3    VDD     ring
+        rb3    rppd  0.5   26.65  1   -     G3     GB3     VSS
     }
 
     # Capacitors, with the trunks of their top and bottom plates. Each
@@ -85,25 +119,36 @@ namespace eval lna {
         ccomp1  25.5  I1      1.0   10.0   VZ.2    VDD.2
         ccomp2  25.5  I1      1.0   38.7   VZ.2    VDD.2
         cc      26.0  GROUP   0.5   0.0    X.3     GP1.3
-        cdeg1   25.5  GROUP   29.7  0.0    SRC.4   VSS.5
-        cdeg2   25.5  GROUP   0.5   29.2   SRC.4   VSS.5
-        clag    10.5  S       -0.5  0.0    OUTN.4  VSS.5
+        cdeg    17.3  GROUP   37.9  0.0    SRC.4   VSS.5
+        cc3b    26.0  GROUP   0.5   29.2   Y.3     G3.3
+        cc3a    26.0  GROUP   29.2  29.2   Y.4     G3.4
+        clag    14.85 S       -0.5  0.0    OUTN.4  VSS.5
     }
 }
 
 # ---------------------------------------------------------------- columns
-# Draw the rows of TABLE upwards from Y at X, with signal nets on trunks of
-# field SIGNAL and rails on field RAILS, and return the height above them.
-# Resistors 8 um wide and more carry a stage's current, so their heads get
-# 3 um bars.
+# Draw the rows of TABLE upwards from Y at X and return the height above
+# them. Each signal net goes to its trunk in the first of the fields SIGNAL
+# that holds one, and each rail likewise in RAILS. Resistors 8 um wide and
+# more carry a stage's current, so their heads get 3 um bars.
 
 proc lna::column {table x y signal rails {mirror 1}} {
     foreach {name type w l nf gatenet drain source ring} $table {
         foreach var {gatenet drain source ring} {
             set net [set $var]
             if {$net in {- ring foot}} {continue}
-            set $var $net.[expr {$net in {VDD VSS} ? $rails : $signal}]
+            set fields [expr {$net in {VDD VSS} ? $rails : $signal}]
+            set field [lindex $fields 0]
+            foreach candidate $fields {
+                if {[dict exists $draw::trunks $net.$candidate]} {
+                    set field $candidate
+                    break
+                }
+            }
+            set $var $net.$field
         }
+        set bulk $ring
+        if {$ring eq "-"} {set bulk {}}
         if {$type eq "rppd" && $w >= 8} {
             set y [expr {$y + 2.1}]
             set device [draw::resistor $name $w $l $x $y $source $drain $ring 3.0]
@@ -111,12 +156,22 @@ proc lna::column {table x y signal rails {mirror 1}} {
             continue
         } elseif {$type eq "rppd"} {
             set device [draw::resistor $name $w $l $x $y $source $drain $ring [expr {$w >= 4}]]
-        } elseif {$ring eq "-"} {
-            lassign [draw::single $name $type $w $l $x $y $drain $gatenet $source $mirror] device y
+        } elseif {$w < 0.58 && $nf > 1} {
+            # No Via1 fits between the gate contacts of fingers this
+            # narrow, so each finger is a device of its own.
+            for {set k 1} {$k <= $nf} {incr k} {
+                lassign [draw::single ${name}_$k $type $w $l $x $y $drain $gatenet $source $mirror $bulk] device y
+            }
+            continue
+        } elseif {$ring eq "-" || ($nf == 1 && $w < 1.5)} {
+            lassign [draw::single $name $type $w $l $x $y $drain $gatenet $source $mirror $bulk] device y
             continue
         } else {
+            # Fingers under 2 um leave too little Metal2 for bars 0.3 um
+            # off the centre, so theirs start 0.11 um off it.
+            set bars [expr {$w < 2.0 ? {0.11 0.55} : {0.3 auto}}]
             set split [expr {$name in {mp1 mboost}}]
-            set device [draw::row $name $type $w $l $nf $x $y $gatenet $drain $source $ring {0.3 auto} split $split]
+            set device [draw::row $name $type $w $l $nf $x $y $gatenet $drain $source $ring $bars split $split]
         }
         set y [expr {[lindex [dict get $device box] 3] + 1.2}]
     }
@@ -272,6 +327,10 @@ proc lna::draw {} {
     variable startup
     variable input
     variable loads
+    variable units
+    variable switches
+    variable inverters
+    variable bias
     variable capacitors
     draw::start lna
 
@@ -279,7 +338,9 @@ proc lna::draw {} {
     # Column I1 (reference and amplifier), field F1, column I2 (start-up,
     # enable, detector and RZ), field F2, column I3 (MP1, MBOOST, RF, RB),
     # field F3, the group, field F4, column S (stage loads and enables),
-    # field F5, from left to right.
+    # field F5, field F6, column T (trim units), field F7, column U (their
+    # switches and resistors), field F8, column V (switches and inverters),
+    # field F9, column B (G3 bias), field F10, from left to right.
     set i1 2.0
     set x [draw::fields 14.5 {VGN.1 0.6 NB.1 0.6 NRS.1 0.6 NT.1 0.6 NO1.1 0.6 VGP.1 0.6}]
     set i2 [expr {[draw::fields $x {VSS.1 2.0 VDD.1 2.0 VSS.2 2.0 VDD.2 2.0}] + 0.2}]
@@ -288,13 +349,13 @@ proc lna::draw {} {
     set x [draw::fields [expr {$i2 + 5.0}] {NT.2 0.6 VGN.2 0.6 VGP.2 0.6 VZ.2 0.6 SU.2 0.6 \
         ENV.2 0.6 ENB.2 0.6 DET.2 0.6 DETB.2 0.6 X.2 0.6} 0.7]
     set i3 [expr {$x + 0.8}]
-    set x [draw::fields [expr {$i3 + 19.9 + 0.9}] {VDD.3 2.0 VSS.3 1.2 GP1.3 0.6 VGP.3 0.6 DETB.3 0.6 X.3 1.0 Y.3 2.0}]
+    set x [draw::fields [expr {$i3 + 19.9 + 0.9}] {VDD.3 2.0 VSS.3 1.2 GP1.3 0.6 VGP.3 0.6 DETB.3 0.6 X.3 1.0 Y.3 2.0 G3.3 0.6}]
     set gx [expr {$x + 1.6}]
 
     # ------------------------------------------------------------ group
     set centre 16.0
     set tracks {}
-    foreach {name y1 y2} {X 7.2 8.2 Y 8.8 10.4 OUTN 11.0 14.0 OUTP 14.6 16.0} {
+    foreach {name y1 y2} {X 7.2 8.2 Y 8.8 10.4 OUTN 11.0 14.0 OUTP 14.6 16.0 G3 16.6 17.6} {
         dict set tracks $name [list [expr {$centre + $y1}] [expr {$centre + $y2}]]
     }
     set src {6.6 7.6}
@@ -303,25 +364,49 @@ proc lna::draw {} {
     set bc [expr {$middle - $between}]
 
     # F4 clears the capacitors over the group.
-    set capy [expr {[lindex [dict get $tracks OUTP] 1] + 2.7}]
+    set capy [expr {[lindex [dict get $tracks G3] 1] + 2.7}]
     set f4 [expr {max($gend, $gx + 56.0) + 1.4}]
-    set x [draw::fields $f4 {X.4 1.0 Y.4 1.2 OUTN.4 3.0 OUTP.4 1.4 SRC.4 1.2 ENV.4 0.6 ENB2.4 0.6 ENB3.4 0.6}]
+    set x [draw::fields $f4 {X.4 1.0 Y.4 1.2 OUTN.4 3.0 OUTP.4 1.4 SRC.4 1.2 ENV.4 0.6 ENB2.4 0.6 ENB3.4 0.6 \
+        G3.4 0.6 PB3.4 0.6}]
     set s [expr {$x + 1.2}]
 
-    # tracks: X and Y reach both fields, OUTN and OUTP the right one
-    foreach name {X.3 X.4 Y.3 Y.4 OUTN.4 OUTP.4} {
+    # ------------------------------------------------------------ trim and bias fields
+    set right [expr {$s + 12.6}]
+    draw::trunk VDD.5 $right [expr {$right + 4.0}] VDD
+    draw::trunk VSS.5 [expr {$right + 4.8}] [expr {$right + 7.8}] VSS
+    set t [expr {[draw::fields [expr {$right + 8.6}] {OUTP.6 1.4 G3.6 0.6}] + 0.2}]
+    set fields {}
+    foreach kind {TA TB} {
+        for {set bit 0} {$bit < 4} {incr bit} {lappend fields $kind$bit.7 0.6}
+    }
+    # Columns T and U reach VSS from opposite sides, each on a trunk of its
+    # own, because their bars met on one trunk 0.17 um apart.
+    set u [expr {[draw::fields [expr {$t + 7.0}] [list {*}$fields VSS.7 1.0 VSS.u 1.0]] + 0.2}]
+    foreach kind {SB TRIM} {
+        for {set bit 0} {$bit < 4} {incr bit} {lappend fields $kind$bit.8 0.6}
+    }
+    set fields [string map {.7 .8} $fields]
+    set v [expr {[draw::fields [expr {$u + 6.0}] [list {*}$fields VDD.8 1.0 VSS.8 1.0]] + 0.2}]
+    set fields {}
+    foreach kind {SB TRIMB TRIM} {
+        for {set bit 0} {$bit < 4} {incr bit} {lappend fields $kind$bit.9 0.6}
+    }
+    set b [expr {[draw::fields [expr {$v + 4.0}] [list {*}$fields VDD.9 1.0 VSS.9 1.0]] + 0.2}]
+    set x [draw::fields [expr {$b + 9.0}] {GB3.10 0.6 SR3.10 0.6 PB3.10 0.6 G3.10 0.6}]
+    set width [expr {$x + 0.7}]
+
+    # tracks: X, Y and G3 reach both sides of the group, OUTN the right,
+    # OUTP and G3 on to the trim units
+    foreach name {X.3 X.4 Y.3 Y.4 OUTN.4 OUTP.4 OUTP.6 G3.3 G3.4 G3.6} {
         draw::bar $name $gx {*}[dict get $tracks [lindex [split $name .] 0]]
     }
     draw::bar SRC.4 $gx {*}$src
 
     # ------------------------------------------------------------ columns
-    set right [expr {$s + 12.6}]
-    draw::trunk VDD.5 $right [expr {$right + 4.0}] VDD
-    draw::trunk VSS.5 [expr {$right + 4.8}] [expr {$right + 7.8}] VSS
-    set width [expr {$right + 9.8}]
-
     set tops [list [column $reference $i1 8.5 1 1] [column $startup $i2 8.5 2 2] \
-        [column $input $i3 25.5 3 3] [column $loads $s [expr {$capy - 1.0}] 4 5 0]]
+        [column $input $i3 25.5 3 3] [column $loads $s [expr {$capy - 1.0}] 4 5 0] \
+        [column $units $t [expr {$capy - 1.0}] {6 7} 7 0] [column $switches $u 8.5 8 u] \
+        [column $inverters $v 8.5 9 8] [column $bias $b 8.5 10 9]]
 
     # ------------------------------------------------------------ capacitors
     # Every plate leaves sideways to a trunk beside it.
@@ -346,11 +431,13 @@ proc lna::draw {} {
         lappend lane [list $y1 [expr {$y1 + 2.0}]]
     }
     draw::strap {X.2 X.3} {*}[lindex $lane 0]
+    draw::strap {G3.6 G3.10} {*}[lindex $lane 0]
     draw::strap {VGP.1 VGP.2 VGP.3} {*}[lindex $lane 1]
     draw::strap {VGN.1 VGN.2} {*}[lindex $lane 2]
     draw::strap {DETB.2 DETB.3} {*}[lindex $lane 2]
     draw::strap {ENV.2 ENV.4} {*}[lindex $lane 3] 0.0
     draw::strap {NT.1 NT.2} {*}[lindex $lane 4]
+    draw::strap {PB3.4 PB3.10} {*}[lindex $lane 4]
     set top [expr {[lindex $lane end 1] + 1.0}]
 
     # ------------------------------------------------------------ rails
@@ -359,8 +446,19 @@ proc lna::draw {} {
     set height [expr {$top + $rail}]
     rail VSS 0.0 $rail $width
     rail VDD $top $height $width
-    foreach name {VDD.1 VDD.2 VDD.3 VDD.5} {draw::extend $name [expr {$top + 1.0}]}
-    foreach name {VSS.1 VSS.2 VSS.3 VSS.5} {draw::extend $name [expr {$rail - 1.0}]}
+    foreach name {VDD.1 VDD.2 VDD.3 VDD.5 VDD.8 VDD.9} {draw::extend $name [expr {$top + 1.0}]}
+    foreach name {VSS.1 VSS.2 VSS.3 VSS.5 VSS.7 VSS.u VSS.8 VSS.9} {draw::extend $name [expr {$rail - 1.0}]}
+
+    # Metal5 links of the trim nets under the columns, the TRIM<3:0>
+    # links on to the right edge
+    for {set bit 0} {$bit < 4} {incr bit} {
+        foreach {kind level} {TA 0 TB 4 SB 0 TRIM 4} {
+            set y1 [expr {$rail + 1.2 + 1.6 * ($level + $bit)}]
+            set to [expr {$kind eq "TRIM" ? $width : {}}]
+            set field [expr {$kind in {TA TB} ? 7 : 9}]
+            draw::strap [list $kind$bit.8 $kind$bit.$field] $y1 [expr {$y1 + 1.0}] {} $to
+        }
+    }
     draw::trunks
 
     # ------------------------------------------------------------ ports
@@ -378,6 +476,10 @@ proc lna::draw {} {
     draw::port VSS m5 0.0 0.0 2.0 $rail 5
     lassign [lindex $lane 3] e1 e2
     draw::port ENV m5 0.0 $e1 1.0 $e2 6
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set y1 [expr {$rail + 1.2 + 1.6 * (4 + $bit)}]
+        draw::port TRIM$bit m5 [expr {$width - 1.0}] $y1 $width [expr {$y1 + 1.0}] [expr {8 + $bit}]
+    }
     lassign [dict get $tracks Y] y1 y2
     draw::port Y m3 [expr {$middle - 1.0}] $y1 [expr {$middle + 1.0}] $y2 7
 
