@@ -538,7 +538,9 @@ proc draw::ring_corner {device name} {
     rect via2 [expr {$x + 0.2 * $out}] [expr {$y - 0.045}] [expr {$x + 0.4 * $out}] [expr {$y + 0.245}]
     set x1 [expr {$x + 0.1 * $out}]
     set x2 [expr {$x + 0.5 * $out}]
-    bar $name [far $name [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]] [expr {$y - 0.145}] [expr {$y + 0.345}]
+    # The bar sits 0.03 um low so that it keeps 0.215 um from a gate bar
+    # drawn by gate_above that leaves towards the same side.
+    bar $name [far $name [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]] [expr {$y - 0.175}] [expr {$y + 0.315}]
 }
 
 # Ring of a device whose source is not its bulk: Metal2 rises from the

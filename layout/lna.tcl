@@ -119,9 +119,9 @@ namespace eval lna {
         ccomp1  25.5  I1      1.0   10.0   VZ.2    VDD.2
         ccomp2  25.5  I1      1.0   38.7   VZ.2    VDD.2
         cc      26.0  GROUP   0.5   0.0    X.3     GP1.3
-        cdeg    17.3  GROUP   37.9  0.0    SRC.4   VSS.5
-        cc3b    26.0  GROUP   0.5   29.2   Y.3     G3.3
-        cc3a    26.0  GROUP   29.2  29.2   Y.4     G3.4
+        cc3a    26.0  GROUP   29.2  0.0    Y.4     G3.4
+        cdeg    17.3  GROUP   0.5   29.2   SRC.3   VSS.3
+        cc3b    26.0  GROUP   29.2  29.2   Y.4     G3.4
         clag    14.85 S       -0.5  0.0    OUTN.4  VSS.5
     }
 }
@@ -349,13 +349,13 @@ proc lna::draw {} {
     set x [draw::fields [expr {$i2 + 5.0}] {NT.2 0.6 VGN.2 0.6 VGP.2 0.6 VZ.2 0.6 SU.2 0.6 \
         ENV.2 0.6 ENB.2 0.6 DET.2 0.6 DETB.2 0.6 X.2 0.6} 0.7]
     set i3 [expr {$x + 0.8}]
-    set x [draw::fields [expr {$i3 + 19.9 + 0.9}] {VDD.3 2.0 VSS.3 1.2 GP1.3 0.6 VGP.3 0.6 DETB.3 0.6 X.3 1.0 Y.3 2.0 G3.3 0.6}]
+    set x [draw::fields [expr {$i3 + 19.9 + 0.9}] {VDD.3 2.0 VSS.3 1.2 GP1.3 0.6 VGP.3 0.6 DETB.3 0.6 X.3 1.0 Y.3 2.0 SRC.3 0.6}]
     set gx [expr {$x + 1.6}]
 
     # ------------------------------------------------------------ group
     set centre 16.0
     set tracks {}
-    foreach {name y1 y2} {X 7.2 8.2 Y 8.8 10.4 OUTN 11.0 14.0 OUTP 14.6 16.0 G3 16.6 17.6} {
+    foreach {name y1 y2} {G3 7.2 8.2 X 8.8 9.8 Y 10.4 12.0 OUTN 12.6 15.6 OUTP 16.2 17.6} {
         dict set tracks $name [list [expr {$centre + $y1}] [expr {$centre + $y2}]]
     }
     set src {6.6 7.6}
@@ -364,7 +364,7 @@ proc lna::draw {} {
     set bc [expr {$middle - $between}]
 
     # F4 clears the capacitors over the group.
-    set capy [expr {[lindex [dict get $tracks G3] 1] + 2.7}]
+    set capy [expr {[lindex [dict get $tracks OUTP] 1] + 2.7}]
     set f4 [expr {max($gend, $gx + 56.0) + 1.4}]
     set x [draw::fields $f4 {X.4 1.0 Y.4 1.2 OUTN.4 3.0 OUTP.4 1.4 SRC.4 1.2 ENV.4 0.6 ENB2.4 0.6 ENB3.4 0.6 \
         G3.4 0.6 PB3.4 0.6}]
@@ -374,39 +374,47 @@ proc lna::draw {} {
     set right [expr {$s + 12.6}]
     draw::trunk VDD.5 $right [expr {$right + 4.0}] VDD
     draw::trunk VSS.5 [expr {$right + 4.8}] [expr {$right + 7.8}] VSS
-    set t [expr {[draw::fields [expr {$right + 8.6}] {OUTP.6 1.4 G3.6 0.6}] + 0.2}]
-    set fields {}
+    # Column T takes OUTP on its left and G3 on its right, so that no G3
+    # bar runs beside an OUTP bar or over the OUTP trunk: their coupling
+    # cost 1 dB of balance. Columns that reach one rail from opposite sides
+    # each have a trunk of their own, because two bars of one net met there
+    # 0.17 um apart.
+    set t [expr {[draw::fields [expr {$right + 8.6}] {OUTP.6 1.4}] + 0.2}]
+    set trim {}
     foreach kind {TA TB} {
-        for {set bit 0} {$bit < 4} {incr bit} {lappend fields $kind$bit.7 0.6}
+        for {set bit 0} {$bit < 4} {incr bit} {lappend trim $kind$bit 0.6}
     }
-    # Columns T and U reach VSS from opposite sides, each on a trunk of its
-    # own, because their bars met on one trunk 0.17 um apart.
-    set u [expr {[draw::fields [expr {$t + 7.0}] [list {*}$fields VSS.7 1.0 VSS.u 1.0]] + 0.2}]
+    set fields [list G3.7 0.6 {*}[string map {" 0.6" ".7 0.6"} $trim] VSS.7 1.0 VSS.b 1.0 VDD.b 1.0]
+    set b [expr {[draw::fields [expr {$t + 7.0}] $fields] + 0.2}]
+    set u [expr {[draw::fields [expr {$b + 9.0}] {GB3.10 0.6 SR3.10 0.6 PB3.10 0.6 G3.10 0.6 VSS.u 1.0}] + 0.2}]
     foreach kind {SB TRIM} {
-        for {set bit 0} {$bit < 4} {incr bit} {lappend fields $kind$bit.8 0.6}
+        for {set bit 0} {$bit < 4} {incr bit} {lappend trim $kind$bit 0.6}
     }
-    set fields [string map {.7 .8} $fields]
-    set v [expr {[draw::fields [expr {$u + 6.0}] [list {*}$fields VDD.8 1.0 VSS.8 1.0]] + 0.2}]
+    set fields [list {*}[string map {" 0.6" ".8 0.6"} $trim] VDD.8 1.0 VSS.8 1.0]
+    set v [expr {[draw::fields [expr {$u + 6.0}] $fields] + 0.2}]
     set fields {}
     foreach kind {SB TRIMB TRIM} {
         for {set bit 0} {$bit < 4} {incr bit} {lappend fields $kind$bit.9 0.6}
     }
-    set b [expr {[draw::fields [expr {$v + 4.0}] [list {*}$fields VDD.9 1.0 VSS.9 1.0]] + 0.2}]
-    set x [draw::fields [expr {$b + 9.0}] {GB3.10 0.6 SR3.10 0.6 PB3.10 0.6 G3.10 0.6}]
+    set x [draw::fields [expr {$v + 4.0}] $fields]
     set width [expr {$x + 0.7}]
 
-    # tracks: X, Y and G3 reach both sides of the group, OUTN the right,
-    # OUTP and G3 on to the trim units
-    foreach name {X.3 X.4 Y.3 Y.4 OUTN.4 OUTP.4 OUTP.6 G3.3 G3.4 G3.6} {
+    # tracks: X and Y reach both sides of the group, OUTN the right, and
+    # OUTP and G3 run from the C halves on to the trim units.
+    foreach name {X.3 X.4 Y.3 Y.4 OUTN.4} {
         draw::bar $name $gx {*}[dict get $tracks [lindex [split $name .] 0]]
     }
+    foreach name {OUTP.4 OUTP.6 G3.4 G3.7} {
+        draw::bar $name $between {*}[dict get $tracks [lindex [split $name .] 0]]
+    }
+    draw::bar SRC.3 $gx {*}$src
     draw::bar SRC.4 $gx {*}$src
 
     # ------------------------------------------------------------ columns
     set tops [list [column $reference $i1 8.5 1 1] [column $startup $i2 8.5 2 2] \
         [column $input $i3 25.5 3 3] [column $loads $s [expr {$capy - 1.0}] 4 5 0] \
-        [column $units $t [expr {$capy - 1.0}] {6 7} 7 0] [column $switches $u 8.5 8 u] \
-        [column $inverters $v 8.5 9 8] [column $bias $b 8.5 10 9]]
+        [column $units $t [expr {$capy - 1.0}] {6 7} 7 0] [column $bias $b 8.5 10 b] \
+        [column $switches $u 8.5 8 u] [column $inverters $v 8.5 9 8]]
 
     # ------------------------------------------------------------ capacitors
     # Every plate leaves sideways to a trunk beside it.
@@ -431,7 +439,7 @@ proc lna::draw {} {
         lappend lane [list $y1 [expr {$y1 + 2.0}]]
     }
     draw::strap {X.2 X.3} {*}[lindex $lane 0]
-    draw::strap {G3.6 G3.10} {*}[lindex $lane 0]
+    draw::strap {G3.7 G3.10} {*}[lindex $lane 0]
     draw::strap {VGP.1 VGP.2 VGP.3} {*}[lindex $lane 1]
     draw::strap {VGN.1 VGN.2} {*}[lindex $lane 2]
     draw::strap {DETB.2 DETB.3} {*}[lindex $lane 2]
@@ -446,8 +454,8 @@ proc lna::draw {} {
     set height [expr {$top + $rail}]
     rail VSS 0.0 $rail $width
     rail VDD $top $height $width
-    foreach name {VDD.1 VDD.2 VDD.3 VDD.5 VDD.8 VDD.9} {draw::extend $name [expr {$top + 1.0}]}
-    foreach name {VSS.1 VSS.2 VSS.3 VSS.5 VSS.7 VSS.u VSS.8 VSS.9} {draw::extend $name [expr {$rail - 1.0}]}
+    foreach name {VDD.1 VDD.2 VDD.3 VDD.5 VDD.b VDD.8} {draw::extend $name [expr {$top + 1.0}]}
+    foreach name {VSS.1 VSS.2 VSS.3 VSS.5 VSS.7 VSS.b VSS.u VSS.8} {draw::extend $name [expr {$rail - 1.0}]}
 
     # Metal5 links of the trim nets under the columns, the TRIM<3:0>
     # links on to the right edge
