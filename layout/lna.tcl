@@ -63,11 +63,14 @@ namespace eval lna {
         rb     rppd  0.5   26.65  1   -     VGP    GP1     VSS
     }
 
-    # Column S, bottom up: degeneration, loads, MR3 and the stages'
-    # enables. Rails run on field F5, the other nets on field F4.
+    # Column S, bottom up: RL3 under the tracks, then degeneration, RL2,
+    # MR3 and the stages' enables. Rails run on field F5, the other nets on
+    # field F4.
+    variable foot {
+        rl3    rppd  8     3.86   1   -     VDD    OUTP    VSS
+    }
     variable loads {
         rdeg   rppd  10    3.77   1   -     VSS    SRC     VSS
-        rl3    rppd  8     3.86   1   -     VDD    OUTP    VSS
         rl2    rppd  10    3.3    1   -     VDD    OUTN    VSS
         mr3    nmos  2     0.2    1   Y     PB3    VSS     -
         menin3 nmos  1     0.13   1   ENB3  Y      VSS     -
@@ -326,6 +329,7 @@ proc lna::draw {} {
     variable reference
     variable startup
     variable input
+    variable foot
     variable loads
     variable units
     variable switches
@@ -412,13 +416,13 @@ proc lna::draw {} {
 
     # ------------------------------------------------------------ columns
     set tops [list [column $reference $i1 8.5 1 1] [column $startup $i2 8.5 2 2] \
-        [column $input $i3 25.5 3 3] [column $loads $s [expr {$capy - 1.0}] 4 5 0] \
+        [column $input $i3 25.5 3 3] [column $foot $s 7.2 4 5 0] [column $loads $s [expr {$capy - 1.0}] 4 5 0] \
         [column $units $t [expr {$capy - 1.0}] {6 7} 7 0] [column $bias $b 8.5 10 b] \
         [column $switches $u 8.5 8 u] [column $inverters $v 8.5 9 8]]
 
     # ------------------------------------------------------------ capacitors
     # Every plate leaves sideways to a trunk beside it.
-    set origins [dict create I1 [list $i1 0.0] GROUP [list $gx $capy] S [list $s [lindex $tops 3]]]
+    set origins [dict create I1 [list $i1 0.0] GROUP [list $gx $capy] S [list $s [lindex $tops 4]]]
     foreach {name size column dx dy top bottom} $capacitors {
         lassign [dict get $origins $column] x0 y0
         set cap [draw::cap $name $size $size [expr {$x0 + $dx}] [expr {$y0 + $dy + ($column eq "S")}] \
