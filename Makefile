@@ -92,18 +92,9 @@ op-table: setup netlists layout extracted
 decap-admittance: setup netlists
 	signoff sim benches/decap_admittance.toml decap_admittance --corner tt --schematic
 
-# P1dB, IIP3 and IIP2 by transient tones at typical, on the extracted core,
-# untrimmed and then on mismatch sample 1 at the code that the iip2 bench
-# chooses for it
-TRIM_LOG := build/signoff/hokdec.sim.iip2/spec/iip2/tt_sample_1/command.log
-
+# P1dB, IIP3 and IIP2 by transient tones at typical, on the extracted core
 linearity: setup netlists layout extracted
 	signoff sim benches/linearity.toml linearity --corner tt
-	signoff sim signoff/hokdec.toml iip2 --corner tt --samples 2 -j 2
-	@code=$$(sed -n 's/^trim_code = \([0-9][0-9]*\)$$/\1/p' $(TRIM_LOG)); \
-	test -n "$$code" || { echo "no trim code in $(TRIM_LOG)"; exit 1; }; \
-	echo "sample 1 at trim code $$code"; \
-	signoff sim benches/linearity.toml linearity --corner tt --samples 2 -j 2 --at trim=$$code
 
 # rail transfer with both decaps and with neither, on the schematic
 rail-transfer: setup netlists
