@@ -3,7 +3,6 @@
 # ============================================================================
 
 import math
-import re
 
 import numpy as np
 
@@ -46,30 +45,3 @@ def search(residue, codes=CODES, start=UNTRIMMED, probe=PROBE):
             at(code)
     best = min(found, key=lambda code: abs(found[code]))
     return best, found
-
-
-def header_at(header, code, temperature=None, supply=None):
-    """The sample's header at one trim code, and at a test temperature and supply if given.
-
-    The process, the passives' corners and the mismatch seed stay as they
-    are, so the code is chosen on the same sample that is then judged.
-    """
-    replaced = {"temp": 0, "vdd": 0, "vddq": 0}
-    lines = []
-    for line in header.splitlines():
-        if re.match(r"(?i)^\.param\s+trim\s*=", line):
-            continue
-        if re.match(r"(?i)^\.temp\b", line):
-            replaced["temp"] += 1
-            if temperature is not None:
-                line = f".temp {temperature:g}"
-        for name in ("vdd", "vddq"):
-            if re.match(rf"(?i)^\.param\s+{name}\s*=", line):
-                replaced[name] += 1
-                if supply is not None:
-                    line = f".param {name}={supply:g}"
-        lines.append(line)
-    missing = [name for name, count in replaced.items() if count != 1]
-    if missing:
-        raise MeasurementError(f"the header does not set {', '.join(missing)} exactly once")
-    return "\n".join([*lines, f".param trim={code}", ""])
