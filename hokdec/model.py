@@ -75,7 +75,6 @@ class Parameters:
     decaps: dict
     bypass: tuple
     wiring: list = field(default_factory=list)
-    trim: list = field(default_factory=list)
 
 
 def decap_point(mn, mp, input_n, input_p, miller):
@@ -226,7 +225,7 @@ def second_stage(network, p):
     """CS stage on X: A2 = -gm2 / (gds2 + 1/RL2 + s C(outn))."""
     network.mos(p.mos["m2"], name="m2", d="outn", g="x", s="vss", b="vss")
     network.conductance("vdd", "outn", 1 / p.resistance["rl2"], p.temperature, "rl2")
-    network.capacitor("outn", "vss", p.capacitance.get("clag", 0.0))
+    network.capacitor("outn", "vss", p.capacitance["clag"])
 
 
 def third_stage(network, p):
@@ -241,22 +240,6 @@ def third_stage(network, p):
         network.capacitor("y", gate, p.capacitance["cc3"])
         network.conductance(gate, "vss", 1 / p.resistance["rb3"], p.temperature, "rb3")
     network.mos(p.mos["m3"], name="m3", d="outp", g=gate, s="src3", b="vss")
-    trim(network, p)
-
-
-def trim(network, p):
-    """The trim's units, switches, resistors and capacitors at the code of the operating point.
-
-    A unit that its switch leaves off has no gm at its operating point, so
-    the model follows the code through the operating point alone.
-    """
-    for kind, name, a, b, c, *value in p.trim:
-        if kind == "mos":
-            network.mos(value[0], name=name, d=a, g=b, s=c, b="vss")
-        elif kind == "resistor":
-            network.conductance(a, b, 1 / c, p.temperature, name)
-        else:
-            network.capacitor(a, b, c)
     network.conductance("vdd", "outp", 1 / p.resistance["rl3"], p.temperature, "rl3")
     network.conductance("src3", "vss", 1 / p.resistance["rdeg"], p.temperature, "rdeg")
     network.capacitor("src3", "vss", p.capacitance["cdeg"])

@@ -11,7 +11,6 @@ from hokdec import MeasurementError, bench, devices, model, rawfile
 CORE = bench.CORE
 TOP = "xfix.xdut"
 SIGNAL_DEVICES = ("m1", "mp1", "m2", "m3")
-TRIM_UNITS = ("mta", "mtb")
 
 # PSP outputs read for every MOS unit. The overlap capacitances are apart
 # from cgs and cgd, and the junctions apart from both.
@@ -71,41 +70,6 @@ def gate_bias(found, gate, device):
     return units
 
 
-def trim_parts(found, chosen, gate, stops):
-    """{name: [unit]} of the trim: the gain units beside M3 on its gate, and the parts below their sources.
-
-    Each unit's source is followed through the switches, resistors and
-    capacitors below it until it reaches a net in stops. Every part keeps its own
-    name, so that the model takes each one at its own operating point.
-    """
-    main = {one.path for one in chosen["m3"]}
-    units = [one for one in found if one.model == "sg13_lv_nmos" and one.nets["d"] == "outp"
-             and one.nets["g"] == gate and one.path not in main]
-    parts, nets = {}, set()
-    for one in units:
-        parts[one.path.split(".")[-1][1:]] = [one]
-        nets.add(one.nets["s"])
-    queue = sorted(nets - stops)
-    while queue:
-        net = queue.pop()
-        for one in found:
-            name = one.path.split(".")[-1][1:]
-            if name in parts:
-                continue
-            if one.model in ("rppd", "cap_cmim"):
-                ends = {one.nets["p"], one.nets["n"]}
-            elif one.model == "sg13_lv_nmos":
-                ends = {one.nets["d"], one.nets["s"]}
-            else:
-                continue
-            if net in ends:
-                parts[name] = [one]
-                for other in ends - nets - stops:
-                    nets.add(other)
-                    queue.append(other)
-    return parts
-
-
 def parts(text):
     """{name: units} of every device and passive that the model reads, and the model's node of each net."""
     found = devices.flatten(text)
@@ -120,15 +84,12 @@ def parts(text):
         "rl3":  between(found, "rppd", "vdd", "outp"),
         "rdeg": between(found, "rppd", src3, "vss"),
         "cc":   between(found, "cap_cmim", "rfin", gp1),
+        "clag": between(found, "cap_cmim", "outn", "vss"),
         "cdeg": between(found, "cap_cmim", src3, "vss"),
     })
     if g3 != "y":
         chosen["cc3"] = between(found, "cap_cmim", "y", g3)
         chosen["rb3"] = gate_bias(found, g3, "M3")
-    lag = [one for one in found if one.model == "cap_cmim" and {one.nets["p"], one.nets["n"]} == {"outn", "vss"}]
-    if lag:
-        chosen["clag"] = lag
-    chosen.update(trim_parts(found, chosen, g3, {"vss", src3}))
     for rail in ("vdd", "vss"):
         output, miller = devices.decap_output(found, rail)
         chosen[f"cm_{rail}"] = miller
@@ -197,16 +158,10 @@ def operating_deck(header, text, chosen, transistors=True):
     return bench.deck("HOKDEC model: operating point and transistors at 1 GHz", header, text, lines, control)
 
 
-def signal_devices(chosen):
-    """The devices whose curvature the model holds: the four of the signal path and the trim's gain units."""
-    return [*SIGNAL_DEVICES, *sorted(name for name in chosen if name.startswith(TRIM_UNITS))]
-
-
 def copies_deck(header, chosen, points):
     """Copies of the signal devices at their operating voltages, stepped in vgs and vds together."""
     lines = ["vstep_g  step_g 0 dc 0", "vstep_d  step_d 0 dc 0"]
-    names = signal_devices(chosen)
-    for name in names:
+    for name in SIGNAL_DEVICES:
         units = chosen[name]
         sign = -1.0 if units[0].model.endswith("pmos") else 1.0
         vgs, vds, vsb = (points[name][voltage] for voltage in VOLTAGES)
@@ -216,7 +171,7 @@ def copies_deck(header, chosen, points):
         for index, unit in enumerate(units):
             sizes = " ".join(f"{key}={value:.9g}" for key, value in unit.params.items())
             lines.append(f"x{name}_{index} d_{name} g_{name} 0 b_{name} {unit.model} {sizes}")
-    currents = " ".join(f"i(vd_{name})" for name in names)
+    currents = " ".join(f"i(vd_{name})" for name in SIGNAL_DEVICES)
     control = ["set num_threads=1", "set filetype=ascii",
                f"dc vstep_g {-STEP} {STEP} {STEP} vstep_d {-STEP} {STEP} {STEP}",
                f"write model_copies.raw v(step_g) v(step_d) {currents}"]
@@ -260,7 +215,7 @@ def operating_points(path, chosen):
     return points
 
 
-def curvatures(path, names=SIGNAL_DEVICES):
+def curvatures(path):
     """{device: (k_gg, k_gd, k_dd)} from the stepped copies, by central differences.
 
     The drain current is the current into the drain, i_d = -i(vd), and the
@@ -282,7 +237,7 @@ def curvatures(path, names=SIGNAL_DEVICES):
         return -values[found[0]]
 
     found = {}
-    for name in names:
+    for name in SIGNAL_DEVICES:
         key = f"vd_{name}"
         if key not in table:
             raise MeasurementError(f"{path}: no current i(vd_{name})")
@@ -302,32 +257,7 @@ def mos(point, curvature=(0.0, 0.0, 0.0)):
                      cdb=point["cjd"], csb=point["cjs"], sid=point["sid"], curvature=curvature)
 
 
-def trim_elements(chosen, points, bends, nets):
-    """The trim's parts as model elements on the model's nodes.
-
-    The switches' gates sit on static code levels, so they are AC ground.
-    """
-    def node(net):
-        return nets.get(net, net)
-
-    elements = []
-    for name in sorted(chosen):
-        if not name.startswith(("mt", "ms", "rt", "ct")):
-            continue
-        one = chosen[name][0]
-        if name.startswith(TRIM_UNITS):
-            elements.append(("mos", name, node(one.nets["d"]), node(one.nets["g"]), node(one.nets["s"]),
-                             mos(points[name], bends.get(name, (0.0, 0.0, 0.0)))))
-        elif name.startswith("ms"):
-            elements.append(("mos", name, node(one.nets["d"]), "vss", node(one.nets["s"]), mos(points[name])))
-        elif name.startswith("rt"):
-            elements.append(("resistor", name, node(one.nets["p"]), node(one.nets["n"]), points[name]["r"]))
-        else:
-            elements.append(("capacitor", name, node(one.nets["p"]), node(one.nets["n"]), points[name]["c"]))
-    return elements
-
-
-def parameters(points, bends, bypass, loads, temperature, trim=()):
+def parameters(points, bends, bypass, loads, temperature):
     """The model's parameters from the operating points, curvatures and bypass."""
     transistors = {name: mos(points[name], bends.get(name, (0.0, 0.0, 0.0))) for name in SIGNAL_DEVICES}
     decaps = {}
@@ -342,8 +272,7 @@ def parameters(points, bends, bypass, loads, temperature, trim=()):
         capacitance={name: points[name]["c"] for name in ("cc", "cc3", "clag", "cdeg") if name in points},
         decaps=decaps,
         bypass=bypass,
-        wiring=loads,
-        trim=list(trim))
+        wiring=loads)
 
 
 def bypass(path, text):
@@ -363,16 +292,16 @@ def extract(directory, header, text, temperature, transistors=True):
     devices.simulate(directory, "model_op", operating_deck(header, text, chosen, transistors))
     points = operating_points(directory / "model_op.raw", chosen)
     devices.simulate(directory, "model_copies", copies_deck(header, chosen, points))
-    return _assemble(directory, text, chosen, nets, points, temperature)
+    return _assemble(directory, text, nets, points, temperature)
 
 
 def read(directory, text, temperature):
     """The model's parameters from the raw files that extract left in directory."""
     _, chosen, nets = parts(text)
-    return _assemble(directory, text, chosen, nets, operating_points(directory / "model_op.raw", chosen), temperature)
+    return _assemble(directory, text, nets, operating_points(directory / "model_op.raw", chosen), temperature)
 
 
-def _assemble(directory, text, chosen, nets, points, temperature):
-    bends = curvatures(directory / "model_copies.raw", signal_devices(chosen))
+def _assemble(directory, text, nets, points, temperature):
+    bends = curvatures(directory / "model_copies.raw")
     return parameters(points, bends, bypass(directory / "model_op.raw", text), wiring(text, nets),
-                      temperature + 273.15, trim_elements(chosen, points, bends, nets))
+                      temperature + 273.15)

@@ -15,7 +15,7 @@ namespace eval lna {
     #   part  device  w      nf  gate  drain  source
     variable group {
         A     m1      5.0    10  X     Y      VSS
-        B     m2      4.9    20  X     OUTN   VSS
+        B     m2      4.75   20  X     OUTN   VSS
         C     m3      7.5    8   G3    OUTP   SRC
     }
     variable order {A B C C B A}
@@ -67,12 +67,12 @@ namespace eval lna {
     # MR3 and the stages' enables. Rails run on field F5, the other nets on
     # field F4.
     variable foot {
-        rl3    rppd  8     3.86   1   -     VDD    OUTP    VSS
+        rl3    rppd  8     3.62   1   -     VDD    OUTP    VSS
     }
     variable loads {
-        rdeg   rppd  10    3.77   1   -     VSS    SRC     VSS
-        rl2    rppd  10    3.3    1   -     VDD    OUTN    VSS
-        mr3    nmos  2     0.2    1   Y     PB3    VSS     -
+        rdeg   rppd  10    2.45   1   -     VSS    SRC     VSS
+        rl2    rppd  10    3.85   1   -     VDD    OUTN    VSS
+        mr3    nmos  4     0.2    1   Y     PB3    VSS     -
         menin3 nmos  1     0.13   1   ENB3  Y      VSS     -
         meng3  nmos  1     0.13   1   ENB3  G3     VSS     -
         menbn3 nmos  0.3   0.13   1   ENV   ENB3   VSS     -
@@ -82,33 +82,10 @@ namespace eval lna {
         menbp2 pmos  0.5   0.13   1   ENV   ENB2   VDD     -
     }
 
-    # Columns T, U and V, bottom up by bit: the trim units on G3 and OUTP
-    # (T), the plain units' switches and the degenerated units' resistors
-    # (U), the degenerated units' switches and each bit's inverter (V). Bit
-    # i has 2^i fingers in each unit and switch.
-    variable units {}
-    variable switches {}
-    variable inverters {}
-    for {set bit 0} {$bit < 4} {incr bit} {
-        set k [expr {1 << $bit}]
-        lappend units \
-            mta$bit  nmos 0.34 0.2  $k G3        OUTP       TA$bit VSS \
-            mtb$bit  nmos 1.6  0.2  $k G3        OUTP       TB$bit VSS
-        lappend switches \
-            msa$bit  nmos 0.5  0.13 $k TRIM$bit  TA$bit     VSS    - \
-            rtb$bit  rppd [expr {0.5 * $k}] 9.0 1 - TB$bit  SB$bit VSS
-        lappend inverters \
-            msb$bit  nmos 0.5  0.13 $k TRIMB$bit SB$bit     VSS    - \
-            mtip$bit pmos 0.5  0.13 1  TRIM$bit  TRIMB$bit  VDD    - \
-            mtin$bit nmos 0.3  0.13 1  TRIM$bit  TRIMB$bit  VSS    -
-    }
-    unset bit k
-
-    # Column B, bottom up: the replica bias of G3. Single fingers are
-    # mirrored, with drain and gate bars on the right.
+    # Column B, bottom up: the replica bias of G3
     variable bias {
-        mrd3   nmos  3     0.2    1   GB3   GB3    SR3     VSS
-        rdr3   rppd  1     15.9   1   -     SR3    VSS     VSS
+        mrd3   nmos  3     0.2    2   GB3   GB3    SR3     VSS
+        rdr3   rppd  2     10.33  1   -     SR3    VSS     VSS
         mpb3   pmos  10    1.0    4   PB3   GB3    VDD     ring
         mpa3   pmos  10    1.0    4   PB3   PB3    VDD     ring
         rb3    rppd  0.5   26.65  1   -     G3     GB3     VSS
@@ -123,9 +100,9 @@ namespace eval lna {
         ccomp2  25.5  I1      1.0   38.7   VZ.2    VDD.2
         cc      26.0  GROUP   0.5   0.0    X.3     GP1.3
         cc3a    26.0  GROUP   29.2  0.0    Y.4     G3.4
-        cdeg    17.3  GROUP   0.5   29.2   SRC.3   VSS.3
+        cdeg    18.0  GROUP   0.5   29.2   SRC.3   VSS.3
         cc3b    26.0  GROUP   29.2  29.2   Y.4     G3.4
-        clag    14.85 S       -0.5  0.0    OUTN.4  VSS.5
+        clag    14.5  S       -0.5  0.0    OUTN.4  VSS.5
     }
 }
 
@@ -331,9 +308,6 @@ proc lna::draw {} {
     variable input
     variable foot
     variable loads
-    variable units
-    variable switches
-    variable inverters
     variable bias
     variable capacitors
     draw::start lna
@@ -342,9 +316,7 @@ proc lna::draw {} {
     # Column I1 (reference and amplifier), field F1, column I2 (start-up,
     # enable, detector and RZ), field F2, column I3 (MP1, MBOOST, RF, RB),
     # field F3, the group, field F4, column S (stage loads and enables),
-    # field F5, field F6, column T (trim units), field F7, column U (their
-    # switches and resistors), field F8, column V (switches and inverters),
-    # field F9, column B (G3 bias), field F10, from left to right.
+    # field F5, column B (G3 bias), field F10, from left to right.
     set i1 2.0
     set x [draw::fields 14.5 {VGN.1 0.6 NB.1 0.6 NRS.1 0.6 NT.1 0.6 NO1.1 0.6 VGP.1 0.6}]
     set i2 [expr {[draw::fields $x {VSS.1 2.0 VDD.1 2.0 VSS.2 2.0 VDD.2 2.0}] + 0.2}]
@@ -374,41 +346,23 @@ proc lna::draw {} {
         G3.4 0.6 PB3.4 0.6}]
     set s [expr {$x + 1.2}]
 
-    # ------------------------------------------------------------ trim and bias fields
-    set right [expr {$s + 12.6}]
+    # ------------------------------------------------------------ bias fields
+    # RL3 at the foot of column S may be drawn up to twice as wide as it
+    # is, so that a wrong width there is drawn and simulated rather than
+    # refused by the wiring check.
+    set right [expr {$s + 20.6}]
     draw::trunk VDD.5 $right [expr {$right + 4.0}] VDD
     draw::trunk VSS.5 [expr {$right + 4.8}] [expr {$right + 7.8}] VSS
-    # Column T takes OUTP on its left and G3 on its right, so that no G3
-    # bar runs beside an OUTP bar or over the OUTP trunk: their coupling
-    # cost 1 dB of balance. Columns that reach one rail from opposite sides
-    # each have a trunk of their own, because two bars of one net met there
-    # 0.17 um apart.
-    set t [expr {[draw::fields [expr {$right + 8.6}] {OUTP.6 1.4}] + 0.2}]
-    set trim {}
-    foreach kind {TA TB} {
-        for {set bit 0} {$bit < 4} {incr bit} {lappend trim $kind$bit 0.6}
-    }
-    set fields [list G3.7 0.6 {*}[string map {" 0.6" ".7 0.6"} $trim] VSS.7 1.0 VSS.b 1.0 VDD.b 1.0]
-    set b [expr {[draw::fields [expr {$t + 7.0}] $fields] + 0.2}]
-    set u [expr {[draw::fields [expr {$b + 9.0}] {GB3.10 0.6 SR3.10 0.6 PB3.10 0.6 G3.10 0.6 VSS.u 1.0}] + 0.2}]
-    foreach kind {SB TRIM} {
-        for {set bit 0} {$bit < 4} {incr bit} {lappend trim $kind$bit 0.6}
-    }
-    set fields [list {*}[string map {" 0.6" ".8 0.6"} $trim] VDD.8 1.0 VSS.8 1.0]
-    set v [expr {[draw::fields [expr {$u + 6.0}] $fields] + 0.2}]
-    set fields {}
-    foreach kind {SB TRIMB TRIM} {
-        for {set bit 0} {$bit < 4} {incr bit} {lappend fields $kind$bit.9 0.6}
-    }
-    set x [draw::fields [expr {$v + 4.0}] $fields]
+    set b [expr {[draw::fields [expr {$right + 8.6}] {VSS.b 1.0 VDD.b 1.0}] + 0.2}]
+    set x [draw::fields [expr {$b + 9.0}] {GB3.10 0.6 SR3.10 0.6 PB3.10 0.6 G3.10 0.6}]
     set width [expr {$x + 0.7}]
 
     # tracks: X and Y reach both sides of the group, OUTN the right, and
-    # OUTP and G3 run from the C halves on to the trim units.
+    # OUTP and G3 run from the C halves to field F4.
     foreach name {X.3 X.4 Y.3 Y.4 OUTN.4} {
         draw::bar $name $gx {*}[dict get $tracks [lindex [split $name .] 0]]
     }
-    foreach name {OUTP.4 OUTP.6 G3.4 G3.7} {
+    foreach name {OUTP.4 G3.4} {
         draw::bar $name $between {*}[dict get $tracks [lindex [split $name .] 0]]
     }
     draw::bar SRC.3 $gx {*}$src
@@ -417,8 +371,7 @@ proc lna::draw {} {
     # ------------------------------------------------------------ columns
     set tops [list [column $reference $i1 8.5 1 1] [column $startup $i2 8.5 2 2] \
         [column $input $i3 25.5 3 3] [column $foot $s 7.2 4 5 0] [column $loads $s [expr {$capy - 1.0}] 4 5 0] \
-        [column $units $t [expr {$capy - 1.0}] {6 7} 7 0] [column $bias $b 8.5 10 b] \
-        [column $switches $u 8.5 8 u] [column $inverters $v 8.5 9 8]]
+        [column $bias $b 8.5 10 b]]
 
     # ------------------------------------------------------------ capacitors
     # Every plate leaves sideways to a trunk beside it.
@@ -443,7 +396,7 @@ proc lna::draw {} {
         lappend lane [list $y1 [expr {$y1 + 2.0}]]
     }
     draw::strap {X.2 X.3} {*}[lindex $lane 0]
-    draw::strap {G3.7 G3.10} {*}[lindex $lane 0]
+    draw::strap {G3.4 G3.10} {*}[lindex $lane 0]
     draw::strap {VGP.1 VGP.2 VGP.3} {*}[lindex $lane 1]
     draw::strap {VGN.1 VGN.2} {*}[lindex $lane 2]
     draw::strap {DETB.2 DETB.3} {*}[lindex $lane 2]
@@ -458,19 +411,9 @@ proc lna::draw {} {
     set height [expr {$top + $rail}]
     rail VSS 0.0 $rail $width
     rail VDD $top $height $width
-    foreach name {VDD.1 VDD.2 VDD.3 VDD.5 VDD.b VDD.8} {draw::extend $name [expr {$top + 1.0}]}
-    foreach name {VSS.1 VSS.2 VSS.3 VSS.5 VSS.7 VSS.b VSS.u VSS.8} {draw::extend $name [expr {$rail - 1.0}]}
+    foreach name {VDD.1 VDD.2 VDD.3 VDD.5 VDD.b} {draw::extend $name [expr {$top + 1.0}]}
+    foreach name {VSS.1 VSS.2 VSS.3 VSS.5 VSS.b} {draw::extend $name [expr {$rail - 1.0}]}
 
-    # Metal5 links of the trim nets under the columns, the TRIM<3:0>
-    # links on to the right edge
-    for {set bit 0} {$bit < 4} {incr bit} {
-        foreach {kind level} {TA 0 TB 4 SB 0 TRIM 4} {
-            set y1 [expr {$rail + 1.2 + 1.6 * ($level + $bit)}]
-            set to [expr {$kind eq "TRIM" ? $width : {}}]
-            set field [expr {$kind in {TA TB} ? 7 : 9}]
-            draw::strap [list $kind$bit.8 $kind$bit.$field] $y1 [expr {$y1 + 1.0}] {} $to
-        }
-    }
     draw::trunks
 
     # ------------------------------------------------------------ ports
@@ -488,10 +431,6 @@ proc lna::draw {} {
     draw::port VSS m5 0.0 0.0 2.0 $rail 5
     lassign [lindex $lane 3] e1 e2
     draw::port ENV m5 0.0 $e1 1.0 $e2 6
-    for {set bit 0} {$bit < 4} {incr bit} {
-        set y1 [expr {$rail + 1.2 + 1.6 * (4 + $bit)}]
-        draw::port TRIM$bit m5 [expr {$width - 1.0}] $y1 $width [expr {$y1 + 1.0}] [expr {8 + $bit}]
-    }
     lassign [dict get $tracks Y] y1 y2
     draw::port Y m3 [expr {$middle - 1.0}] $y1 [expr {$middle + 1.0}] $y2 7
 

@@ -348,11 +348,6 @@ def test_parts_of_the_schematic_core(tmp_path):
     assert len(chosen["cc3"]) == 2 and chosen["rb3"][0].path == "xstage3.xrb3"
     assert nets["xstage3_src"] == "src3" and nets["xinput_gp1"] == "gp1" and nets["xstage3_g3"] == "g3"
 
-    # every trim bit: a plain unit and its switch, a degenerated unit, its resistor and its switch
-    trim = sorted(name for name in chosen if name[:2] in ("mt", "ms", "rt"))
-    assert trim == sorted(f"{part}{bit}" for part in ("mta", "msa", "mtb", "rtb", "msb") for bit in range(4))
-    assert smallsignal.signal_devices(chosen) == ["m1", "mp1", "m2", "m3", *(f"mta{bit}" for bit in range(4)),
-                                                 *(f"mtb{bit}" for bit in range(4))]
     assert len(smallsignal.bypass_units(text)) == 16
 
     # A wire load to a net outside the model counts to VSS, one within a node drops out.

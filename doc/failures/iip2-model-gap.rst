@@ -1,6 +1,11 @@
 Two-tone IIP2 below the model in the second circuit
 ===================================================
 
+This note records a failure met in the second gain-stage circuit, which
+is kept in history at commit dd82d2c. The tree holds the third circuit,
+which keeps that circuit's AC-coupled M3 and replica bias and has no
+trim (failure note "IIP2 trim on X moving the product too little").
+
 The figures below come from ``make linearity`` and the model bench on the
 schematic of the second circuit at tt.
 

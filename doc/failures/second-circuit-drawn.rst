@@ -90,3 +90,13 @@ trim gates on G3 (or the trim on a node that Y does not see), and the
 balance recentred on it, before it is drawn again. The start-up case at
 ss_cold (stage 3 at 1.198 mA 1 us after EN rises, against 1.136 mA settled)
 was not diagnosed.
+
+6. Third circuit
+----------------
+
+The third circuit, in the tree, takes the trim units off G3 and draws no
+trim (failure note "IIP2 trim on X moving the product too little"), leaves
+G3's track to the C halves and field F4 only, and was centred on the
+schematic with 50 fF on G3. Drawn, the extraction puts 67 fF on G3, and the
+merged phase error is 17.8 to 18.7 deg at the five corners (figures in
+doc/design_review.rst, Section 8).

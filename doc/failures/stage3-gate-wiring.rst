@@ -2,6 +2,11 @@
 G3 wiring against balance on the drawn core
 ===========================================
 
+This note records a failure met in the second gain-stage circuit, which
+is kept in history at commit dd82d2c. The tree holds the third circuit,
+which keeps that circuit's AC-coupled M3 and replica bias and has no
+trim (failure note "IIP2 trim on X moving the product too little").
+
 The figures below come from ``signoff sim signoff/hokdec.toml ac --corner
 tt`` on the merged extraction of the drawn second circuit, 2026-12-23,
 built with the decap script of commit fe1c139, and from the same bench with

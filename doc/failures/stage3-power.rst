@@ -1,6 +1,11 @@
 Power over budget with a degenerated third stage
 ================================================
 
+This note records a failure met in the second gain-stage circuit, which
+is kept in history at commit dd82d2c. The tree holds the third circuit,
+which keeps that circuit's AC-coupled M3 and replica bias and has no
+trim (failure note "IIP2 trim on X moving the product too little").
+
 The figures below come from the power bench on the schematic of the second
 circuit (``signoff sim signoff/hokdec.toml power --corner tt --schematic``).
 

@@ -1,6 +1,11 @@
 Third-stage current following the supply
 ========================================
 
+This note records a failure met in the second gain-stage circuit, which
+is kept in history at commit dd82d2c. The tree holds the third circuit,
+which keeps that circuit's AC-coupled M3 and replica bias and has no
+trim (failure note "IIP2 trim on X moving the product too little").
+
 The figures below come from the op bench on the schematic of the second
 circuit (``signoff sim signoff/hokdec.toml op --corner
 tt,ss_cold,ss_hot,ss_hot_fastpass,ff_cold --schematic``).

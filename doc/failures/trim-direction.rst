@@ -1,6 +1,11 @@
 IIP2 trim moving the product across the residue
 ================================================
 
+This note records a failure met in the second gain-stage circuit, which
+is kept in history at commit dd82d2c. The tree holds the third circuit,
+which keeps that circuit's AC-coupled M3 and replica bias and has no
+trim (failure note "IIP2 trim on X moving the product too little").
+
 The figures below come from the model and iip2 benches on the schematic of
 the second circuit at trim codes 0, 8 and 15 (``signoff sim
 signoff/hokdec.toml iip2 --corner tt,ss_cold --samples 8 --schematic --at
@@ -31,7 +36,7 @@ imbalance of -1.9 dB at 1 GHz and a phase error of 35 deg at 2.5 GHz.
 3. Status
 ---------
 
-The plain-and-degenerated trim is kept: the gain moves by 0.1 dB or less and
+The plain-and-degenerated trim was kept in the second circuit: the gain moves by 0.1 dB or less and
 the imbalance by 0.2 dB or less over the code. A source network on the plain
 units, scaled from RDEG and CDEG, would turn the trim onto the residue at
 the cost of four small cap_cmim units.

@@ -2,6 +2,11 @@
 Trim units with open drains
 ==================================
 
+This note records a failure met in the second gain-stage circuit, which
+is kept in history at commit dd82d2c. The tree holds the third circuit,
+which keeps that circuit's AC-coupled M3 and replica bias and has no
+trim (failure note "IIP2 trim on X moving the product too little").
+
 1. Failure
 ==========
 

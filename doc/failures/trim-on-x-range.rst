@@ -1,0 +1,40 @@
+IIP2 trim on X moving the product too little
+=============================================
+
+The figures below come from a scratch copy of the two-tone part of
+``benches/linearity.py`` (tones at 960 and 1040 MHz, -30 dBm each), run at
+tt with ``--schematic`` and ``--at trim=0,4,8,12,15``, on a netlist of the
+third circuit in which the trim units of the second circuit were moved by
+hand from G3 and OUTP onto X and OUTN, on 2026-12-23. The copy and the
+netlist are not in the tree.
+
+1. Failure
+----------
+
+Over the whole code the product at OUTP over that at OUTN moved from
+-3.04 dB to -3.29 dB, and the two-tone IIP2 from +24.9 dBm to +24.1 dBm.
+The gain at OUTN moved by 0.03 dB, so the steps were gm-neutral, but the
+code's range was about a twentieth of what a trim needs: the stretch row
+asks for the residue of a mismatch sample to be cancelled, and that residue
+is of the order of a fifth of the product at each output.
+
+2. Cause
+--------
+
+On X the units see a third of the swing that they saw on G3, and they
+carry about 6 % of M2's gm. A plain unit at X's level has a k/gm of about
+2.9 /V (PSP at tt, L 0.2 um, vgs 0.531 V), and a degenerated unit of equal
+gm a few times less, so swapping all of them moves M2's product by a few
+per cent. Moving it by a fifth would take about 30 % of M2's gm in trim
+units, which would load X and add their noise to the path that cancels
+M1's.
+
+3. Status
+---------
+
+Not fixed. The trim and its pins are left out of the tree, the benches run
+the untrimmed circuit, and the stretch row prints the untrimmed median. A
+trim that works on the outputs' swing instead is the next design: two
+small devices with their gates on OUTP and OUTN and one drain, whose
+fundamental currents cancel while their square-law currents add, steered
+bit by bit between OUTP and OUTN. It is not built.

@@ -41,20 +41,11 @@ The blocks are listed in the table below.
 |---|---|---|
 | `lna_input` | X Y VDD VSS EN | `xschem/lna_input.sch` |
 | `lna_stage2` | IN OUT VDD VSS EN | `xschem/lna_stage2.sch` |
-| `lna_stage3` | IN OUT VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 | `xschem/lna_stage3.sch` |
+| `lna_stage3` | IN OUT VDD VSS EN | `xschem/lna_stage3.sch` |
 | `decap` | RAIL VDDQ VSSQ VSS EN | `xschem/decap.sch` |
 | `en_receiver` | EN ENV ENQ VDD VSS VDDQ VSSQ | `xschem/en_receiver.sch` |
-| `hokdec_core` | RFIN OUTP OUTN VDD VSS VDDQ VSSQ EN TRIM0 TRIM1 TRIM2 TRIM3 | `spice/hokdec_core.spice`, drawn by `layout/hokdec_core.tcl` |
+| `hokdec_core` | RFIN OUTP OUTN VDD VSS VDDQ VSSQ EN | `spice/hokdec_core.spice`, drawn by `layout/hokdec_core.tcl` |
 | `hokdec` | as the core | `spice/hokdec.spice` (core and bypass) |
-
-The schematics hold the second circuit, in which M3's gate is AC-coupled
-and biased from a replica so that RDEG can linearize it, and stage 3 holds
-the IIP2 trim TRIM<3:0> (static levels on VDD, code 8 untrimmed). The
-benches' fixture sets the code from its parameter `trim`. The drawn core and
-the figures of Section 2 are still those of the first circuit, so until the
-core is redrawn the second circuit is simulated with `--schematic`, and its
-breakdown of the even-order products, trim and figures are in
-`doc/model.rst`, Section 6.
 
 ## 2. Results
 
@@ -239,8 +230,8 @@ a copy, and the sign-off checks that its row catches it.
 
 | fault | slip | caught by |
 |---|---|---|
-| `tests/faults/rl3_wide.patch` | RL3 entered 24 um wide in place of 8 um | `spec:gain` (models configuration) |
-| `tests/faults/clag_small.patch` | CLAG drawn with half its side (5.25 um in place of 10.5 um in the layout, 7.43 um in place of 14.85 um in the schematic), which also moves the model's phase error | `spec:phase_error` (models configuration) |
+| `tests/faults/rl3_wide.patch` | RL3 entered 16 um wide in place of 8 um | `spec:gain` (models configuration) |
+| `tests/faults/clag_small.patch` | CLAG drawn 7.25 um square in place of 14.5 um, which also moves the model's phase error | `spec:phase_error` (models configuration) |
 | `tests/faults/miller_column_open.patch` | the last of the three Miller plate columns of each decap left unjoined to the amplifier output in the layout | `lvs` (core configuration) |
 
 ## 6. Layout
