@@ -15,7 +15,7 @@ export PDK PDK_ROOT
 .DELETE_ON_ERROR:
 
 .PHONY: all setup netlists test signoff check typical crossings plots op-table decap-admittance linearity layout-png \
-        rail-transfer enable-levels characteristics touchstone clean
+        rail-transfer enable-levels characteristics touchstone linearity-corners clean
 
 all: netlists
 
@@ -95,6 +95,10 @@ decap-admittance: setup netlists
 # P1dB, IIP3 and IIP2 by transient tones at typical, on the extracted core
 linearity: setup netlists layout extracted
 	signoff sim benches/linearity.toml linearity --corner tt
+
+# the same tones at the five sign-off corners
+linearity-corners: setup netlists layout extracted
+	signoff sim benches/linearity.toml linearity --corner $(SIGNOFF_CORNERS) -j 5
 
 # rail transfer with both decaps and with neither, on the schematic
 rail-transfer: setup netlists

@@ -150,6 +150,9 @@ proc lna::column {table x y signal rails {mirror 1}} {
             # Fingers under 2 um leave too little Metal2 for bars 0.3 um
             # off the centre, so theirs start 0.11 um off it.
             set bars [expr {$w < 2.0 ? {0.11 0.55} : {0.3 auto}}]
+            # MP1's bars carry M1's whole current, 2.93 mA at
+            # ss_hot_fastpass, so they start nearer the centre.
+            if {$name eq "mp1"} {set bars {0.15 auto}}
             set split [expr {$name in {mp1 mboost}}]
             set device [draw::row $name $type $w $l $nf $x $y $gatenet $drain $source $ring $bars split $split]
         }
@@ -334,7 +337,7 @@ proc lna::draw {} {
     foreach {name y1 y2} {G3 7.2 8.2 X 8.8 9.8 Y 10.4 12.0 OUTN 12.6 15.6 OUTP 16.2 17.6} {
         dict set tracks $name [list [expr {$centre + $y1}] [expr {$centre + $y2}]]
     }
-    set src {6.6 7.6}
+    set src {6.25 7.65}
     lassign [group $gx $centre $tracks $src] gend between
     set middle [expr {($gx + $gend) / 2.0}]
     set bc [expr {$middle - $between}]
