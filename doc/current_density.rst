@@ -20,14 +20,18 @@ rppd                           1.2
 =============================  ==============
 
 The extraction holds capacitance only, so no simulation shows a wire's
-current. The currents below are the branch currents at ff_cold, the corner
-with the most current, from ``signoff sim signoff/hokdec.toml op --corner
-ff_cold`` on the extracted core of commit 5ffa78c, 2026-12-23. That run
-gives 10.97 mA from VDDQ, 9.58 mA from VDD, 5.44 mA in each decap amplifier,
-2.14 mA in M1 and MP1, 4.93 mA in M2, 1.60 mA in M3 and 0.43 mA in each
-branch of the input stage's reference. Each decap draws half of the VDDQ
-current, 5.48 mA. Widths are the drawn ones of that commit. A bar's width
-is its height across the current.
+current. The currents below are branch currents from ``make op-table``
+(``signoff sim signoff/hokdec.toml op`` at the five corners) on the
+extracted core of the third gain-stage circuit (tree of commit 0eec352,
+2026-12-23). The tables give them at ff_cold, which the design review
+names, and Section 3 adds ss_hot_fastpass, where the gain stages and the
+decaps draw the most. At ff_cold that run gives 11.01 mA from VDDQ,
+10.06 mA from VDD, 5.44 mA in each decap amplifier, 2.14 mA in M1 and MP1,
+4.68 mA in M2, 2.13 mA in M3 and 0.43 mA in each branch of the input
+stage's reference; at ss_hot_fastpass 11.34 mA, 12.03 mA, 5.59 mA,
+2.93 mA, 5.40 mA, 2.24 mA and 0.59 mA. The decap rows of Section 2 were
+worked at ff_cold on the core of commit 5ffa78c, whose decap currents are
+within 0.4 % of these. A bar's width is its height across the current.
 
 2. Supply buses and decaps
 ==========================
@@ -66,35 +70,43 @@ on the first stretch.
 ==============
 
 The gain stages' supply rails are 6 um of Metal3 and 6 um of Metal5 and are
-fed along their length from the TopMetal bands, so even the whole 9.58 mA
-on the Metal3 alone stays at 1.60 mA/um. The stage currents also run on
+fed along their length from the TopMetal bands, so even the whole 12.03 mA
+from VDD at ss_hot_fastpass on the two layers stays at 1.00 mA/um. The stage currents also run on
 signal nets (Y, OUTN, OUTP and SRC), which are listed with the rails in the
 table below. Stubs are counted for one half of a device.
 
 =============================================  =========  ==========  =========  ========  =====
 Path                                           Layer      Width (um)  I (mA)     mA/um     Limit
 =============================================  =========  ==========  =========  ========  =====
-Load trunk VDD.5                               Metal4     4.0         6.53       1.63      2
-RL2 head and foot bars                         Metal3     3.0         4.93       1.64      2
-OUTN trunk and track                           Metal4/3   3.0         4.93       1.64      2
-M2 drain stubs, two of 1 um                    Metal4     2.0         2.46       1.23      2
-M2 source stubs, three of 1 um                 Metal4     3.0         2.46       0.82      2
-MP1 drain and source bars                      Metal3     1.365       2.14       1.57      2
-VDD.3 trunk                                    Metal4     2.0         2.14       1.07      2
-Y trunk                                        Metal4     2.0         2.14       1.07      2
+Load trunk VDD.5                               Metal4     4           6.81       1.70      2
+RL2 head and foot bars                         Metal3     3           4.68       1.56      2
+OUTN trunk and track                           Metal4/3   3           4.68       1.56      2
+M2 drain stubs, two of 1 um                    Metal4     2           2.34       1.17      2
+M2 source stubs, three of 1 um                 Metal4     3           2.34       0.78      2
+MP1 drain and source bars                      Metal3     1.515       2.14       1.41      2
+VDD.3 trunk                                    Metal4     2           2.14       1.07      2
+Y trunk                                        Metal4     2           2.14       1.07      2
 Y track                                        Metal3     1.6         2.14       1.34      2
-M1 drain stubs, two of 1 um                    Metal4     2.0         1.07       0.54      2
-OUTP trunk and track                           Metal4/3   1.4         1.60       1.14      2
-SRC trunk                                      Metal4     1.2         1.60       1.33      2
-SRC track                                      Metal3     1.0         1.60       1.60      2
-RL3 and RDEG head and foot bars                Metal3     3.0         1.60       0.53      2
-VSS.5 trunk                                    Metal4     3.0         1.60       0.53      2
-Reference trunks VDD.1 and VSS.1               Metal4     2.0         0.86       0.43      2
+M1 drain stubs, two of 1 um                    Metal4     2           1.07       0.54      2
+OUTP trunk and track                           Metal4/3   1.4         2.13       1.52      2
+SRC trunk                                      Metal4     1.2         2.13       1.77      2
+SRC track                                      Metal3     1.4         2.13       1.52      2
+RL3 and RDEG head and foot bars                Metal3     3           2.13       0.71      2
+VSS.5 trunk                                    Metal4     3           2.13       0.71      2
+Reference trunks VDD.1 and VSS.1               Metal4     2           0.86       0.43      2
 =============================================  =========  ==========  =========  ========  =====
 
-Before 5ffa78c the OUTN trunk and track were 1.4 um (3.52 mA/um), the RL2
-bars 0.9 um (5.47 mA/um), the Y trunk 1.0 um (2.14 mA/um) and VDD.5 3.0 um
-(2.18 mA/um).
+At ss_hot_fastpass the same paths carry up to 38 % more. The densest are
+then VDD.5 (7.63 mA, 1.91 mA/um), MP1's bars (2.93 mA, 1.93 mA/um), SRC's
+trunk (2.24 mA, 1.86 mA/um), RL2's bars and OUTN (5.40 mA, 1.80 mA/um) and
+the Y track (2.93 mA, 1.83 mA/um), all within 2 mA/um.
+
+In the first layout of the third circuit (commit f446eaa) the SRC track
+was 1.0 um (2.13 mA/um at ff_cold) and MP1's bars 1.365 um (2.15 mA/um at
+ss_hot_fastpass, a corner that this table did not cover before); commit
+0eec352 widened both. Before 5ffa78c the OUTN trunk and track were 1.4 um
+(3.52 mA/um), the RL2 bars 0.9 um (5.47 mA/um), the Y trunk 1.0 um
+(2.14 mA/um) and VDD.5 3.0 um (2.18 mA/um).
 
 4. Resistors
 ============
@@ -106,9 +118,10 @@ none.
 ==========  ==========  =========  ========  =====
 Resistor    Width (um)  I (mA)     mA/um     Limit
 ==========  ==========  =========  ========  =====
-RL2         10          4.93       0.49      1.2
-RL3         8           1.60       0.20      1.2
-RDEG        10          1.60       0.16      1.2
+RL2         10          4.68       0.47      1.2
+RL3         8           2.13       0.27      1.2
+RDEG        10          2.13       0.21      1.2
+RDR3        2           0.11       0.05      1.2
 RS          8           0.43       0.05      1.2
 RREF        1           0.028      0.028     1.2
 RREFB       1           0.028      0.028     1.2

@@ -7,8 +7,9 @@ HOKDEC wideband balun LNA datasheet
 
 HOKDEC is a single-ended-to-differential noise-cancelling LNA for 0.1 to
 2.5 GHz in IHP SG13G2, built from sg13_lv devices at 1.2 V. A common-source
-input stage with resistive feedback matches the 50 ohm source and drives a
-third stage with RC degeneration, which gives OUTP. A second common-source
+input stage with resistive feedback matches the 50 ohm source and drives,
+through a coupling capacitor, a third stage with RC degeneration biased
+from a replica, which gives OUTP. A second common-source
 stage takes the RF pad directly and gives OUTN. The channel noise of the input
 device appears with the same sign at both outputs, so part of it cancels in
 the differential output.
@@ -59,15 +60,15 @@ the rppd resistors rather than the supply.
 =======
 
 The pins are listed in the table below. The DC levels are those at tt from
-the op bench on the extracted core (``signoff sim signoff/hokdec.toml op
---corner tt`` on the circuit of 391b59d, 2026-12-23).
+the op bench on the extracted core (``make op-table`` on the tree of
+0eec352, 2026-12-23).
 
 ======  =========  ============================================================
 Pin     Type       Function
 ======  =========  ============================================================
 RFIN    input      RF input, 50 ohm, at about 0.53 V, to be AC-coupled
-OUTP    output     non-inverting output, about 1.07 V
-OUTN    output     inverting output, about 0.76 V
+OUTP    output     non-inverting output, about 0.95 V
+OUTN    output     inverting output, about 0.72 V
 VDD     supply     supply of the gain stages and the EN receiver
 VSS     ground     ground of the gain stages and the EN receiver
 VDDQ    supply     quiet supply of the decap amplifiers
@@ -108,65 +109,58 @@ band at that corner.
 
 The specification states the supply-to-rail row and the mismatch row on the
 schematic. The run above holds them on the extracted core, and on the
-schematic at tt the rail peak is 8.33 dB (``make rail-transfer`` on the
-circuit of 391b59d, 2026-12-23).
+schematic at tt the rail peak is 8.35 dB (``make rail-transfer`` on the
+tree of 0eec352, 2026-12-23).
 
 6. Linearity
 ============
 
-Linearity is measured by transient tones at tt on the schematic, outside the
-sign-off. The two tones sit at 960 and 1040 MHz, at -35 and -30 dBm each, and
-the single tone at 1 GHz is raised from -30 to 0 dBm. Input levels are the
-available power of the 50 ohm source. The figures in the table below come
-from ``make linearity`` on the circuit of 391b59d, 2026-12-23.
+Linearity is measured by transient tones on the merged extraction, outside
+the sign-off. The two tones sit at 960 and 1040 MHz, at -35 and -30 dBm
+each, and the single tone at 1 GHz is raised from -30 to 0 dBm. Input
+levels are the available power of the 50 ohm source. The figures in the
+table below come from ``make linearity-corners`` on the tree of 0eec352,
+2026-12-23. The core has no IIP2 trim, so every IIP2 figure is untrimmed.
 
-=========================================  ==========  =========
-Parameter                                  Value       Source
-=========================================  ==========  =========
-IIP3                                       -0.76 dBm   schematic
-IIP2                                       +4.4 dBm    schematic
-Input P1dB at 1 GHz                        -8.6 dBm    schematic
-Gain from the source EMF at 1 GHz          9.78 dB     schematic
-f1+f2 product, OUTP over OUTN              12.7 dB     schematic
-=========================================  ==========  =========
+================  ===========  ===========  ===========  ==========  =============
+Corner            IIP2         IIP3         P1dB         Gain        IM2 P/N
+================  ===========  ===========  ===========  ==========  =============
+tt                +25.4 dBm    -0.70 dBm    -7.28 dBm    10.18 dB    -2.4 dB
+ss_cold           +26.6 dBm    -2.38 dBm    -8.85 dBm    10.57 dB    -1.7 dB
+ss_hot            +24.9 dBm    -0.98 dBm    -8.85 dBm    9.97 dB     -3.6 dB
+ss_hot_fastpass   +20.4 dBm    -0.32 dBm    -8.27 dBm    8.87 dB     -9.4 dB
+ff_cold           +21.7 dBm    -1.07 dBm    -5.75 dBm    10.26 dB    -4.0 dB
+================  ===========  ===========  ===========  ==========  =============
 
-``make linearity`` now runs the same tones on the merged extraction. On the
-core of 4b15bdb (2026-12-23, RL3 2 % longer than in the core now drawn) it
-gives the figures in the table below. No trimmed figure exists, because
-the core has no IIP2 trim.
-
-=========================================  ==========  =========
-Parameter                                  Value       Source
-=========================================  ==========  =========
-IIP3                                       -0.80 dBm   extracted
-IIP2, untrimmed                            +4.13 dBm   extracted
-Input P1dB at 1 GHz                        -8.64 dBm   extracted
-Gain from the source EMF at 1 GHz          9.80 dB     extracted
-f1+f2 product, OUTP over OUTN              12.7 dB     extracted
-=========================================  ==========  =========
+Gain is from the source EMF at 1 GHz, and IM2 P/N is the f1+f2 product at
+OUTP over that at OUTN.
 
 The small-signal model gives IIP2 from the second-order coefficients of M1,
 MP1, M2 and M3 and the first-order voltages of the same network. Its figures
-are in the table below, for the same tones.
+are in the table below, for tones at 1.0 and 1.1 GHz, from the sign-off run
+(model and iip2 benches, ``make signoff JOBS=8`` on the tree of 0eec352,
+2026-12-23).
 
-=========================================  ==========  ==========================
-Parameter                                  Value       Source
-=========================================  ==========  ==========================
-IIP2 at tt                                 +2.8 dBm    model of extracted
-IIP2 at tt                                 +3.0 dBm    model of schematic
-f1+f2 product at tt, OUTP over OUTN        12.9 dB     model of extracted
-IIP2, median of 40 mismatch samples        +0.19 dBm   model of extracted
-at ss_cold (lowest, highest)               (-0.25,
-                                           +1.06 dBm)
-=========================================  ==========  ==========================
+================  ============  ============  ==============
+Corner            Model IIP2    IM2 P/N       Two-tone IIP2
+================  ============  ============  ==============
+tt                +22.3 dBm     +2.2 dB       +25.4 dBm
+ss_cold           +18.9 dBm     +2.8 dB       +26.6 dBm
+ss_hot            +21.6 dBm     +2.3 dB       +24.9 dBm
+ss_hot_fastpass   +22.9 dBm     -2.6 dB       +20.4 dBm
+ff_cold           +26.7 dBm     +0.7 dB       +21.7 dBm
+================  ============  ============  ==============
 
-The extracted figures come from the sign-off run on a fresh clone of
-1353c99, 2026-12-23, and the schematic figure from ``signoff sim
-signoff/hokdec.toml model --corner tt --schematic`` on the working tree of
-671b078, 2026-12-23. The second-order products of the two paths do not
-match, and their difference sets IIP2 with no mismatch at all, so the
-stretch row of the specification (a median of +30 dBm) reads 0 of 40
-samples.
+Over 40 mismatch samples at ss_cold the model's IIP2 has a median of
++19.4 dBm, lowest +16.4 dBm and highest +25.1 dBm.
+
+The model reads below the transient tones at tt, ss_cold (by 7.7 dB) and
+ss_hot, and above them at ss_hot_fastpass and ff_cold. It leaves out the
+body term and the nonlinear capacitances, and the third circuit
+sets IIP2 by making the products of the two outputs nearly equal, so a
+small error in either moves the difference much (model notes, Section 6).
+The specification's stretch row, a median of +30 dBm over 40 mismatch
+samples by the model, reads 0 of 40 samples.
 
 7. Curves
 =========
@@ -177,46 +171,45 @@ dotted lines are the limits of Section 5.
 
 .. figure:: gain.png
 
-   Gain with the package at tt and ss_hot_fastpass. Extracted core, signoff
-   run on a fresh clone of 1353c99, 2026-12-23.
+   Gain with the package at tt and ss_hot. Extracted core, 
+   make signoff JOBS=8 on the tree of 0eec352, 2026-12-23.
 
 .. figure:: s11.png
 
-   S11 with the package at tt and ss_hot. Extracted core, signoff run on a
-   fresh clone of 1353c99, 2026-12-23.
+   S11 with the package at tt and ss_hot. Extracted core, 
+   make signoff JOBS=8 on the tree of 0eec352, 2026-12-23.
 
 .. figure:: noise_figure.png
 
-   Noise figure at tt and ss_hot_fastpass, from .noise. The highest figure at
-   ss_hot is within 0.001 dB of it. Extracted core, signoff run on a fresh
-   clone of 1353c99, 2026-12-23.
+   Noise figure at tt and ss_hot, from .noise. Extracted core, make signoff
+   JOBS=8 on the tree of 0eec352, 2026-12-23.
 
 .. figure:: imbalance.png
 
    Amplitude imbalance between OUTP and OUTN at every corner. Extracted core,
-   signoff run on a fresh clone of 1353c99, 2026-12-23.
+   make signoff JOBS=8 on the tree of 0eec352, 2026-12-23.
 
 .. figure:: phase_error.png
 
    Deviation of OUTP from the inverse of OUTN at every corner. Extracted
-   core, signoff run on a fresh clone of 1353c99, 2026-12-23.
+   core, make signoff JOBS=8 on the tree of 0eec352, 2026-12-23.
 
 .. figure:: rail_transfer.png
 
    Transfer from the outer supply to the inner rail voltage (VDD less VSS
    inside the package) at tt, with both decaps and with both decap instances
    taken out of the core. The curves with outer VSS driven lie on those with
-   outer VDD driven. The peak is 8.33 dB near 376 MHz with the decaps and
-   11.90 dB near 394 MHz without them. Schematic, ``make rail-transfer`` on
-   the circuit of 391b59d, 2026-12-23.
+   outer VDD driven. The peak is 8.35 dB with the decaps and 11.97 dB
+   without them. Schematic, ``make rail-transfer`` on the tree of 0eec352,
+   2026-12-23.
 
 .. figure:: model.png
 
    Gain, S11 and noise figure at tt from the small-signal model, against
    the transistors of the ac and noise benches. Model of the extracted core
-   and extracted core, signoff run on a fresh clone of 1353c99, 2026-12-23.
+   and extracted core, make signoff JOBS=8 on the tree of 0eec352, 2026-12-23.
 
-The model's gain at 1 GHz lies within 0.02 dB of the transistors at every
+The model's gain at 1 GHz lies within 0.05 dB of the transistors at every
 corner. The S-parameters of the extracted core in its package at tt are
 written as Touchstone files by ``make touchstone`` (README, Section 4).
 
@@ -224,8 +217,8 @@ written as Touchstone files by ``make touchstone`` (README, Section 4).
 ======================
 
 EN low switches off every bias current and holds X and the decap outputs at
-their grounds. The current drawn from VDD and VDDQ is then 0.78 uA at tt
-(power bench, extracted core, signoff run on a fresh clone of 1353c99,
+their grounds. The current drawn from VDD and VDDQ is then 1.45 uA at tt
+(power bench, extracted core, make signoff JOBS=8 on the tree of 0eec352,
 2026-12-23). After EN rises, or after the supplies ramp from 0 V in either
 order over 10 us or 1 ms, every stage is within 5 % of its bias 1 us later
 at every corner (the start-up row of Section 5). The start-up circuit of
@@ -240,16 +233,18 @@ is on or every block is off.
 With EN high, a dip of VDD to 0.5 V for 1 us with 10 ns edges leaves every
 stage within 20 % of its bias 1 us after VDD is back, and no reference falls
 below a tenth of its settled current at any corner (start-up bench on the
-schematic of 091def1, 2026-12-23). Each decap feeds the gate of its PMOS from
+extracted core, make signoff JOBS=8 on the tree of 0eec352, 2026-12-23).
+Each decap feeds the gate of its PMOS from
 a copy of its reference's PMOS branch, so that the charge that a rail edge
 couples into that gate never reaches the reference.
 
 9. Layout
 =========
 
-The core is drawn in Magic and measures 392.6 um by 339.0 um (133,070 um2).
-It passes DRC and LVS in ``signoff run signoff/hokdec_core.toml -j 2`` at
-commit 5ffa78c, 2026-12-23. The decap on VDD is placed at the lower left,
+The core is drawn in Magic and measures 392.6 um by 348.4 um (136,760 um2).
+It passes DRC and LVS in ``signoff run signoff/hokdec_core.toml -j 8``
+within make signoff JOBS=8 on the tree of 0eec352, 2026-12-23. The decap
+on VDD is placed at the lower left,
 the decap on VSS at the lower right, the gain stages at the upper right and
 the EN receiver at the upper left. VDDQ and VSSQ reach the decaps on 10 um
 of Metal3. M1, M2 and M3 are split into halves placed A B C C B A in one
@@ -258,80 +253,73 @@ not part of the core.
 
 .. figure:: layout.png
 
-   The core, drawn from its GDS by ``make layout-png`` on commit 5ffa78c,
-   2026-12-23.
+   The core, drawn from its GDS by ``make layout-png`` on the tree of
+   0eec352, 2026-12-23.
 
 10. Known limitations
 =====================
 
 The amplitude imbalance over the band, taken against the internal VSS,
-reaches 0.84 dB at ss_hot_fastpass and 0.57 dB at ss_cold on the merged
-extraction, and 1.35 dB at ss_hot_fastpass on the per-finger extraction,
-above the 0.5 dB that the project holds itself to. OUTP lags the inverse of
-OUTN by 16.8 to 19.3 degrees (merged) and 22.6 to 25.5 degrees (per finger)
-at the top of the band, against a design target of 5 degrees. These figures
-come from the ac bench at the five corners on the core of 5a36e26
-(HOKDEC extraction of the drawn core, Section 3). Both imbalance rows stand
-on the sign-off's pending list.
+reaches 1.46 dB at ss_hot_fastpass and 0.38 to 0.95 dB at the other corners
+on the merged extraction, and 2.13 dB at ss_hot_fastpass on the per-finger
+extraction, above the 0.5 dB that the project holds itself to. At
+ss_hot_fastpass MP1 has little headroom, so OUTP sits low at the bottom of
+the band. OUTP lags the inverse of OUTN by 17.7 to 18.7 degrees (merged)
+and 24.2 to 25.8 degrees (per finger) at the top of the band, against a
+design target of 5 degrees. These figures come from the ac bench at the
+five corners (make signoff JOBS=8 on the tree of 0eec352, 2026-12-23,
+and HOKDEC extraction of the drawn core, Section 3). Both imbalance rows
+stand on the sign-off's pending list.
 
-IIP2 is about +3 dBm at tt with no mismatch (Section 6), because the
-second-order products of the two paths do not match: M3's square-law term
-at OUTP is three times M2's at OUTN (the model notes, Section 6). The core
-has no IIP2 trim, so the untrimmed figure is the only one. The
-specification's stretch row of a median IIP2 of +30 dBm over the mismatch
-samples is printed by the sign-off and missed. A second gain-stage circuit
-with an AC-coupled, degenerated M3 and a 4-bit trim reached a model median
-of +24.2 dBm untrimmed and +29.7 dBm trimmed on the schematic, but missed
-its balance and gain once drawn (failure note Second gain-stage circuit on
-the drawn core).
+IIP2 by transient tones is +20 dBm or more at every corner (Section 6),
+because the third stage's degeneration brings its product near that of the
+second stage. The model reads up to 7.7 dB lower (ss_cold), and its median
+over 40 mismatch samples at ss_cold, +19.4 dBm, misses the specification's
+stretch row of +30 dBm. The core has no IIP2 trim, so every IIP2 figure is
+untrimmed: a trim on the second stage's input moved the product by a
+twentieth of what the row needs (failure note IIP2 trim on X moving the
+product too little).
+
+The third circuit spends part of the margin that the first circuit held on
+signoff's per-finger extraction: the lowest gain there is 12.58 dB at
+ss_hot against the 12 dB row, and the highest noise figure 5.31 dB against
+5.5 dB.
 
 The rail peak relies on the resistance of the bond wires. With 0.1 ohm per
-wire instead of 0.2 ohm it reaches 11.73 dB at ss_cold and at least 10.38 dB
-at every corner, so the stretch row of 10 dB with low-loss bonds is printed
-and missed. Twice the decap current would still leave 10.5 dB at ss_cold and
+wire instead of 0.2 ohm it reaches 11.79 dB at ss_cold and at least 10.26 dB
+at every corner (make signoff JOBS=8 on the tree of 0eec352, 2026-12-23),
+so the stretch row of 10 dB with low-loss bonds is printed and missed. Twice the decap current would still leave 10.5 dB at ss_cold and
 would raise the power at tt to about 34.6 mW, so the decaps keep the current
 that the 25 mW power row allows. The trade is given in the failure note Rail
 peak with low-loss bond wires.
 
-The differential output follows the outer VDD with up to +12.56 dB (ss_cold)
+The differential output follows the outer VDD with up to +13.16 dB (ss_cold)
 between 10 MHz and 2.5 GHz, against a design target of -20 dB. Its highest
 value lies at the supply resonance, where the internal VSS moves against the
 board ground to which the source returns (failure note Differential output
-follows the outer supply). Both figures come from the supply bench on the
-schematic of 091def1, 2026-12-23.
+follows the outer supply). The figure comes from the supply bench on the
+extracted core, make signoff JOBS=8 on the tree of 0eec352, 2026-12-23.
 
 11. Runs
 ========
 
 The figures of this datasheet come from the runs in the table below, all of
-2026-12-23. The sign-off run is the whole ``.ci/run`` on a fresh clone. The
-runs named after 391b59d were made outside CI in a working tree whose
-circuit, benches and kit settings are those of that commit, with the
-rail-transfer bench added. The circuit and the layout are the same in
-1353c99, and only the benches, the model and the documents changed between
-them. From 091def1 on, the decap schematic holds the copy of the reference's
-PMOS branch (Section 8), which the drawn core does not have yet, so the runs
-on 091def1 simulate the schematic.
+2026-12-23 and all on the tree of commit 0eec352 outside CI.
 
 =========================================================  ===================================================  ==========
 Run                                                        Command                                              Netlist
 =========================================================  ===================================================  ==========
-signoff run on a fresh clone of 1353c99, 2026-12-23        ``signoff run signoff/hokdec.toml -j 8``             extracted
-core sign-off on the same clone                            ``signoff run signoff/hokdec_core.toml -j 8``        layout
-make enable-levels on the circuit of 391b59d, 2026-12-23   ``signoff sim signoff/hokdec.toml enable``, five     extracted
+make signoff JOBS=8 on the tree of 0eec352                 ``signoff run signoff/hokdec.toml -j 8``             extracted
+core sign-off within the same run                          ``signoff run signoff/hokdec_core.toml -j 8``        layout
+make enable-levels on the tree of 0eec352                  ``signoff sim signoff/hokdec.toml enable``, five     extracted
                                                            corners
-op bench on the circuit of 391b59d, 2026-12-23             ``signoff sim signoff/hokdec.toml op --corner tt``   extracted
-make rail-transfer on the circuit of 391b59d, 2026-12-23   ``signoff sim benches/rail_transfer.toml             schematic
+make op-table on the tree of 0eec352                       ``signoff sim signoff/hokdec.toml op``, five         extracted
+                                                           corners
+make rail-transfer on the tree of 0eec352                  ``signoff sim benches/rail_transfer.toml             schematic
                                                            rail_transfer --corner tt --schematic``
-make linearity on the circuit of 391b59d, 2026-12-23       ``signoff sim benches/linearity.toml linearity       schematic
-                                                           --corner tt --schematic``
-model bench on the working tree of 671b078, 2026-12-23     ``signoff sim signoff/hokdec.toml model --corner     schematic
-                                                           tt --schematic``
-make layout-png on commit 391b59d, 2026-12-23              ``doc/layout_plot.py`` on the core's GDS             layout
-supply bench on the schematic of 091def1, 2026-12-23       ``signoff sim signoff/hokdec.toml supply``, five     schematic
-                                                           corners, ``--schematic``
-start-up bench on the schematic of 091def1, 2026-12-23     ``signoff sim signoff/hokdec.toml startup``, five    schematic
-                                                           corners, ``--schematic``
+make linearity-corners on the tree of 0eec352              ``signoff sim benches/linearity.toml linearity``,    extracted
+                                                           five corners
+make layout-png on the tree of 0eec352                     ``doc/layout_plot.py`` on the core's GDS             layout
 =========================================================  ===================================================  ==========
 
 The table of Section 5 and the EN table of Section 4 are written by

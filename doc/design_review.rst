@@ -381,10 +381,11 @@ fix taken and the row, test or run that covers it.
      - Serious
      - Buses of 10 um of Metal3 (1.10 mA/um at ff_cold). Tabulating every
        DC path found four more paths in the gain stages over the limit,
-       which were widened.
+       which were widened; with the third circuit the SRC track and MP1's
+       bars were widened for ff_cold and ss_hot_fastpass.
      - The table of "Current density and IR drop", from the op bench at
-       ff_cold. No simulation checks it, since the extraction holds
-       capacitance only.
+       ff_cold and ss_hot_fastpass. No simulation checks it, since the
+       extraction holds capacitance only.
    * - C4
      - The centroid group's dummies shielded nothing, because each half
        of M1, M2 and M3 sat in its own ring.
@@ -420,7 +421,8 @@ fix taken and the row, test or run that covers it.
        outputs at ff_cold.
      - Moderate
      - The supply bench prints the differential output over the outer
-       VDD from 10 MHz to 2.5 GHz. It reads +11.0 to +12.6 dB against
+       VDD from 10 MHz to 2.5 GHz. It reads +11.5 to +13.2 dB (make
+       signoff JOBS=8 on the tree of 0eec352) against
        the -20 dB target, because the internal VSS moves against the
        board ground to which the source returns, and the LNA amplifies
        that as input (failure note "Differential output follows the
@@ -455,42 +457,58 @@ circuit.
      - Rows not marked untrimmed were checked only at the middle code,
        and a switched auxiliary device moves the gain by about 0.6 dB.
      - Moderate
-     - Designed in the second gain-stage circuit: each trim bit swaps
+     - Designed in the second gain-stage circuit: each trim bit swapped
        plain units of M3 against self-degenerated units of nearly equal
        gm, and on the schematic codes 0 and 15 moved the lowest gain by
-       0.1 dB or less and NF by 0.02 dB or less. That circuit missed its
-       rows once drawn and is not in the tree (failure note "Second
-       gain-stage circuit on the drawn core"), so the core has no trim.
-       Open.
+       0.1 dB or less. The units on G3 cost the third circuit's balance,
+       and moved onto X they moved the product by a twentieth of what a
+       trim needs (failure notes "Second gain-stage circuit on the drawn
+       core" and "IIP2 trim on X moving the product too little"), so the
+       core has no trim. Open.
      - None in the tree. The rows at codes 0 and 15 come with the trim.
 
 8. Design targets of the balance
 ================================
 
-The targets below were set for the second circuit, on the merged
-extraction at every corner unless marked. The table below gives the figure
-that the core in the tree reaches, and the second circuit's figure where it
-was measured, with the run that made each.
+The targets below were set for the balance, on the merged extraction at
+every corner unless marked. The table below gives the first circuit's
+figure (the core drawn before the third circuit) and the third circuit's,
+which is the core in the tree.
 
 ==========================================  ===============  =============================  =====================================  ====
-Target                                      Limit            Core in the tree               Second circuit                         Met
+Target                                      Limit            First circuit                  Third circuit (tree)                   Met
 ==========================================  ===============  =============================  =====================================  ====
-IIP2, model, no mismatch, untrimmed         +20 dBm min      +0.1 dBm (ss_cold)             +23.6 dBm (ss_hot_fastpass, schematic)  no
-IIP2, model, median of 40 at ss_cold        +30 dBm min      +0.2 dBm, untrimmed            +29.7 dBm trimmed, +24.2 untrimmed     no
-                                                                                            (schematic)
-Phase error, 0.1 to 2.5 GHz                 5 deg max        19.3 deg (ss_cold)             28.7 deg (ss_cold, drawn)              no
-Amplitude imbalance, 0.1 to 2.5 GHz         0.5 dB max       0.84 dB (ss_hot_fastpass)      2.04 dB (ss_hot_fastpass, drawn)       no
-IIP3 at 1 GHz, tt                           0 dBm min        -0.80 dBm                      -0.83 dBm (schematic)                  no
-Gap between extractions, imbalance          0.2 dB max       0.67 dB (ff_cold)              1.13 dB (ss_hot_fastpass, drawn)       no
-Gap between extractions, phase error        2 deg max        6.2 deg (ss_cold)              7.4 deg (ss_cold, drawn)               no
+IIP2, two-tone, no mismatch, untrimmed      +20 dBm min      +4.13 dBm (tt)                 +20.4 dBm (ss_hot_fastpass)            yes
+IIP2, model, no mismatch, untrimmed         +20 dBm min      +0.1 dBm (ss_cold)             +18.9 dBm (ss_cold)                    no
+IIP2, model, median of 40 at ss_cold        +30 dBm min      +0.2 dBm, untrimmed            +19.4 dBm, untrimmed (no trim)         no
+Phase error, 0.1 to 2.5 GHz                 5 deg max        19.3 deg (ss_cold)             18.7 deg (ss_hot_fastpass)             no
+Amplitude imbalance, 0.1 to 2.5 GHz         0.5 dB max       0.84 dB (ss_hot_fastpass)      1.46 dB (ss_hot_fastpass)              no
+IIP3 at 1 GHz, tt                           0 dBm min        -0.80 dBm                      -0.70 dBm                              no
+Gap between extractions, imbalance          0.2 dB max       0.67 dB (ff_cold)              0.82 dB (ff_cold)                      no
+Gap between extractions, phase error        2 deg max        6.2 deg (ss_cold)              7.4 deg (ss_hot)                       no
 ==========================================  ===============  =============================  =====================================  ====
 
-The core's IIP2 figures come from the model bench at the five corners on
-the core drawn at a6d6cad (the model notes, Section 6) and the sign-off's
-iip2 bench, its balance figures from the ac bench on the core of 5a36e26
-(HOKDEC extraction of the drawn core, Section 3), and its IIP3 from ``make
-linearity`` on the merged extraction at 4b15bdb, before RL3 was shortened
-by 2 %. The second circuit's figures are those of the failure note "Second
-gain-stage circuit on the drawn core". None of the targets is met. The
-phase error needs a higher Y pole or an OUTN path with the same poles as
-OUTP, and each costs gain, noise or power that the locked rows hold.
+The first circuit's figures come from the model bench on the core drawn at
+a6d6cad, the sign-off's iip2 bench, the ac bench on the core of 5a36e26
+(HOKDEC extraction of the drawn core, Section 3) and ``make linearity`` at
+4b15bdb. The third circuit's come from ``make signoff JOBS=8`` on the tree
+of 0eec352 (2026-12-23): the model, iip2 and ac benches of
+``signoff/hokdec.toml`` on the merged extraction and the ac bench of
+``signoff/hokdec_core.toml`` on the per-finger one, for the gaps. Its
+two-tone IIP2 and IIP3 come from ``make linearity-corners`` on the same
+tree, on the merged extraction (IIP2 +20.4 dBm at ss_hot_fastpass to
++26.6 dBm at ss_cold).
+
+The two-tone IIP2 meets its target at every corner. The model's does not
+at ss_cold, where it reads 1.1 dB short and 7.7 dB below the two-tone; at
+ss_hot_fastpass and ff_cold it reads 2 to 5 dB above it. The model leaves
+out terms that the transient carries (model notes, Section 6). With no trim, the median over
+the mismatch samples is the untrimmed one. The phase error moved little,
+since the lead of RDEG with CDEG still stands against the Y pole and CLAG,
+and the amplitude imbalance grew: RL2 and CDEG are centred so that the
+mismatch rows hold at 2 GHz at ss_cold, which leaves OUTP low at the
+bottom of the band at ss_hot_fastpass (failure note "Mismatch yield of the
+third gain-stage circuit once drawn"). The third circuit also spends the
+extractions' margin of the locked rows: on the per-finger extraction the
+lowest gain is 12.58 dB against 12 dB (13.56 dB in the first circuit) and
+the highest NF 5.31 dB against 5.5 dB (4.81 dB).

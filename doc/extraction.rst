@@ -39,21 +39,23 @@ model's count of the fringe differs. The design must hold on both.
 The table below gives the ac bench on both netlists, with the balance taken
 against the internal VSS. It comes from ``signoff sim signoff/hokdec.toml ac``
 (merged) and ``signoff sim signoff/hokdec_core.toml ac`` (per finger) at the
-five corners, on the core of commit 5a36e26 (2026-12-23).
+five corners, within ``make signoff JOBS=8`` on the tree of commit 0eec352
+(2026-12-23), the third gain-stage circuit.
 
 ================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 Corner            Gain min    Gain min    S11 max     S11 max     Imbalance   Imbalance   Phase err.  Phase err.
                   merged      per finger  merged      per finger  merged      per finger  merged      per finger
 ================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
-tt                15.18 dB    14.52 dB    -17.99 dB   -13.50 dB   0.21 dB     0.77 dB     18.08 deg   24.24 deg
-ss_cold           15.08 dB    14.33 dB    -17.14 dB   -13.08 dB   0.57 dB     0.39 dB     19.29 deg   25.52 deg
-ss_hot            14.27 dB    13.56 dB    -15.74 dB   -12.40 dB   0.37 dB     0.55 dB     19.16 deg   25.47 deg
-ss_hot_fastpass   14.11 dB    13.57 dB    -16.97 dB   -13.16 dB   0.84 dB     1.35 dB     16.78 deg   22.62 deg
-ff_cold           15.97 dB    15.37 dB    -16.94 dB   -13.67 dB   0.41 dB     1.08 dB     17.08 deg   22.98 deg
+tt                14.53 dB    13.71 dB    -18.37 dB   -13.94 dB   0.65 dB     1.35 dB     17.92 deg   24.91 deg
+ss_cold           14.23 dB    13.33 dB    -16.82 dB   -13.38 dB   0.38 dB     0.85 dB     18.10 deg   25.38 deg
+ss_hot            13.45 dB    12.58 dB    -15.38 dB   -12.61 dB   0.52 dB     0.97 dB     18.36 deg   25.77 deg
+ss_hot_fastpass   13.55 dB    12.85 dB    -17.53 dB   -13.57 dB   1.46 dB     2.13 dB     18.69 deg   25.40 deg
+ff_cold           15.48 dB    14.73 dB    -16.98 dB   -14.21 dB   0.95 dB     1.77 dB     17.71 deg   24.23 deg
 ================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 
-The gap between the two is up to 0.67 dB of imbalance (ff_cold) and 6.2 deg
-of phase error (ss_cold), against a design target of 0.2 dB and 2 deg. Every
+The gap between the two is up to 0.82 dB of imbalance (ff_cold) and 7.4 deg
+of phase error (ss_hot), against a design target of 0.2 dB and 2 deg; on
+the first circuit (core of 5a36e26) it was 0.67 dB and 6.2 deg. Every
 locked row holds on both, but the own imbalance row of each configuration
 is missed at some corners and stands on the pending list. Fewer, wider
 fingers in the input group did not shrink the gap (failure note "Wider

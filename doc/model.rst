@@ -146,22 +146,29 @@ phase in degrees is given with each magnitude.
 
 .. include:: im2_breakdown.rst
 
-M3's square-law term dominates at OUTP. M3 sees A1 (about 3.5) times the
-swing of X with little degeneration at 2 GHz, where CDEG bypasses RDEG, so
-its product at OUTP is three times M2's at OUTN. The products of M1 and
-MP1 reach OUTP through stage 3 and partly cancel M3's, and M2's cross term
-cancels a quarter of its square-law term. The difference of the two
-outputs is therefore almost the whole OUTP product, and the worst corner
-is ss_cold, where the devices run nearest weak inversion.
+In the first circuit M3's gate sat on Y, and M3 saw A1 (about 3.5) times
+the swing of X with little degeneration at 2 GHz, where CDEG bypassed
+RDEG. Its square-law term at OUTP was then 5.6 V/V^2 at tt, three times
+M2's at OUTN, and the model's IIP2 was +2.8 dBm at tt and +0.1 dBm at
+ss_cold (the same generator on the core drawn at a6d6cad).
 
-Two changes make the OUTP product small. Degenerating M3 with an RDEG that
-is not bypassed in the band divides its square-law term by about
-(1 + gm3 RDEG) cubed against its gain, which needs M3's gate AC-coupled
-with its own bias, since the degeneration drop of a DC-coupled M3 is held
-under 50 mV. The residue at the two outputs must then be set equal in
-amplitude and phase, which a trim of the OUTP path can do. A second
-circuit built on these lines is described in the failure note "Second
-gain-stage circuit on the drawn core". It met its IIP2 target in the model
-on the schematic but not its balance once drawn, so the core above keeps
-the first circuit.
+The third circuit, drawn now, AC-couples M3's gate through CC3 and biases
+it from a replica (MR3, MPA3, MPB3, MRD3, RDR3), so RDEG can be 2.45 um
+long with gm3 RDEG near 1.4, undropped by the Y level. Degeneration
+divides M3's square-law term by about (1 + gm3 RDEG) squared against its
+gain, and the tables show it at 2.4 V/V^2 at tt, which with the opposite
+products of M1 and MP1 brings the OUTP sum near the OUTN sum. The
+difference between the outputs falls from 3.6 V/V^2 to 0.39 V/V^2 at tt,
+and the model's IIP2 rises to +18.9 to +26.7 dBm over the corners. What is
+sums at the two outputs still differ by 13 deg in phase at tt and 10 deg
+at ss_cold, so what is left is not only a matter of amplitude, and a trim
+would have to cancel it in both; the core has no trim (failure note "IIP2
+trim on X moving the product too little").
 
+The model reads lower than the transient two-tone on this circuit (+22.3
+dBm against +25.4 dBm at tt, and +18.9 against +26.6 dBm at ss_cold,
+while at ss_hot_fastpass and ff_cold it reads 2 to 5 dB above), and the two disagreed by more on the second
+circuit (failure note "Two-tone IIP2 below the model in the second
+circuit"). Where the two differ, the two-tone is the one to trust, since
+it carries every term of the devices, the body term and the nonlinear
+capacitances that the model leaves out.

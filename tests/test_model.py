@@ -347,7 +347,6 @@ def test_parts_of_the_schematic_core(tmp_path):
     assert len(chosen["cdeg"]) == 1 and len(chosen["cm_vdd"]) == 18 and len(chosen["cinn_vss"]) == 9
     assert len(chosen["cc3"]) == 2 and chosen["rb3"][0].path == "xstage3.xrb3"
     assert nets["xstage3_src"] == "src3" and nets["xinput_gp1"] == "gp1" and nets["xstage3_g3"] == "g3"
-
     assert len(smallsignal.bypass_units(text)) == 16
 
     # A wire load to a net outside the model counts to VSS, one within a node drops out.

@@ -31,7 +31,7 @@ Attempt                                                Gain at 1 GHz, tt,
 =====================================================  ====================
 Reference at 0.5 um, PMOS mirror at 1 um, MP1 0.2 um   2.0 dB
 As above, with K = 8                                   1.8 dB
-Reference at 1 um, PMOS mirror wide, in weak inversion 1.6 dB
+Reference at 1 um, PMOS mirror wide, weak inversion    1.6 dB
 =====================================================  ====================
 
 Longer channels do not help much, because each of these devices sits near

@@ -26,8 +26,8 @@ noise model --schematic`` at the five corners, at code 8.
 ========================================  ====================  ====================
 Figure                                    Worst                 Target or limit
 ========================================  ====================  ====================
-Model IIP2, no mismatch                   +23.6 dBm (ss_hot_    +20 dBm min (target)
-                                          fastpass)
+Model IIP2, no mismatch                   +23.6 dBm             +20 dBm min (target)
+                                          (ss_hot_fastpass)
 Lowest gain over the band                 13.42 dB              12 dB min
 Imbalance over the band                   1.51 dB               0.5 dB max (own row)
 Phase error over the band                 18.7 deg              5 deg max (target)

@@ -38,3 +38,15 @@ trim that works on the outputs' swing instead is the next design: two
 small devices with their gates on OUTP and OUTN and one drain, whose
 fundamental currents cancel while their square-law currents add, steered
 bit by bit between OUTP and OUTN. It is not built.
+
+One scratch run shows the range. Into a hand-edited netlist of the third
+circuit's schematic (before its final centring) went one such pair, each
+device 8 um wide and 0.5 um long in two fingers, its gates coupled to OUTP
+and OUTN through ideal 0.5 pF capacitors and biased at an ideal 0.45 V
+through 20 kohm, its drain tied to one output. The same two-tone copy at
+tt read the product at OUTP over that at OUTN as -1.38 dB without the
+pair, +5.13 dB with its drain on OUTP and -4.15 dB with it on OUTN. The
+gain at 1 GHz moved by 0.16 dB or less, and the supply current rose by
+0.19 mA. A pair of about half that width, split into binary-weighted bits,
+would span the residue; its model terms, its layout and a code search on
+the two-tone or on a model that agrees with it remain to be done.

@@ -6,7 +6,7 @@ It is a noise-cancelling balun LNA with RC degeneration, and it gives at least
 12 dB of voltage gain from 0.1 to 2.5 GHz behind a real package. Every rail
 reaches the core through a bond wire, and two active decaps damp the 400 MHz
 resonance of the bond-wire loop with the 200 pF on-chip bypass. The core is
-drawn in Magic, 392.6 um by 339.0 um, and every figure below comes from its
+drawn in Magic, 392.6 um by 348.4 um, and every figure below comes from its
 extracted netlist.
 
 ## 1. Block diagram
@@ -14,7 +14,7 @@ extracted netlist.
 ```
                   +-------------------+   Y   +----------------------+
  RFIN (X) --+---->| lna_input         |------>| lna_stage3           |----> OUTP
-            |     | CS + RF feedback  |       | CS, RDEG || CDEG     |
+            |     | CS + RF feedback  |       | CC3, CS, RDEG||CDEG  |
             |     +-------------------+       +----------------------+
             |     +--------------------------------------------------+
             +---->| lna_stage2   CS on X, CLAG at OUTN                |----> OUTN
@@ -31,6 +31,9 @@ balanced when A1 A3 equals A2, and the channel noise of the input device is
 partly cancelled at the differential output. The input stage takes its bias
 from a one-fifth replica of itself, whose second branch an OTA holds at the
 same drain voltage, so that gm follows the rppd resistors and not the supply.
+The third stage's gate is AC-coupled from Y through CC3 and biased from a
+replica of M1's current density, so that RDEG can degenerate M3 and bring
+its f1+f2 product near that of M2 at OUTN.
 Each decap is an inverter amplifier with resistive feedback that senses its
 rail through 10 pF on each gate and drives it back through 20 pF of Miller
 capacitance. One EN receiver with hysteresis switches every block at once.
@@ -49,53 +52,58 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-The table below gives every locked row at its worst corner, from
-`.ci/run` on a fresh clone of 87f6dcc (2026-12-23) with the shared lock
-beside it: `signoff run signoff/hokdec.toml -j 8` on the merged extraction
-of the core at five corners (tt, ss_cold, ss_hot, ss_hot_fastpass, ff_cold),
-and `signoff run signoff/hokdec_core.toml -j 8` on signoff's per-finger
-extraction. The project's own rows follow the locked ones. The balance is
-taken against the internal VSS.
+The table below gives every locked row at its worst corner, from `make
+signoff JOBS=8` on the tree of 0eec352 (2026-12-23), the third gain-stage
+circuit: `signoff run signoff/hokdec.toml -j 8` on the merged extraction
+of the core at five corners (tt, ss_cold, ss_hot, ss_hot_fastpass,
+ff_cold), and `signoff run signoff/hokdec_core.toml -j 8` on signoff's
+per-finger extraction. The project's own rows follow the locked ones. The
+balance is taken against the internal VSS.
 
 | row | limit | figure | worst corner | source |
 |---|---|---|---|---|
-| gain, 0.1 to 2.5 GHz, with package | 12 dB min | 14.11 dB | ss_hot_fastpass | extracted, merged |
-| S11, 0.1 to 2.5 GHz, with package | -8 dB max | -15.74 dB | ss_hot | extracted, merged |
-| gain with package against ideal rails | 1.5 dB max | 0.15 dB | ss_hot_fastpass | extracted, merged |
-| NF, 0.2 to 2.5 GHz | 5.5 dB max | 4.62 dB | ss_hot_fastpass | extracted, merged |
-| outer supply to inner rail peak | 10 dB max | 8.73 dB | ss_cold | extracted, merged |
+| gain, 0.1 to 2.5 GHz, with package | 12 dB min | 13.45 dB | ss_hot | extracted, merged |
+| S11, 0.1 to 2.5 GHz, with package | -8 dB max | -15.38 dB | ss_hot | extracted, merged |
+| gain with package against ideal rails | 1.5 dB max | 0.24 dB | ss_hot_fastpass | extracted, merged |
+| NF, 0.2 to 2.5 GHz | 5.5 dB max | 5.06 dB | ss_hot | extracted, merged |
+| outer supply to inner rail peak | 10 dB max | 8.76 dB | ss_cold | extracted, merged |
 | decap loop phase margin, VDD | 55 deg min | 148.6 deg | ff_cold | extracted, merged |
-| decap loop phase margin, VSS | 55 deg min | 148.6 deg | ff_cold | extracted, merged |
-| input loop phase margin | 55 deg min | 142.8 deg | ss_hot | extracted, merged |
+| decap loop phase margin, VSS | 55 deg min | 148.7 deg | ff_cold | extracted, merged |
+| input loop phase margin | 55 deg min | 143.0 deg | ss_hot | extracted, merged |
 | stuck stages after start-up, EN and a VDD dip | 0 | 0 | all | extracted, merged |
-| total power | 25 mW max | 23.74 mW | tt | extracted, merged |
-| transient gain at 1 GHz, typical | 12 dB min | 16.29 dB | tt | extracted, merged |
-| transient gain at 1 GHz | 12 dB min | 15.00 dB | ss_hot_fastpass | extracted, merged |
+| total power | 25 mW max | 24.11 mW | tt | extracted, merged |
+| transient gain at 1 GHz, typical | 12 dB min | 16.56 dB | tt | extracted, merged |
+| transient gain at 1 GHz | 12 dB min | 15.23 dB | ss_hot_fastpass | extracted, merged |
 | mismatch yield at 2 GHz, ss_cold | 0.95 min | 1.00 (40 of 40) | ss_cold | extracted, merged |
-| model gain error at 1 GHz | 1 dB max | 0.013 dB | ff_cold | model against extracted |
-| median IIP2 (stretch), untrimmed | +30 dBm | +0.18 dBm, 0 of 40 samples at +30 dBm (missed, gates nothing) | ss_cold | model of extracted |
-| gain of the drawn core | 12 dB min | 13.56 dB | ss_hot | extracted, per finger |
-| core area | 200,000 um2 max | 133,070 um2 | | layout |
-| own: amplitude imbalance over the band | 0.5 dB max | 0.84 dB, missed (pending) | ss_hot_fastpass | extracted, merged |
-| own: phase error over the band | 21.2 deg max | 19.29 deg | ss_cold | extracted, merged |
+| model gain error at 1 GHz | 1 dB max | 0.049 dB | ff_cold | model against extracted |
+| median IIP2 (stretch), untrimmed | +30 dBm | +19.4 dBm, 0 of 40 samples at +30 dBm (missed, gates nothing) | ss_cold | model of extracted |
+| gain of the drawn core | 12 dB min | 12.58 dB | ss_hot | extracted, per finger |
+| core area | 200,000 um2 max | 136,760 um2 | | layout |
+| own: amplitude imbalance over the band | 0.5 dB max | 1.46 dB, missed (pending) | ss_hot_fastpass | extracted, merged |
+| own: phase error over the band | 21.2 deg max | 18.69 deg | ss_hot_fastpass | extracted, merged |
 | own: bias loop phase margin | 55 deg min | 66.7 deg | ff_cold | extracted, merged |
 | own: mismatch yield at tt | 0.95 min | 1.00 (40 of 40) | tt | extracted, merged |
-| own: mismatch yield at ss_cold and 1.32 V | 0.95 min | 0.975 (39 of 40) | ss_cold | extracted, merged |
-| own, stretch: rail peak with 0.1 ohm bond wires | 10 dB max | 11.74 dB (missed, gates nothing) | ss_cold | extracted, merged |
-| own, core: S11 | -8 dB max | -12.40 dB | ss_hot | extracted, per finger |
-| own, core: NF | 5.5 dB max | 4.81 dB | ss_hot | extracted, per finger |
-| own, core: rail peak | 10 dB max | 8.81 dB | ss_cold | extracted, per finger |
-| own, core: amplitude imbalance | 0.5 dB max | 1.35 dB, missed (pending) | ss_hot_fastpass | extracted, per finger |
-| own, core: phase error | 28.5 deg max | 25.52 deg | ss_cold | extracted, per finger |
+| own: mismatch yield at ss_cold and 1.32 V | 0.95 min | 1.00 (40 of 40) | ss_cold | extracted, merged |
+| own, stretch: rail peak with 0.1 ohm bond wires | 10 dB max | 11.79 dB (missed, gates nothing) | ss_cold | extracted, merged |
+| own, core: S11 | -8 dB max | -12.61 dB | ss_hot | extracted, per finger |
+| own, core: NF | 5.5 dB max | 5.31 dB | ss_hot | extracted, per finger |
+| own, core: rail peak | 10 dB max | 8.84 dB | ss_cold | extracted, per finger |
+| own, core: amplitude imbalance | 0.5 dB max | 2.13 dB, missed (pending) | ss_hot_fastpass | extracted, per finger |
+| own, core: phase error | 28.5 deg max | 25.77 deg | ss_hot | extracted, per finger |
 
 The differential output over the outer VDD, from 10 MHz to 2.5 GHz, reads
-+11.0 to +12.6 dB over the corners (+12.55 dB at ss_cold) in the same run,
++11.5 to +13.2 dB over the corners (+13.16 dB at ss_cold) in the same run,
 against a design target of -20 dB that is missed (failure note
 "Differential output follows the outer supply"). The core has no IIP2 trim,
-so the IIP2 figures are untrimmed. The model breaks the f1+f2 product down
-by device in `doc/model.rst`, Section 6, and the targets of the balance and
-their figures are in `doc/design_review.rst`, Section 8. The current density
-of every rail and resistor is tabulated in `doc/current_density.rst`.
+so the IIP2 figures are untrimmed. By transient tones on the merged
+extraction the untrimmed IIP2 is +20.4 dBm (ss_hot_fastpass) to +26.6 dBm
+(ss_cold) over the five corners, against a design target of +20 dBm and
++4.1 dBm at tt in the first circuit (`make linearity-corners` on the tree
+of 0eec352). The model
+breaks the f1+f2 product down by device in `doc/model.rst`, Section 6, and
+the targets of the balance and their figures are in
+`doc/design_review.rst`, Section 8. The current density of every rail and
+resistor is tabulated in `doc/current_density.rst`.
 
 Each bench simulates the extracted core. The table below gives its run time
 at one corner on one core (tt), measured on 2026-12-23 with
@@ -143,6 +151,7 @@ listed in the table below.
 |---|---|
 | `make crossings` | Runs each block's shortest benches at the corner crossings on the extracted core. |
 | `make linearity` | Runs two-tone and compression transients at tt on the merged extraction. |
+| `make linearity-corners` | Runs the same transients at the five sign-off corners. |
 | `make decap-admittance` | Prints the damping of each decap alone on the schematic. |
 | `make op-table` | Runs the op bench at the five corners and writes the operating-point tables. |
 | `make rail-transfer` | Runs the supply bench at tt on the schematic with both decaps and with both decap instances taken out of a copy of the core. |
@@ -219,11 +228,11 @@ model counts the fringe capacitance of fingers (`doc/extraction.rst`).
 
 Only a last line of SIGNOFF PASS is signed off. Both configurations end in
 SIGNOFF OPEN, because the project's own imbalance row is missed on each
-extraction (0.84 dB and 1.35 dB at ss_hot_fastpass, against 0.5 dB). Both
+extraction (1.46 dB and 2.13 dB at ss_hot_fastpass, against 0.5 dB). Both
 rows stand in `signoff/pending` with their best figures and attempts, and
 the list is printed at the end of every CI run. Two stretch rows are printed
 and missed, and gate nothing: the median IIP2 over the mismatch samples, and
-the rail peak with 0.1 ohm bond wires (11.74 dB at ss_cold, against 10 dB).
+the rail peak with 0.1 ohm bond wires (11.79 dB at ss_cold, against 10 dB).
 
 The planted faults are listed in the table below. Each is a patch applied to
 a copy, and the sign-off checks that its row catches it.
@@ -242,25 +251,25 @@ the blocks and draws the buses. The devices, sizes, finger counts and nets
 of the gain stages are read from the tables at the top of `layout/lna.tcl`,
 and those of the decap from the tables at the top of `layout/decap.tcl`.
 The scripts are listed in the table below, with their line counts before
-the redraw (commit 1674038) and now (commit 82c249c, which adds the decap's
-copy of its reference's PMOS branch). The copy sits in the free space right
-of RFB and RREFB and leaves the core at 392.6 um by 339.0 um.
+the redraw (commit 1674038) and now (commit 0eec352, the third gain-stage
+circuit with CC3, CDEG and the replica bias of M3's gate in the gain
+stages' cell, which leaves the core at 392.6 um by 348.4 um).
 
 | script | draws | lines before | lines after |
 |---|---|---|---|
-| `layout/draw.tcl` | devices, rows, resistors, rings, capacitors, trunks, straps, ports | 609 | 674 |
+| `layout/draw.tcl` | devices, rows, resistors, rings, capacitors, trunks, straps, ports | 609 | 676 |
 | `layout/decap.tcl` | `decap` | 526 | 267 |
-| `layout/lna.tcl` | the three gain stages as one cell, `lna` | 460 | 390 |
+| `layout/lna.tcl` | the three gain stages as one cell, `lna` | 460 | 446 |
 | `layout/en_receiver.tcl` | `en_receiver` | 128 | 112 |
 | `layout/hokdec_core.tcl` | `hokdec_core` | 331 | 317 |
 | `layout/write_gds.tcl` | one block's GDS in a Magic batch run | 14 | 14 |
-| total | | 2,068 | 1,774 |
+| total | | 2,068 | 1,832 |
 
 M1, M2 and M3 are each split into two halves placed A B C C B A in one
 substrate ring. Every half sits between two dummy fingers in its own
 diffusion, with its sources on both ends, so the dummies' gate, drain and
 source share one net. The halves keep the finger widths of the schematic
-(5 um, 4.9 um and 6 um), which the input stage's replicas match, so the
+(5 um, 4.75 um and 7.5 um), which the input stage's replicas match, so the
 three devices cannot share one diffusion (failure note "Wider input fingers
 broke the replica"). M2 and M3 have like surroundings and both carry their
 drain and source Metal2 on opposite halves of the fingers. The current
