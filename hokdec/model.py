@@ -229,8 +229,17 @@ def second_stage(network, p):
 
 
 def third_stage(network, p):
-    """CS stage on Y with RDEG || CDEG: A3 near -gm3 RL3 / (1 + gm3 Zs)."""
-    network.mos(p.mos["m3"], name="m3", d="outp", g="y", s="src3", b="vss")
+    """CS stage on Y with RDEG || CDEG: A3 near -gm3 RL3 / (1 + gm3 Zs).
+
+    Where CC3 couples Y to the gate, RB3's far end is the diode of the
+    bias replica, taken as AC ground.
+    """
+    gate = "y"
+    if "cc3" in p.capacitance:
+        gate = "g3"
+        network.capacitor("y", gate, p.capacitance["cc3"])
+        network.conductance(gate, "vss", 1 / p.resistance["rb3"], p.temperature, "rb3")
+    network.mos(p.mos["m3"], name="m3", d="outp", g=gate, s="src3", b="vss")
     network.conductance("vdd", "outp", 1 / p.resistance["rl3"], p.temperature, "rl3")
     network.conductance("src3", "vss", 1 / p.resistance["rdeg"], p.temperature, "rdeg")
     network.capacitor("src3", "vss", p.capacitance["cdeg"])

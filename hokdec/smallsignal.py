@@ -62,18 +62,24 @@ def between(found, kind, first, second):
     return units
 
 
+def gate_bias(found, gate, device):
+    """The rppd units that bias an AC-coupled gate."""
+    units = [one for one in found if one.model == "rppd" and gate in (one.nets["p"], one.nets["n"])]
+    if not units:
+        raise devices.NetlistError(f"no rppd on the gate of {device} ({gate})")
+    return units
+
+
 def parts(text):
-    """{name: units} of every device and passive that the model reads."""
+    """{name: units} of every device and passive that the model reads, and the model's node of each net."""
     found = devices.flatten(text)
     chosen = devices.main_devices(found)
     gp1 = chosen["mp1"][0].nets["g"]
+    g3 = chosen["m3"][0].nets["g"]
     src3 = chosen["m3"][0].nets["s"]
-    rb = [one for one in found if one.model == "rppd" and gp1 in (one.nets["p"], one.nets["n"])]
-    if not rb:
-        raise devices.NetlistError(f"no rppd on the gate of MP1 ({gp1})")
     chosen.update({
         "rf":   between(found, "rppd", "y", "rfin"),
-        "rb":   rb,
+        "rb":   gate_bias(found, gp1, "MP1"),
         "rl2":  between(found, "rppd", "vdd", "outn"),
         "rl3":  between(found, "rppd", "vdd", "outp"),
         "rdeg": between(found, "rppd", src3, "vss"),
@@ -81,6 +87,9 @@ def parts(text):
         "clag": between(found, "cap_cmim", "outn", "vss"),
         "cdeg": between(found, "cap_cmim", src3, "vss"),
     })
+    if g3 != "y":
+        chosen["cc3"] = between(found, "cap_cmim", "y", g3)
+        chosen["rb3"] = gate_bias(found, g3, "M3")
     for rail in ("vdd", "vss"):
         output, miller = devices.decap_output(found, rail)
         chosen[f"cm_{rail}"] = miller
@@ -88,7 +97,7 @@ def parts(text):
             gate = chosen[f"m{kind}_{rail}"][0].nets["g"]
             chosen[f"cin{kind}_{rail}"] = between(found, "cap_cmim", gate, rail)
     return found, chosen, {"rfin": "x", "y": "y", "outp": "outp", "outn": "outn", "vdd": "vdd", "vss": "vss",
-                           gp1: "gp1", src3: "src3"}
+                           gp1: "gp1", g3: "g3" if g3 != "y" else "y", src3: "src3"}
 
 
 def bypass_units(core_text):
@@ -259,8 +268,8 @@ def parameters(points, bends, bypass, loads, temperature):
     return model.Parameters(
         temperature=temperature,
         mos=transistors,
-        resistance={name: points[name]["r"] for name in ("rf", "rb", "rl2", "rl3", "rdeg")},
-        capacitance={name: points[name]["c"] for name in ("cc", "clag", "cdeg")},
+        resistance={name: points[name]["r"] for name in ("rf", "rb", "rb3", "rl2", "rl3", "rdeg") if name in points},
+        capacitance={name: points[name]["c"] for name in ("cc", "cc3", "clag", "cdeg") if name in points},
         decaps=decaps,
         bypass=bypass,
         wiring=loads)

@@ -15,8 +15,8 @@ namespace eval lna {
     #   part  device  w      nf  gate  drain  source
     variable group {
         A     m1      5.0    10  X     Y      VSS
-        B     m2      4.9    20  X     OUTN   VSS
-        C     m3      6.0    8   Y     OUTP   SRC
+        B     m2      4.75   20  X     OUTN   VSS
+        C     m3      7.5    8   G3    OUTP   SRC
     }
     variable order {A B C C B A}
 
@@ -63,18 +63,32 @@ namespace eval lna {
         rb     rppd  0.5   26.65  1   -     VGP    GP1     VSS
     }
 
-    # Column S, bottom up: degeneration, loads and the stages' enables.
-    # Rails run on field F5, the other nets on field F4.
+    # Column S, bottom up: RL3 under the tracks, then degeneration, RL2,
+    # MR3 and the stages' enables. Rails run on field F5, the other nets on
+    # field F4.
+    variable foot {
+        rl3    rppd  8     3.62   1   -     VDD    OUTP    VSS
+    }
     variable loads {
-        rdeg   rppd  10    0.88   1   -     VSS    SRC     VSS
-        rl3    rppd  8     2.10   1   -     VDD    OUTP    VSS
-        rl2    rppd  10    3.3    1   -     VDD    OUTN    VSS
+        rdeg   rppd  10    2.45   1   -     VSS    SRC     VSS
+        rl2    rppd  10    3.85   1   -     VDD    OUTN    VSS
+        mr3    nmos  4     0.2    1   Y     PB3    VSS     -
         menin3 nmos  1     0.13   1   ENB3  Y      VSS     -
+        meng3  nmos  1     0.13   1   ENB3  G3     VSS     -
         menbn3 nmos  0.3   0.13   1   ENV   ENB3   VSS     -
         menbp3 pmos  0.5   0.13   1   ENV   ENB3   VDD     -
         menin2 nmos  1     0.13   1   ENB2  X      VSS     -
         menbn2 nmos  0.3   0.13   1   ENV   ENB2   VSS     -
         menbp2 pmos  0.5   0.13   1   ENV   ENB2   VDD     -
+    }
+
+    # Column B, bottom up: the replica bias of G3
+    variable bias {
+        mrd3   nmos  3     0.2    2   GB3   GB3    SR3     VSS
+        rdr3   rppd  2     10.33  1   -     SR3    VSS     VSS
+        mpb3   pmos  10    1.0    4   PB3   GB3    VDD     ring
+        mpa3   pmos  10    1.0    4   PB3   PB3    VDD     ring
+        rb3    rppd  0.5   26.65  1   -     G3     GB3     VSS
     }
 
     # Capacitors, with the trunks of their top and bottom plates. Each
@@ -85,25 +99,36 @@ namespace eval lna {
         ccomp1  25.5  I1      1.0   10.0   VZ.2    VDD.2
         ccomp2  25.5  I1      1.0   38.7   VZ.2    VDD.2
         cc      26.0  GROUP   0.5   0.0    X.3     GP1.3
-        cdeg1   25.5  GROUP   29.7  0.0    SRC.4   VSS.5
-        cdeg2   25.5  GROUP   0.5   29.2   SRC.4   VSS.5
-        clag    10.5  S       -0.5  0.0    OUTN.4  VSS.5
+        cc3a    26.0  GROUP   29.2  0.0    Y.4     G3.4
+        cdeg    18.0  GROUP   0.5   29.2   SRC.3   VSS.3
+        cc3b    26.0  GROUP   29.2  29.2   Y.4     G3.4
+        clag    14.5  S       -0.5  0.0    OUTN.4  VSS.5
     }
 }
 
 # ---------------------------------------------------------------- columns
-# Draw the rows of TABLE upwards from Y at X, with signal nets on trunks of
-# field SIGNAL and rails on field RAILS, and return the height above them.
-# Resistors 8 um wide and more carry a stage's current, so their heads get
-# 3 um bars.
+# Draw the rows of TABLE upwards from Y at X and return the height above
+# them. Each signal net goes to its trunk in the first of the fields SIGNAL
+# that holds one, and each rail likewise in RAILS. Resistors 8 um wide and
+# more carry a stage's current, so their heads get 3 um bars.
 
 proc lna::column {table x y signal rails {mirror 1}} {
     foreach {name type w l nf gatenet drain source ring} $table {
         foreach var {gatenet drain source ring} {
             set net [set $var]
             if {$net in {- ring foot}} {continue}
-            set $var $net.[expr {$net in {VDD VSS} ? $rails : $signal}]
+            set fields [expr {$net in {VDD VSS} ? $rails : $signal}]
+            set field [lindex $fields 0]
+            foreach candidate $fields {
+                if {[dict exists $draw::trunks $net.$candidate]} {
+                    set field $candidate
+                    break
+                }
+            }
+            set $var $net.$field
         }
+        set bulk $ring
+        if {$ring eq "-"} {set bulk {}}
         if {$type eq "rppd" && $w >= 8} {
             set y [expr {$y + 2.1}]
             set device [draw::resistor $name $w $l $x $y $source $drain $ring 3.0]
@@ -111,12 +136,25 @@ proc lna::column {table x y signal rails {mirror 1}} {
             continue
         } elseif {$type eq "rppd"} {
             set device [draw::resistor $name $w $l $x $y $source $drain $ring [expr {$w >= 4}]]
-        } elseif {$ring eq "-"} {
-            lassign [draw::single $name $type $w $l $x $y $drain $gatenet $source $mirror] device y
+        } elseif {$w < 0.58 && $nf > 1} {
+            # No Via1 fits between the gate contacts of fingers this
+            # narrow, so each finger is a device of its own.
+            for {set k 1} {$k <= $nf} {incr k} {
+                lassign [draw::single ${name}_$k $type $w $l $x $y $drain $gatenet $source $mirror $bulk] device y
+            }
+            continue
+        } elseif {$ring eq "-" || ($nf == 1 && $w < 1.5)} {
+            lassign [draw::single $name $type $w $l $x $y $drain $gatenet $source $mirror $bulk] device y
             continue
         } else {
+            # Fingers under 2 um leave too little Metal2 for bars 0.3 um
+            # off the centre, so theirs start 0.11 um off it.
+            set bars [expr {$w < 2.0 ? {0.11 0.55} : {0.3 auto}}]
+            # MP1's bars carry M1's whole current, 2.93 mA at
+            # ss_hot_fastpass, so they start nearer the centre.
+            if {$name eq "mp1"} {set bars {0.15 auto}}
             set split [expr {$name in {mp1 mboost}}]
-            set device [draw::row $name $type $w $l $nf $x $y $gatenet $drain $source $ring {0.3 auto} split $split]
+            set device [draw::row $name $type $w $l $nf $x $y $gatenet $drain $source $ring $bars split $split]
         }
         set y [expr {[lindex [dict get $device box] 3] + 1.2}]
     }
@@ -271,7 +309,9 @@ proc lna::draw {} {
     variable reference
     variable startup
     variable input
+    variable foot
     variable loads
+    variable bias
     variable capacitors
     draw::start lna
 
@@ -279,7 +319,7 @@ proc lna::draw {} {
     # Column I1 (reference and amplifier), field F1, column I2 (start-up,
     # enable, detector and RZ), field F2, column I3 (MP1, MBOOST, RF, RB),
     # field F3, the group, field F4, column S (stage loads and enables),
-    # field F5, from left to right.
+    # field F5, column B (G3 bias), field F10, from left to right.
     set i1 2.0
     set x [draw::fields 14.5 {VGN.1 0.6 NB.1 0.6 NRS.1 0.6 NT.1 0.6 NO1.1 0.6 VGP.1 0.6}]
     set i2 [expr {[draw::fields $x {VSS.1 2.0 VDD.1 2.0 VSS.2 2.0 VDD.2 2.0}] + 0.2}]
@@ -288,16 +328,16 @@ proc lna::draw {} {
     set x [draw::fields [expr {$i2 + 5.0}] {NT.2 0.6 VGN.2 0.6 VGP.2 0.6 VZ.2 0.6 SU.2 0.6 \
         ENV.2 0.6 ENB.2 0.6 DET.2 0.6 DETB.2 0.6 X.2 0.6} 0.7]
     set i3 [expr {$x + 0.8}]
-    set x [draw::fields [expr {$i3 + 19.9 + 0.9}] {VDD.3 2.0 VSS.3 1.2 GP1.3 0.6 VGP.3 0.6 DETB.3 0.6 X.3 1.0 Y.3 2.0}]
+    set x [draw::fields [expr {$i3 + 19.9 + 0.9}] {VDD.3 2.0 VSS.3 1.2 GP1.3 0.6 VGP.3 0.6 DETB.3 0.6 X.3 1.0 Y.3 2.0 SRC.3 0.6}]
     set gx [expr {$x + 1.6}]
 
     # ------------------------------------------------------------ group
     set centre 16.0
     set tracks {}
-    foreach {name y1 y2} {X 7.2 8.2 Y 8.8 10.4 OUTN 11.0 14.0 OUTP 14.6 16.0} {
+    foreach {name y1 y2} {G3 7.2 8.2 X 8.8 9.8 Y 10.4 12.0 OUTN 12.6 15.6 OUTP 16.2 17.6} {
         dict set tracks $name [list [expr {$centre + $y1}] [expr {$centre + $y2}]]
     }
-    set src {6.6 7.6}
+    set src {6.25 7.65}
     lassign [group $gx $centre $tracks $src] gend between
     set middle [expr {($gx + $gend) / 2.0}]
     set bc [expr {$middle - $between}]
@@ -305,27 +345,40 @@ proc lna::draw {} {
     # F4 clears the capacitors over the group.
     set capy [expr {[lindex [dict get $tracks OUTP] 1] + 2.7}]
     set f4 [expr {max($gend, $gx + 56.0) + 1.4}]
-    set x [draw::fields $f4 {X.4 1.0 Y.4 1.2 OUTN.4 3.0 OUTP.4 1.4 SRC.4 1.2 ENV.4 0.6 ENB2.4 0.6 ENB3.4 0.6}]
+    set x [draw::fields $f4 {X.4 1.0 Y.4 1.2 OUTN.4 3.0 OUTP.4 1.4 SRC.4 1.2 ENV.4 0.6 ENB2.4 0.6 ENB3.4 0.6 \
+        G3.4 0.6 PB3.4 0.6}]
     set s [expr {$x + 1.2}]
 
-    # tracks: X and Y reach both fields, OUTN and OUTP the right one
-    foreach name {X.3 X.4 Y.3 Y.4 OUTN.4 OUTP.4} {
+    # ------------------------------------------------------------ bias fields
+    # RL3 at the foot of column S may be drawn up to twice as wide as it
+    # is, so that a wrong width there is drawn and simulated rather than
+    # refused by the wiring check.
+    set right [expr {$s + 20.6}]
+    draw::trunk VDD.5 $right [expr {$right + 4.0}] VDD
+    draw::trunk VSS.5 [expr {$right + 4.8}] [expr {$right + 7.8}] VSS
+    set b [expr {[draw::fields [expr {$right + 8.6}] {VSS.b 1.0 VDD.b 1.0}] + 0.2}]
+    set x [draw::fields [expr {$b + 9.0}] {GB3.10 0.6 SR3.10 0.6 PB3.10 0.6 G3.10 0.6}]
+    set width [expr {$x + 0.7}]
+
+    # tracks: X and Y reach both sides of the group, OUTN the right, and
+    # OUTP and G3 run from the C halves to field F4.
+    foreach name {X.3 X.4 Y.3 Y.4 OUTN.4} {
         draw::bar $name $gx {*}[dict get $tracks [lindex [split $name .] 0]]
     }
+    foreach name {OUTP.4 G3.4} {
+        draw::bar $name $between {*}[dict get $tracks [lindex [split $name .] 0]]
+    }
+    draw::bar SRC.3 $gx {*}$src
     draw::bar SRC.4 $gx {*}$src
 
     # ------------------------------------------------------------ columns
-    set right [expr {$s + 12.6}]
-    draw::trunk VDD.5 $right [expr {$right + 4.0}] VDD
-    draw::trunk VSS.5 [expr {$right + 4.8}] [expr {$right + 7.8}] VSS
-    set width [expr {$right + 9.8}]
-
     set tops [list [column $reference $i1 8.5 1 1] [column $startup $i2 8.5 2 2] \
-        [column $input $i3 25.5 3 3] [column $loads $s [expr {$capy - 1.0}] 4 5 0]]
+        [column $input $i3 25.5 3 3] [column $foot $s 7.2 4 5 0] [column $loads $s [expr {$capy - 1.0}] 4 5 0] \
+        [column $bias $b 8.5 10 b]]
 
     # ------------------------------------------------------------ capacitors
     # Every plate leaves sideways to a trunk beside it.
-    set origins [dict create I1 [list $i1 0.0] GROUP [list $gx $capy] S [list $s [lindex $tops 3]]]
+    set origins [dict create I1 [list $i1 0.0] GROUP [list $gx $capy] S [list $s [lindex $tops 4]]]
     foreach {name size column dx dy top bottom} $capacitors {
         lassign [dict get $origins $column] x0 y0
         set cap [draw::cap $name $size $size [expr {$x0 + $dx}] [expr {$y0 + $dy + ($column eq "S")}] \
@@ -346,11 +399,13 @@ proc lna::draw {} {
         lappend lane [list $y1 [expr {$y1 + 2.0}]]
     }
     draw::strap {X.2 X.3} {*}[lindex $lane 0]
+    draw::strap {G3.4 G3.10} {*}[lindex $lane 0]
     draw::strap {VGP.1 VGP.2 VGP.3} {*}[lindex $lane 1]
     draw::strap {VGN.1 VGN.2} {*}[lindex $lane 2]
     draw::strap {DETB.2 DETB.3} {*}[lindex $lane 2]
     draw::strap {ENV.2 ENV.4} {*}[lindex $lane 3] 0.0
     draw::strap {NT.1 NT.2} {*}[lindex $lane 4]
+    draw::strap {PB3.4 PB3.10} {*}[lindex $lane 4]
     set top [expr {[lindex $lane end 1] + 1.0}]
 
     # ------------------------------------------------------------ rails
@@ -359,8 +414,9 @@ proc lna::draw {} {
     set height [expr {$top + $rail}]
     rail VSS 0.0 $rail $width
     rail VDD $top $height $width
-    foreach name {VDD.1 VDD.2 VDD.3 VDD.5} {draw::extend $name [expr {$top + 1.0}]}
-    foreach name {VSS.1 VSS.2 VSS.3 VSS.5} {draw::extend $name [expr {$rail - 1.0}]}
+    foreach name {VDD.1 VDD.2 VDD.3 VDD.5 VDD.b} {draw::extend $name [expr {$top + 1.0}]}
+    foreach name {VSS.1 VSS.2 VSS.3 VSS.5 VSS.b} {draw::extend $name [expr {$rail - 1.0}]}
+
     draw::trunks
 
     # ------------------------------------------------------------ ports
