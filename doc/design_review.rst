@@ -464,7 +464,9 @@ circuit.
        and moved onto X they moved the product by a twentieth of what a
        trim needs (failure notes "Second gain-stage circuit on the drawn
        core" and "IIP2 trim on X moving the product too little"), so the
-       core has no trim. Open.
+       core has no trim. A trim of square-law pairs on OUTP and OUTN,
+       steered between the outputs, moved the gain by 0.03 dB over its
+       code on the schematic (same note). Open.
      - None in the tree. The rows at codes 0 and 15 come with the trim.
 
 8. Design targets of the balance

@@ -48,5 +48,34 @@ tt read the product at OUTP over that at OUTN as -1.38 dB without the
 pair, +5.13 dB with its drain on OUTP and -4.15 dB with it on OUTN. The
 gain at 1 GHz moved by 0.16 dB or less, and the supply current rose by
 0.19 mA. A pair of about half that width, split into binary-weighted bits,
-would span the residue; its model terms, its layout and a code search on
-the two-tone or on a model that agrees with it remain to be done.
+would span the residue.
+
+A second scratch run put that trim into stage 3 of the schematic of
+0eec352 with kit devices only: CQP and CQN as cap_cmim of 18 um, RQP and
+RQN as rppd of 0.5 um by 20 um to a bias node VQB, VQB from a diode of
+2 um by 0.5 um fed by a 10 um PMOS from MPA3's gate, and for each bit i a
+pair of 0.27 um times 2^i by 0.5 um with its drain switched to OUTP (bit
+high) or OUTN (bit low) by two 0.13 um switches. The same two-tone copy
+gave the IIP2 in the table below, code by code.
+
+======  ==========  ==========  ===============  ==========
+Code    tt          ss_cold     ss_hot_fastpass  ff_cold
+======  ==========  ==========  ===============  ==========
+0       +25.3 dBm   +24.6 dBm   +23.1 dBm        +18.7 dBm
+4       +33.1 dBm   +40.8 dBm   +22.7 dBm        +23.6 dBm
+5       +33.9 dBm   +43.2 dBm   +22.4 dBm        +25.0 dBm
+6       +33.1 dBm   +34.5 dBm   +22.2 dBm        +26.4 dBm
+8       +29.1 dBm   +26.9 dBm   +21.6 dBm        +28.1 dBm
+12      +22.9 dBm   +20.4 dBm   +20.1 dBm        +23.2 dBm
+======  ==========  ==========  ===============  ==========
+
+Without the trim the same copy reads +29.2 dBm at tt. Over codes 0 to 15
+the gain at 1 GHz moved by 0.03 dB at tt, the imbalance by 0.04 dB and the
+phase error by 0.01 deg, and the supply current rose by 0.1 mA. The code
+that is best at tt (5) is also best at ss_cold, so a code chosen warm
+holds cold on this sample without mismatch. At ss_hot_fastpass the product
+at OUTP is 10 to 15 dB below that at OUTN, and no code helps. This trim is
+the design to draw next. The model's IIP2 disagrees with the two-tone by up
+to 7.7 dB (model notes, Section 6), so a code search through the model, as
+the stretch row's bench makes it, would need the model's terms for the
+pairs and its gap closed first.
