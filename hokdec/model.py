@@ -35,7 +35,8 @@ class Mos:
 
     Conductances in S, capacitances in F, sid in A^2/Hz. curvature holds
     the second-order coefficients (A/V^2) of the drain current in vgs^2,
-    vgs*vds and vds^2, signed as the device's own drain current.
+    vgs*vds and vds^2, and where they were measured in vbs^2, vgs*vbs and
+    vds*vbs, signed as the device's own drain current.
     """
     gm: float
     gmb: float
@@ -157,7 +158,8 @@ class Network:
         self.capacitor(s, b, device.csb)
         self.noise_current(d, s, device.sid, name)
         if any(device.curvature):
-            self.curvatures.append((name, self._index(d), self._index(g), self._index(s), device.curvature))
+            self.curvatures.append((name, self._index(d), self._index(g), self._index(s), self._index(b),
+                                    device.curvature))
 
     def index(self, node):
         if node not in self.nodes:
@@ -367,7 +369,7 @@ class SecondOrder:
         return float(20 * np.log10(self.outp / self.outn))
 
 
-TERMS = ("k_gg", "k_gd", "k_dd")
+TERMS = ("k_gg", "k_gd", "k_dd", "k_bb", "k_gb", "k_db")
 
 
 @dataclass(frozen=True)
@@ -378,14 +380,23 @@ class Contribution:
     outn: complex
 
 
-def _term_currents(first, d, g, s, curvature):
-    """The f1 + f2 drain current of each second-order term of one device."""
-    k_gg, k_gd, k_dd = curvature
+def _term_currents(first, d, g, s, b, curvature):
+    """The f1 + f2 drain current of each second-order term of one device.
+
+    curvature holds (k_gg, k_gd, k_dd) and, where the copies were stepped
+    in vbs as well, (k_bb, k_gb, k_db) after them.
+    """
     vgs = [_at(v, g) - _at(v, s) for v in first]
     vds = [_at(v, d) - _at(v, s) for v in first]
-    return (k_gg * vgs[0] * vgs[1],
-            k_gd * (vgs[0] * vds[1] + vgs[1] * vds[0]) / 2,
-            k_dd * vds[0] * vds[1])
+    vbs = [_at(v, b) - _at(v, s) for v in first]
+    terms = [(vgs, vgs, 1.0), (vgs, vds, 0.5), (vds, vds, 1.0), (vbs, vbs, 1.0), (vgs, vbs, 0.5), (vds, vbs, 0.5)]
+    currents = []
+    for k, (one, two, half) in zip(curvature, terms):
+        if one is two:
+            currents.append(k * one[0] * one[1])
+        else:
+            currents.append(k * half * (one[0] * two[1] + one[1] * two[0]))
+    return tuple(currents)
 
 
 def _injected(network, d, s, current):
@@ -408,8 +419,8 @@ def breakdown(network, tones=TONES):
     first = [network.solve(tone, DRIVE) for tone in tones]
     outputs = [network.index(node) for node in OUTPUTS]
     found = []
-    for name, d, g, s, curvature in network.curvatures:
-        for term, current in zip(TERMS, _term_currents(first, d, g, s, curvature)):
+    for name, d, g, s, b, curvature in network.curvatures:
+        for term, current in zip(TERMS, _term_currents(first, d, g, s, b, curvature)):
             second = network.solve(sum(tones), _injected(network, d, s, current))
             found.append(Contribution(name, term, complex(second[outputs[0]]), complex(second[outputs[1]])))
     return found
@@ -418,9 +429,10 @@ def breakdown(network, tones=TONES):
 def second_order(network, tones=TONES):
     """IM2 at f1 + f2 per volt squared of each tone's EMF, by the method of nonlinear currents.
 
-    Each device's drain current holds k_gg vgs^2 + k_gd vgs vds + k_dd vds^2.
-    With the first-order voltages at f1 and f2, the product at f1 + f2 is
-    i2 = k_gg vgs1 vgs2 + k_gd (vgs1 vds2 + vgs2 vds1) / 2 + k_dd vds1 vds2,
+    Each device's drain current holds k_gg vgs^2 + k_gd vgs vds + k_dd vds^2,
+    and the like terms in vbs where they were measured. With the first-order
+    voltages at f1 and f2, the product at f1 + f2 is
+    i2 = k_gg vgs1 vgs2 + k_gd (vgs1 vds2 + vgs2 vds1) / 2 + k_dd vds1 vds2 + ...,
     injected from drain to source into the same network at f1 + f2. The two
     paths' products meet at the output, so IIP2 is set by what is left of
     their difference, not by mismatch alone.
@@ -429,8 +441,8 @@ def second_order(network, tones=TONES):
         raise MeasurementError("the model holds no device with a second-order coefficient")
     first = [network.solve(tone, DRIVE) for tone in tones]
     injected = np.zeros(len(network.nodes), dtype=complex)
-    for _, d, g, s, curvature in network.curvatures:
-        injected += _injected(network, d, s, sum(_term_currents(first, d, g, s, curvature)))
+    for _, d, g, s, b, curvature in network.curvatures:
+        injected += _injected(network, d, s, sum(_term_currents(first, d, g, s, b, curvature)))
     second = network.solve(sum(tones), injected)
     outp, outn = (second[network.index(node)] for node in OUTPUTS)
     fundamental = first[0][network.index("outp")] - first[0][network.index("outn")]

@@ -159,22 +159,27 @@ def operating_deck(header, text, chosen, transistors=True):
 
 
 def copies_deck(header, chosen, points):
-    """Copies of the signal devices at their operating voltages, stepped in vgs and vds together."""
-    lines = ["vstep_g  step_g 0 dc 0", "vstep_d  step_d 0 dc 0"]
+    """Copies of the signal devices at their operating voltages, stepped in vgs and vds together,
+    then in vgs and vbs, then in vds and vbs."""
+    lines = ["vstep_g  step_g 0 dc 0", "vstep_d  step_d 0 dc 0", "vstep_b  step_b 0 dc 0"]
     for name in SIGNAL_DEVICES:
         units = chosen[name]
         sign = -1.0 if units[0].model.endswith("pmos") else 1.0
         vgs, vds, vsb = (points[name][voltage] for voltage in VOLTAGES)
         lines += [f"vg_{name} g_{name} step_g dc {sign * vgs:.9g}",
                   f"vd_{name} d_{name} step_d dc {sign * vds:.9g}",
-                  f"vb_{name} b_{name} 0 dc {-sign * vsb:.9g}"]
+                  f"vb_{name} b_{name} step_b dc {-sign * vsb:.9g}"]
         for index, unit in enumerate(units):
             sizes = " ".join(f"{key}={value:.9g}" for key, value in unit.params.items())
             lines.append(f"x{name}_{index} d_{name} g_{name} 0 b_{name} {unit.model} {sizes}")
     currents = " ".join(f"i(vd_{name})" for name in SIGNAL_DEVICES)
     control = ["set num_threads=1", "set filetype=ascii",
                f"dc vstep_g {-STEP} {STEP} {STEP} vstep_d {-STEP} {STEP} {STEP}",
-               f"write model_copies.raw v(step_g) v(step_d) {currents}"]
+               f"write model_copies.raw v(step_g) v(step_d) {currents}",
+               f"dc vstep_g {-STEP} {STEP} {STEP} vstep_b {-STEP} {STEP} {STEP}",
+               f"write model_copies_gb.raw v(step_g) v(step_b) {currents}",
+               f"dc vstep_d {-STEP} {STEP} {STEP} vstep_b {-STEP} {STEP} {STEP}",
+               f"write model_copies_db.raw v(step_d) v(step_b) {currents}"]
     return "\n".join(["HOKDEC model: device copies about their operating points", header, *lines,
                       ".control", *control, ".endc", ".end", ""])
 
@@ -213,6 +218,52 @@ def operating_points(path, chosen):
         else:
             points[name] = {"c": sum(_value(table, capacitance_probe(unit), path) for unit in units)}
     return points
+
+
+def body_curvatures(path_gb, path_db, names=SIGNAL_DEVICES):
+    """{device: (k_bb, k_gb, k_db)} from the copies stepped with vbs, by central differences.
+
+    i_d = ... + k_bb vbs^2 + k_gb vgs vbs + k_db vds vbs, with vbs the
+    bulk's voltage over the source.
+    """
+    gb = _grid(path_gb, "step_g", "step_b", names)
+    db = _grid(path_db, "step_d", "step_b", names)
+    found = {}
+    for name in names:
+        at = gb[name]
+        k_bb = (at(0, 1) - 2 * at(0, 0) + at(0, -1)) / (2 * STEP ** 2)
+        k_gb = (at(1, 1) - at(1, -1) - at(-1, 1) + at(-1, -1)) / (4 * STEP ** 2)
+        at = db[name]
+        k_db = (at(1, 1) - at(1, -1) - at(-1, 1) + at(-1, -1)) / (4 * STEP ** 2)
+        found[name] = (k_bb, k_gb, k_db)
+    return found
+
+
+def _grid(path, first, second, names):
+    """{device: at(i, j)}, the drain current of each copy at i steps of FIRST and j of SECOND."""
+    table = _table(path)
+    for key in (first, second):
+        if key not in table:
+            raise MeasurementError(f"{path}: no vector v({key})")
+    one, two = table[first], table[second]
+    if one.size != 9:
+        raise MeasurementError(f"{path}: the copies were stepped over {one.size} points, not 9")
+    grids = {}
+    for name in names:
+        key = f"vd_{name}"
+        if key not in table:
+            raise MeasurementError(f"{path}: no current i(vd_{name})")
+        values = table[key]
+        if not np.all(np.isfinite(values)):
+            raise MeasurementError(f"{path}: the current of the {name} copy is not finite")
+
+        def at(i, j, values=values):
+            found = np.nonzero(np.isclose(one, i * STEP, atol=STEP / 100) & np.isclose(two, j * STEP, atol=STEP / 100))[0]
+            if found.size != 1:
+                raise MeasurementError(f"{path}: no single point at {i:+d} and {j:+d} steps")
+            return -values[found[0]]
+        grids[name] = at
+    return grids
 
 
 def curvatures(path):
@@ -303,5 +354,7 @@ def read(directory, text, temperature):
 
 def _assemble(directory, text, nets, points, temperature):
     bends = curvatures(directory / "model_copies.raw")
+    body = body_curvatures(directory / "model_copies_gb.raw", directory / "model_copies_db.raw")
+    bends = {name: bends[name] + body[name] for name in SIGNAL_DEVICES}
     return parameters(points, bends, bypass(directory / "model_op.raw", text), wiring(text, nets),
                       temperature + 273.15)

@@ -228,6 +228,22 @@ def test_breakdown_by_device_and_term_by_hand():
     assert abs(sum(one.outp for one in found.values())) == pytest.approx(model.second_order(network).outp, rel=1e-9)
 
 
+def test_breakdown_of_the_body_terms_by_hand():
+    # With the bulk on the EMF node as well, vbs = vgs = E and vds = -gm R E,
+    # so k_bb and k_gb give -k R at OUTP, and k_db gives +k_db gm R^2.
+    network = Network()
+    network.conductance("src", GROUND, 1 / model.SOURCE_RESISTANCE)
+    network.mos(device(gm=10e-3, curvature=(0.0, 0.0, 0.0, 0.02, 0.01, 1e-3)),
+                d="outp", g="src", s=GROUND, b="src", name="m")
+    network.conductance("outp", GROUND, 1 / 500.0)
+    network.conductance("outn", GROUND, 1.0)
+    found = {(one.device, one.term): one for one in model.breakdown(network)}
+    assert found["m", "k_bb"].outp == pytest.approx(-0.02 * 500, rel=1e-9)
+    assert found["m", "k_gb"].outp == pytest.approx(-0.01 * 500, rel=1e-9)
+    assert found["m", "k_db"].outp == pytest.approx(1e-3 * 10e-3 * 500 ** 2, rel=1e-9)
+    assert abs(sum(one.outp for one in found.values())) == pytest.approx(model.second_order(network).outp, rel=1e-9)
+
+
 def test_no_curvature_fails():
     network = Network()
     network.conductance("src", GROUND, 1 / model.SOURCE_RESISTANCE)
@@ -274,6 +290,28 @@ def test_curvatures_from_stepped_copies(tmp_path, order):
     found = smallsignal.curvatures(copies_raw(tmp_path / "copies.raw", order))
     for index, name in enumerate(smallsignal.SIGNAL_DEVICES):
         assert found[name] == pytest.approx((0.05 * (index + 1), -0.004, 0.0003 * (index + 1)), rel=1e-6)
+
+
+def body_raws(directory):
+    """Copies stepped in vgs and vbs, and in vds and vbs, whose current is a known quadratic."""
+    step = smallsignal.STEP
+    grid = [(i, j) for i in (-1, 0, 1) for j in (-1, 0, 1)]
+    paths = []
+    for first, other in (("g", "d"), ("d", "g")):
+        vectors = {f"v(step_{first})": [i * step for i, _ in grid], "v(step_b)": [j * step for _, j in grid]}
+        for index, name in enumerate(smallsignal.SIGNAL_DEVICES):
+            k_bb, k_gb, k_db = 0.01 * (index + 1), 0.002, -0.0005 * (index + 1)
+            k_xb = k_gb if first == "g" else k_db
+            vectors[f"i(vd_{name})"] = [-(1e-3 + 0.02 * i * step + k_bb * (j * step) ** 2 + k_xb * i * j * step ** 2)
+                                          for i, j in grid]
+        paths.append(write_raw(directory / f"copies_{first}b.raw", vectors, "DC transfer characteristic"))
+    return paths
+
+
+def test_body_curvatures_from_stepped_copies(tmp_path):
+    found = smallsignal.body_curvatures(*body_raws(tmp_path))
+    for index, name in enumerate(smallsignal.SIGNAL_DEVICES):
+        assert found[name] == pytest.approx((0.01 * (index + 1), 0.002, -0.0005 * (index + 1)), rel=1e-6)
 
 
 def test_curvatures_with_a_missing_device_fail(tmp_path):
