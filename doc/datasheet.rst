@@ -137,30 +137,32 @@ OUTP over that at OUTN.
 
 The small-signal model gives IIP2 from the second-order coefficients of M1,
 MP1, M2 and M3 and the first-order voltages of the same network. Its figures
-are in the table below, for tones at 1.0 and 1.1 GHz, from the sign-off run
-(model and iip2 benches, ``make signoff JOBS=8`` on the tree of 0eec352,
-2026-12-23).
+are in the table below, for tones at 960 and 1040 MHz, from the model and
+iip2 benches (``signoff sim signoff/hokdec.toml model`` at the five
+corners, and ``iip2 --corner ss_cold --samples 40``) on the tree of
+7a42042, 2026-12-23, whose circuit is that of 0eec352; from 7a42042 on the
+model holds each device's body terms.
 
 ================  ============  ============  ==============
 Corner            Model IIP2    IM2 P/N       Two-tone IIP2
 ================  ============  ============  ==============
-tt                +22.3 dBm     +2.2 dB       +25.4 dBm
-ss_cold           +18.9 dBm     +2.8 dB       +26.6 dBm
-ss_hot            +21.6 dBm     +2.3 dB       +24.9 dBm
-ss_hot_fastpass   +22.9 dBm     -2.6 dB       +20.4 dBm
-ff_cold           +26.7 dBm     +0.7 dB       +21.7 dBm
+tt                +27.1 dBm     -1.8 dB       +25.4 dBm
+ss_cold           +31.6 dBm     -0.9 dB       +26.6 dBm
+ss_hot            +29.3 dBm     -1.7 dB       +24.9 dBm
+ss_hot_fastpass   +22.2 dBm     -7.2 dB       +20.4 dBm
+ff_cold           +22.1 dBm     -3.5 dB       +21.7 dBm
 ================  ============  ============  ==============
 
 Over 40 mismatch samples at ss_cold the model's IIP2 has a median of
-+19.4 dBm, lowest +16.4 dBm and highest +25.1 dBm.
++29.3 dBm, lowest +21.7 dBm and highest +42.1 dBm; 18 of the 40 reach
++30 dBm.
 
-The model reads below the transient tones at tt, ss_cold (by 7.7 dB) and
-ss_hot, and above them at ss_hot_fastpass and ff_cold. It leaves out the
-body term and the nonlinear capacitances, and the third circuit
-sets IIP2 by making the products of the two outputs nearly equal, so a
-small error in either moves the difference much (model notes, Section 6).
-The specification's stretch row, a median of +30 dBm over 40 mismatch
-samples by the model, reads 0 of 40 samples.
+The model reads up to 5.0 dB above the transient tones (ss_cold). It
+leaves out the nonlinear capacitances, and the third circuit sets IIP2 by
+making the products of the two outputs nearly equal, so a small error in
+either moves the difference much (model notes, Section 6). The
+specification's stretch row, a median of +30 dBm over 40 mismatch samples
+by the model, reads 18 of 40 samples, untrimmed.
 
 7. Curves
 =========
@@ -273,9 +275,9 @@ stand on the sign-off's pending list.
 
 IIP2 by transient tones is +20 dBm or more at every corner (Section 6),
 because the third stage's degeneration brings its product near that of the
-second stage. The model reads up to 7.7 dB lower (ss_cold), and its median
-over 40 mismatch samples at ss_cold, +19.4 dBm, misses the specification's
-stretch row of +30 dBm. The core has no IIP2 trim, so every IIP2 figure is
+second stage. The model reads up to 5.0 dB higher (ss_cold), and its
+median over 40 mismatch samples at ss_cold, +29.3 dBm, misses the
+specification's stretch row of +30 dBm. The core has no IIP2 trim, so every IIP2 figure is
 untrimmed: a trim on the second stage's input moved the product by a
 twentieth of what the row needs (failure note IIP2 trim on X moving the
 product too little).
@@ -304,7 +306,9 @@ extracted core, make signoff JOBS=8 on the tree of 0eec352, 2026-12-23.
 ========
 
 The figures of this datasheet come from the runs in the table below, all of
-2026-12-23 and all on the tree of commit 0eec352 outside CI.
+2026-12-23 and outside CI, on the tree of commit 0eec352 or, for the
+model's IIP2, on that of 7a42042, which changes the model and not the
+circuit.
 
 =========================================================  ===================================================  ==========
 Run                                                        Command                                              Netlist
@@ -320,6 +324,8 @@ make rail-transfer on the tree of 0eec352                  ``signoff sim benches
 make linearity-corners on the tree of 0eec352              ``signoff sim benches/linearity.toml linearity``,    extracted
                                                            five corners
 make layout-png on the tree of 0eec352                     ``doc/layout_plot.py`` on the core's GDS             layout
+model and iip2 benches on the tree of 7a42042              ``signoff sim signoff/hokdec.toml model``, five      extracted
+                                                           corners; ``iip2``, ss_cold, 40 samples
 =========================================================  ===================================================  ==========
 
 The table of Section 5 and the EN table of Section 4 are written by

@@ -481,8 +481,8 @@ which is the core in the tree.
 Target                                      Limit            First circuit                  Third circuit (tree)                   Met
 ==========================================  ===============  =============================  =====================================  ====
 IIP2, two-tone, no mismatch, untrimmed      +20 dBm min      +4.13 dBm (tt)                 +20.4 dBm (ss_hot_fastpass)            yes
-IIP2, model, no mismatch, untrimmed         +20 dBm min      +0.1 dBm (ss_cold)             +18.9 dBm (ss_cold)                    no
-IIP2, model, median of 40 at ss_cold        +30 dBm min      +0.2 dBm, untrimmed            +19.4 dBm, untrimmed (no trim)         no
+IIP2, model, no mismatch, untrimmed         +20 dBm min      +0.1 dBm (ss_cold)             +22.1 dBm (ff_cold)                    yes
+IIP2, model, median of 40 at ss_cold        +30 dBm min      +0.2 dBm, untrimmed            +29.3 dBm, untrimmed (no trim)         no
 Phase error, 0.1 to 2.5 GHz                 5 deg max        19.3 deg (ss_cold)             18.7 deg (ss_hot_fastpass)             no
 Amplitude imbalance, 0.1 to 2.5 GHz         0.5 dB max       0.84 dB (ss_hot_fastpass)      1.46 dB (ss_hot_fastpass)              no
 IIP3 at 1 GHz, tt                           0 dBm min        -0.80 dBm                      -0.70 dBm                              no
@@ -499,12 +499,16 @@ of 0eec352 (2026-12-23): the model, iip2 and ac benches of
 ``signoff/hokdec_core.toml`` on the per-finger one, for the gaps. Its
 two-tone IIP2 and IIP3 come from ``make linearity-corners`` on the same
 tree, on the merged extraction (IIP2 +20.4 dBm at ss_hot_fastpass to
-+26.6 dBm at ss_cold).
++26.6 dBm at ss_cold), and its model IIP2 figures from the model bench at
+the five corners and the iip2 bench at ss_cold on the tree of 7a42042,
+which adds the body terms to the model and leaves the circuit as it is.
 
-The two-tone IIP2 meets its target at every corner. The model's does not
-at ss_cold, where it reads 1.1 dB short and 7.7 dB below the two-tone; at
-ss_hot_fastpass and ff_cold it reads 2 to 5 dB above it. The model leaves
-out terms that the transient carries (model notes, Section 6). With no trim, the median over
+The two-tone IIP2 meets its target at every corner, and so does the
+model's, which reads up to 5.0 dB above the two-tone (ss_cold) since it
+leaves out the nonlinear capacitances (model notes, Section 6). Before the
+model held the body terms it read +18.9 dBm at ss_cold and a median of
++19.4 dBm. The median over the mismatch samples misses +30 dBm by
+0.7 dB, untrimmed. With no trim, the median over
 the mismatch samples is the untrimmed one. The phase error moved little,
 since the lead of RDEG with CDEG still stands against the Y pole and CLAG,
 and the amplitude imbalance grew: RL2 and CDEG are centred so that the

@@ -47,9 +47,11 @@ operating point: the PSP outputs of each MOS unit (gm, gmb, gds, cgs, cgd,
 cgb, cgsol, cgdol, cjd, cjs and sid), ``r_dc`` of each rppd (see the
 failure note "Model gain low by reading the wrong rppd resistance") and the
 capacitance and series resistance of each cap_cmim. A second run steps a
-copy of M1, MP1, M2 and M3 by 10 mV in vgs and vds about its operating point
-and gives the second-order coefficients of each drain current by central
-differences. In a mismatch sample the copies draw a mismatch of their own,
+copy of M1, MP1, M2 and M3 by 10 mV in vgs and vds about its operating point,
+then in vgs and vbs and in vds and vbs, and gives the second-order
+coefficients of each drain current by central differences, three of them
+in vbs. Only M3, whose source sits on RDEG above its bulk, has a vbs that
+moves. In a mismatch sample the copies draw a mismatch of their own,
 apart from the devices of the core.
 
 3. Agreement with the transistors
@@ -91,7 +93,8 @@ is the available source power at which the differential product meets the
 fundamental. The tones are those of ``make linearity``, 960 and 1040 MHz.
 
 The table below sets the model's nominal IIP2 at tt beside the transient
-two-tone figure.
+two-tone figure for the first circuit, whose M3 sat on Y, before the model
+held body terms; Section 6 gives the third circuit, drawn now.
 
 ==========================================  ==========  ===============  ===============================================
 Run                                         IIP2        IM2, OUTP over   Netlist
@@ -115,13 +118,13 @@ the product, and the model leaves out the body and capacitance
 nonlinearity.
 
 Over the 40 mismatch samples of the yield row (ss_cold, 1.08 V, -40 C) the
-model's IIP2 lies between -0.25 and +1.06 dBm, with a median of +0.19 dBm
-(sign-off run on a fresh clone of 1353c99). Mismatch moves it by about
+first circuit's model IIP2 lay between -0.25 and +1.06 dBm, with a median
+of +0.19 dBm (sign-off run on a fresh clone of 1353c99). Mismatch moves it by about
 1 dB, against the 30 dB that separate it from the stretch row, so the
-stretch row reads 0 of 40 samples. To reach +30 dBm the two paths' products
+stretch row read 0 of 40 samples. To reach +30 dBm the two paths' products
 would have to match to within about 3 %, in amplitude and phase, over
-process and temperature. That would take a differential second stage or a
-trimmed IM2 cancellation, neither of which the architecture holds.
+process and temperature, which the third circuit approaches by design
+(Section 6).
 
 5. The fault that moves the model
 =================================
@@ -157,18 +160,25 @@ it from a replica (MR3, MPA3, MPB3, MRD3, RDR3), so RDEG can be 2.45 um
 long with gm3 RDEG near 1.4, undropped by the Y level. Degeneration
 divides M3's square-law term by about (1 + gm3 RDEG) squared against its
 gain, and the tables show it at 2.4 V/V^2 at tt, which with the opposite
-products of M1 and MP1 brings the OUTP sum near the OUTN sum. The
-difference between the outputs falls from 3.6 V/V^2 to 0.39 V/V^2 at tt,
-and the model's IIP2 rises to +18.9 to +26.7 dBm over the corners. What is
-sums at the two outputs still differ by 13 deg in phase at tt and 10 deg
-at ss_cold, so what is left is not only a matter of amplitude, and a trim
-would have to cancel it in both; the core has no trim (failure note "IIP2
-trim on X moving the product too little").
+products of M1 and MP1 brings the OUTP sum near the OUTN sum. M3's source
+moves with its gate, so its bulk moves against its source, and the
+gate-bulk term (0.62 V/V^2, opposite in phase to the square law) takes a
+quarter of the square law off again. The difference between the outputs
+falls from 3.6 V/V^2 in the first circuit to 0.23 V/V^2 at tt, and the
+model's IIP2 is +22.1 to +31.6 dBm over the corners. The sums at the two
+outputs still differ by 7 deg in phase at tt, so what is left is not only
+a matter of amplitude, and a trim would have to cancel it in both; the
+core has no trim (failure note "IIP2 trim on X moving the product too
+little").
 
-The model reads lower than the transient two-tone on this circuit (+22.3
-dBm against +25.4 dBm at tt, and +18.9 against +26.6 dBm at ss_cold,
-while at ss_hot_fastpass and ff_cold it reads 2 to 5 dB above), and the two disagreed by more on the second
-circuit (failure note "Two-tone IIP2 below the model in the second
-circuit"). Where the two differ, the two-tone is the one to trust, since
-it carries every term of the devices, the body term and the nonlinear
-capacitances that the model leaves out.
+Until the copies were stepped in vbs, the model left the body terms out
+and read the product at OUTP over that at OUTN 4.4 to 6.7 dB high against
+the transient two-tone; with them the two agree within 2.2 dB in the
+ratio. The IIP2 itself, which rests on the small difference of
+the two products, still differs by up to 5.0 dB: the model reads +27.1,
++31.6, +29.3, +22.2 and +22.1 dBm at tt, ss_cold, ss_hot, ss_hot_fastpass
+and ff_cold, the two-tone +25.4, +26.6, +24.9, +20.4 and +21.7 dBm
+(``make linearity-corners`` on the tree of 0eec352, whose circuit is the
+same). The model leaves out the nonlinear capacitances; where the two
+differ, the two-tone is the one to trust (failure note "Two-tone IIP2
+below the model in the second circuit").

@@ -40,3 +40,13 @@ product at OUTP is the smaller in the two-tone, so less degeneration of M3
 or a higher trim code moves the balance the right way. At code 15 the
 two-tone reads +19.2 dBm with OUTP 4.9 dB below OUTN, so the code's range
 covers only part of the gap.
+
+4. Later
+--------
+
+Commit 7a42042 steps the model's device copies in vbs as well. On the
+third circuit the body terms of M3 take a quarter off its square-law
+product, and the model's ratio of the two outputs' products then agrees
+with the two-tone within 2.2 dB at the five corners, against 4.4 to
+6.7 dB without them (model notes, Section 6). Its IIP2 still reads up to
+5.0 dB above the two-tone.

@@ -75,7 +75,18 @@ phase error by 0.01 deg, and the supply current rose by 0.1 mA. The code
 that is best at tt (5) is also best at ss_cold, so a code chosen warm
 holds cold on this sample without mismatch. At ss_hot_fastpass the product
 at OUTP is 10 to 15 dB below that at OUTN, and no code helps. This trim is
-the design to draw next. The model's IIP2 disagrees with the two-tone by up
-to 7.7 dB (model notes, Section 6), so a code search through the model, as
-the stretch row's bench makes it, would need the model's terms for the
-pairs and its gap closed first.
+the design to draw next. The model's IIP2 disagreed with the two-tone by
+up to 7.7 dB; with the body terms that commit 7a42042 adds it agrees
+within 5.0 dB in IIP2 and 2.2 dB in the ratio of the two outputs' products
+(model notes, Section 6), so a code search through the model, as the
+stretch row's bench makes it, also needs the model's terms for the pairs.
+
+Drawn in two columns at the right end of the gain stages' cell (commit
+e9501c2 on the branch trim, DRC and LVS clean on the core), the trim cost
+the merged extraction 1.4 dB of gain at the top of the band at ss_hot
+(12.08 dB against 13.45 dB) and 7 deg of phase error (25 to 26 deg
+against 18 to 19 deg), from the wiring that joins OUTP and OUTN to the
+coupling capacitors and switches there. The locked gain row of the
+per-finger extraction would fail, so that layout is not merged. The trim
+needs to sit beside the output tracks, with its coupling capacitors on
+them.

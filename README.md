@@ -76,7 +76,7 @@ balance is taken against the internal VSS.
 | transient gain at 1 GHz | 12 dB min | 15.23 dB | ss_hot_fastpass | extracted, merged |
 | mismatch yield at 2 GHz, ss_cold | 0.95 min | 1.00 (40 of 40) | ss_cold | extracted, merged |
 | model gain error at 1 GHz | 1 dB max | 0.049 dB | ff_cold | model against extracted |
-| median IIP2 (stretch), untrimmed | +30 dBm | +19.4 dBm, 0 of 40 samples at +30 dBm (missed, gates nothing) | ss_cold | model of extracted |
+| median IIP2 (stretch), untrimmed | +30 dBm | +29.3 dBm, 18 of 40 samples at +30 dBm (missed, gates nothing; run of 7a42042) | ss_cold | model of extracted |
 | gain of the drawn core | 12 dB min | 12.58 dB | ss_hot | extracted, per finger |
 | core area | 200,000 um2 max | 136,760 um2 | | layout |
 | own: amplitude imbalance over the band | 0.5 dB max | 1.46 dB, missed (pending) | ss_hot_fastpass | extracted, merged |
@@ -95,7 +95,10 @@ The differential output over the outer VDD, from 10 MHz to 2.5 GHz, reads
 +11.5 to +13.2 dB over the corners (+13.16 dB at ss_cold) in the same run,
 against a design target of -20 dB that is missed (failure note
 "Differential output follows the outer supply"). The core has no IIP2 trim,
-so the IIP2 figures are untrimmed. By transient tones on the merged
+so the IIP2 figures are untrimmed. The stretch row's figure comes from
+`signoff sim signoff/hokdec.toml iip2 --corner ss_cold --samples 40` on the
+tree of 7a42042, whose model adds the body terms of each device to that of
+0eec352; the circuit is the same. By transient tones on the merged
 extraction the untrimmed IIP2 is +20.4 dBm (ss_hot_fastpass) to +26.6 dBm
 (ss_cold) over the five corners, against a design target of +20 dBm and
 +4.1 dBm at tt in the first circuit (`make linearity-corners` on the tree
