@@ -273,31 +273,12 @@ def curvatures(path):
     coefficients are half the second derivatives, so that
     i_d = ... + k_gg vgs^2 + k_gd vgs vds + k_dd vds^2.
     """
-    table = _table(path)
-    for key in ("step_g", "step_d"):
-        if key not in table:
-            raise MeasurementError(f"{path}: no vector v({key})")
-    step_g, step_d = table["step_g"], table["step_d"]
-    if step_g.size != 9:
-        raise MeasurementError(f"{path}: the copies were stepped over {step_g.size} points, not 9")
-
-    def at(values, g, d):
-        found = np.nonzero(np.isclose(step_g, g * STEP, atol=STEP / 100) & np.isclose(step_d, d * STEP, atol=STEP / 100))[0]
-        if found.size != 1:
-            raise MeasurementError(f"{path}: no single point at vgs {g:+d} and vds {d:+d} steps")
-        return -values[found[0]]
-
+    grids = _grid(path, "step_g", "step_d", SIGNAL_DEVICES)
     found = {}
-    for name in SIGNAL_DEVICES:
-        key = f"vd_{name}"
-        if key not in table:
-            raise MeasurementError(f"{path}: no current i(vd_{name})")
-        values = table[key]
-        if not np.all(np.isfinite(values)):
-            raise MeasurementError(f"{path}: the current of the {name} copy is not finite")
-        k_gg = (at(values, 1, 0) - 2 * at(values, 0, 0) + at(values, -1, 0)) / (2 * STEP ** 2)
-        k_dd = (at(values, 0, 1) - 2 * at(values, 0, 0) + at(values, 0, -1)) / (2 * STEP ** 2)
-        k_gd = (at(values, 1, 1) - at(values, 1, -1) - at(values, -1, 1) + at(values, -1, -1)) / (4 * STEP ** 2)
+    for name, at in grids.items():
+        k_gg = (at(1, 0) - 2 * at(0, 0) + at(-1, 0)) / (2 * STEP ** 2)
+        k_dd = (at(0, 1) - 2 * at(0, 0) + at(0, -1)) / (2 * STEP ** 2)
+        k_gd = (at(1, 1) - at(1, -1) - at(-1, 1) + at(-1, -1)) / (4 * STEP ** 2)
         found[name] = (k_gg, k_gd, k_dd)
     return found
 
