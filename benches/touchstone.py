@@ -31,7 +31,9 @@ def copy(index, driven):
         f"vddq{index}  vddqo{index} 0  dc {{vddq}}",
         f"ven{index}   en{index}    0  dc {{vdd}}",
         f"xbond{index} vddo{index} 0 vddqo{index} 0 vdd{index} vss{index} vddq{index} vssq{index} hokdec_bonds",
-        f"xdut{index}  rfin{index} outp{index} outn{index} vdd{index} vss{index} vddq{index} vssq{index} en{index} hokdec",
+        f"xtrim{index} vdd{index} vss{index} " + " ".join(f"trim{bit}_{index}" for bit in range(4)) + " hokdec_trim",
+        f"xdut{index}  rfin{index} outp{index} outn{index} vdd{index} vss{index} vddq{index} vssq{index} en{index} "
+        + " ".join(f"trim{bit}_{index}" for bit in range(4)) + " hokdec",
         f"iport{index} 0 {driven}{index} dc 0 ac 1",
     ]
 

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -34,6 +35,17 @@ def inputs():
     return directory, header, devices.core_netlist(netlist, (ROOT / "spice/hokdec_core.spice").read_text())
 
 
+def fixture_params(header):
+    """The header's .param lines that set a parameter the fixture defines (the trim code).
+
+    The fixture's own default comes later in a deck and would win, so the
+    header's value is stated again after it.
+    """
+    names = re.findall(r"(?im)^\.param\s+(\w+)\s*=", (ROOT / "benches/fixture.spice").read_text())
+    return [line for line in header.splitlines()
+            if re.match(rf"(?i)^\.param\s+({'|'.join(names)})\s*=", line)] if names else []
+
+
 def deck(title, header, netlist, lines=(), control=()):
     """A deck of the core inside the top level and the package fixture."""
     return "\n".join([
@@ -42,6 +54,7 @@ def deck(title, header, netlist, lines=(), control=()):
         netlist,
         (ROOT / "spice/hokdec.spice").read_text(),
         (ROOT / "benches/fixture.spice").read_text(),
+        *fixture_params(header),
         *lines,
         ".control", *control, ".endc", ".end", ""])
 

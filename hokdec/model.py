@@ -76,6 +76,7 @@ class Parameters:
     decaps: dict
     bypass: tuple
     wiring: list = field(default_factory=list)
+    trim: list = field(default_factory=list)
 
 
 def decap_point(mn, mp, input_n, input_p, miller):
@@ -230,6 +231,21 @@ def second_stage(network, p):
     network.capacitor("outn", "vss", p.capacitance["clag"])
 
 
+def trim(network, p):
+    """The trim's pairs, switches, coupling capacitors and bias resistors at the code of the operating point.
+
+    A switch that its code leaves off has no conductance at its operating
+    point, so the model follows the code through the operating point alone.
+    """
+    for kind, name, a, b, c, *value in p.trim:
+        if kind == "mos":
+            network.mos(value[0], name=name, d=a, g=b, s=c, b="vss")
+        elif kind == "resistor":
+            network.conductance(a, b, 1 / c, p.temperature, name)
+        else:
+            network.capacitor(a, b, c)
+
+
 def third_stage(network, p):
     """CS stage on Y with RDEG || CDEG: A3 near -gm3 RL3 / (1 + gm3 Zs).
 
@@ -242,6 +258,7 @@ def third_stage(network, p):
         network.capacitor("y", gate, p.capacitance["cc3"])
         network.conductance(gate, "vss", 1 / p.resistance["rb3"], p.temperature, "rb3")
     network.mos(p.mos["m3"], name="m3", d="outp", g=gate, s="src3", b="vss")
+    trim(network, p)
     network.conductance("vdd", "outp", 1 / p.resistance["rl3"], p.temperature, "rl3")
     network.conductance("src3", "vss", 1 / p.resistance["rdeg"], p.temperature, "rdeg")
     network.capacitor("src3", "vss", p.capacitance["cdeg"])

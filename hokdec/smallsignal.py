@@ -11,6 +11,7 @@ from hokdec import MeasurementError, bench, devices, model, rawfile
 CORE = bench.CORE
 TOP = "xfix.xdut"
 SIGNAL_DEVICES = ("m1", "mp1", "m2", "m3")
+TRIM_UNITS = ("mqp", "mqn")
 
 # PSP outputs read for every MOS unit. The overlap capacitances are apart
 # from cgs and cgd, and the junctions apart from both.
@@ -70,6 +71,36 @@ def gate_bias(found, gate, device):
     return units
 
 
+def trim_parts(found):
+    """({name: [unit]}, {net: node}) of the IIP2 trim, or two empty dicts.
+
+    The trim's pairs have their gates on nets that a cap_cmim couples from
+    OUTP or OUTN, biased through rppd units; their drains are switched to
+    either output. Every part keeps its own name (mqp0, msn3, ...), so that
+    the model takes each at its own operating point.
+    """
+    parts, nodes = {}, {}
+    for output, side in (("outp", "p"), ("outn", "n")):
+        for cap in (one for one in found if one.model == "cap_cmim" and output in (one.nets["p"], one.nets["n"])):
+            gate = cap.nets["n"] if cap.nets["p"] == output else cap.nets["p"]
+            units = [one for one in found if one.model == "sg13_lv_nmos" and one.nets["g"] == gate]
+            if gate == "vss" or not units:
+                continue
+            parts[f"cq{side}"] = [cap]
+            parts[f"rq{side}"] = gate_bias(found, gate, f"the trim pairs on {output}")
+            nodes[gate] = f"gq{side}"
+            for one in units:
+                parts[one.path.split(".")[-1][1:]] = [one]
+    drains = {units[0].nets["d"] for name, units in parts.items() if name.startswith(TRIM_UNITS)}
+    for net in drains:
+        nodes[net] = f"q_{net}"
+    for one in found:
+        if one.model == "sg13_lv_nmos" and {one.nets["d"], one.nets["s"]} & drains \
+                and {one.nets["d"], one.nets["s"]} & {"outp", "outn"}:
+            parts[one.path.split(".")[-1][1:]] = [one]
+    return parts, nodes
+
+
 def parts(text):
     """{name: units} of every device and passive that the model reads, and the model's node of each net."""
     found = devices.flatten(text)
@@ -90,6 +121,8 @@ def parts(text):
     if g3 != "y":
         chosen["cc3"] = between(found, "cap_cmim", "y", g3)
         chosen["rb3"] = gate_bias(found, g3, "M3")
+    trim, trim_nodes = trim_parts(found)
+    chosen.update(trim)
     for rail in ("vdd", "vss"):
         output, miller = devices.decap_output(found, rail)
         chosen[f"cm_{rail}"] = miller
@@ -97,7 +130,7 @@ def parts(text):
             gate = chosen[f"m{kind}_{rail}"][0].nets["g"]
             chosen[f"cin{kind}_{rail}"] = between(found, "cap_cmim", gate, rail)
     return found, chosen, {"rfin": "x", "y": "y", "outp": "outp", "outn": "outn", "vdd": "vdd", "vss": "vss",
-                           gp1: "gp1", g3: "g3" if g3 != "y" else "y", src3: "src3"}
+                           gp1: "gp1", g3: "g3" if g3 != "y" else "y", src3: "src3", **trim_nodes}
 
 
 def bypass_units(core_text):
@@ -158,11 +191,17 @@ def operating_deck(header, text, chosen, transistors=True):
     return bench.deck("HOKDEC model: operating point and transistors at 1 GHz", header, text, lines, control)
 
 
+def signal_devices(chosen):
+    """The devices whose curvature the model holds: the four of the signal path and the trim's pairs."""
+    return [*SIGNAL_DEVICES, *sorted(name for name in chosen if name.startswith(TRIM_UNITS))]
+
+
 def copies_deck(header, chosen, points):
     """Copies of the signal devices at their operating voltages, stepped in vgs and vds together,
     then in vgs and vbs, then in vds and vbs."""
     lines = ["vstep_g  step_g 0 dc 0", "vstep_d  step_d 0 dc 0", "vstep_b  step_b 0 dc 0"]
-    for name in SIGNAL_DEVICES:
+    names = signal_devices(chosen)
+    for name in names:
         units = chosen[name]
         sign = -1.0 if units[0].model.endswith("pmos") else 1.0
         vgs, vds, vsb = (points[name][voltage] for voltage in VOLTAGES)
@@ -172,7 +211,7 @@ def copies_deck(header, chosen, points):
         for index, unit in enumerate(units):
             sizes = " ".join(f"{key}={value:.9g}" for key, value in unit.params.items())
             lines.append(f"x{name}_{index} d_{name} g_{name} 0 b_{name} {unit.model} {sizes}")
-    currents = " ".join(f"i(vd_{name})" for name in SIGNAL_DEVICES)
+    currents = " ".join(f"i(vd_{name})" for name in names)
     control = ["set num_threads=1", "set filetype=ascii",
                f"dc vstep_g {-STEP} {STEP} {STEP} vstep_d {-STEP} {STEP} {STEP}",
                f"write model_copies.raw v(step_g) v(step_d) {currents}",
@@ -266,14 +305,14 @@ def _grid(path, first, second, names):
     return grids
 
 
-def curvatures(path):
+def curvatures(path, names=SIGNAL_DEVICES):
     """{device: (k_gg, k_gd, k_dd)} from the stepped copies, by central differences.
 
     The drain current is the current into the drain, i_d = -i(vd), and the
     coefficients are half the second derivatives, so that
     i_d = ... + k_gg vgs^2 + k_gd vgs vds + k_dd vds^2.
     """
-    grids = _grid(path, "step_g", "step_d", SIGNAL_DEVICES)
+    grids = _grid(path, "step_g", "step_d", names)
     found = {}
     for name, at in grids.items():
         k_gg = (at(1, 0) - 2 * at(0, 0) + at(-1, 0)) / (2 * STEP ** 2)
@@ -289,7 +328,32 @@ def mos(point, curvature=(0.0, 0.0, 0.0)):
                      cdb=point["cjd"], csb=point["cjs"], sid=point["sid"], curvature=curvature)
 
 
-def parameters(points, bends, bypass, loads, temperature):
+def trim_elements(chosen, points, bends, nets):
+    """The trim's parts as model elements on the model's nodes.
+
+    The switches' gates and the pairs' bias node VQB sit at static levels,
+    so they are AC ground.
+    """
+    def node(net):
+        return nets.get(net, net)
+
+    elements = []
+    for name in sorted(chosen):
+        one = chosen[name][0]
+        if name.startswith(TRIM_UNITS):
+            elements.append(("mos", name, node(one.nets["d"]), node(one.nets["g"]), "vss",
+                             mos(points[name], bends.get(name, (0.0, 0.0, 0.0)))))
+        elif name[:3] in ("msp", "msn"):
+            elements.append(("mos", name, node(one.nets["d"]), "vss", node(one.nets["s"]), mos(points[name])))
+        elif name in ("rqp", "rqn"):
+            gate = one.nets["p"] if one.nets["p"] in nets else one.nets["n"]
+            elements.append(("resistor", name, node(gate), "vss", points[name]["r"]))
+        elif name in ("cqp", "cqn"):
+            elements.append(("capacitor", name, node(one.nets["p"]), node(one.nets["n"]), points[name]["c"]))
+    return elements
+
+
+def parameters(points, bends, bypass, loads, temperature, trim=()):
     """The model's parameters from the operating points, curvatures and bypass."""
     transistors = {name: mos(points[name], bends.get(name, (0.0, 0.0, 0.0))) for name in SIGNAL_DEVICES}
     decaps = {}
@@ -304,7 +368,8 @@ def parameters(points, bends, bypass, loads, temperature):
         capacitance={name: points[name]["c"] for name in ("cc", "cc3", "clag", "cdeg") if name in points},
         decaps=decaps,
         bypass=bypass,
-        wiring=loads)
+        wiring=loads,
+        trim=list(trim))
 
 
 def bypass(path, text):
@@ -324,18 +389,19 @@ def extract(directory, header, text, temperature, transistors=True):
     devices.simulate(directory, "model_op", operating_deck(header, text, chosen, transistors))
     points = operating_points(directory / "model_op.raw", chosen)
     devices.simulate(directory, "model_copies", copies_deck(header, chosen, points))
-    return _assemble(directory, text, nets, points, temperature)
+    return _assemble(directory, text, chosen, nets, points, temperature)
 
 
 def read(directory, text, temperature):
     """The model's parameters from the raw files that extract left in directory."""
     _, chosen, nets = parts(text)
-    return _assemble(directory, text, nets, operating_points(directory / "model_op.raw", chosen), temperature)
+    return _assemble(directory, text, chosen, nets, operating_points(directory / "model_op.raw", chosen), temperature)
 
 
-def _assemble(directory, text, nets, points, temperature):
-    bends = curvatures(directory / "model_copies.raw")
-    body = body_curvatures(directory / "model_copies_gb.raw", directory / "model_copies_db.raw")
-    bends = {name: bends[name] + body[name] for name in SIGNAL_DEVICES}
+def _assemble(directory, text, chosen, nets, points, temperature):
+    names = signal_devices(chosen)
+    bends = curvatures(directory / "model_copies.raw", names)
+    body = body_curvatures(directory / "model_copies_gb.raw", directory / "model_copies_db.raw", names)
+    bends = {name: bends[name] + body[name] for name in names}
     return parameters(points, bends, bypass(directory / "model_op.raw", text), wiring(text, nets),
-                      temperature + 273.15)
+                      temperature + 273.15, trim_elements(chosen, points, bends, nets))

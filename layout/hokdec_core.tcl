@@ -39,7 +39,7 @@ proc core::block {cell ports nets} {
 }
 
 core::block decap {} {vsub vssb en vddb out gn nb pb sense su}
-core::block lna {RFIN OUTP OUTN VDD VSS ENV Y} {VGN.1 NB.1 SU.2 SRC.4 G3.4}
+core::block lna {RFIN OUTP OUTN VDD VSS ENV Y TRIM0 TRIM1 TRIM2 TRIM3} {VGN.1 NB.1 SU.2 SRC.4 G3.4}
 core::block en_receiver {EN ENV ENQ VDD VSS VDDQ VSSQ} {}
 
 # ---------------------------------------------------------------- drawing
@@ -218,6 +218,9 @@ proc core::draw {} {
             incr index
         }
         draw::port y m3 {*}[flipped_box lna $lna_x $stages_y [dict get $labels lna Y]]
+        foreach name {TRIM0 TRIM1 TRIM2 TRIM3} index {9 10 11 12} {
+            draw::port [string tolower $name] m5 {*}[flipped_box lna $lna_x $stages_y [dict get $labels lna $name]] $index
+        }
         draw::port env m5 {*}[flipped_box lna $lna_x $stages_y [dict get $labels lna ENV]]
         foreach {trunk net} {VGN.1 xinput_vgn NB.1 xinput_nb SU.2 xinput_su SRC.4 xstage3_src G3.4 xstage3_g3} {
             lassign [trunk lna $trunk] x1 x2 low high

@@ -91,6 +91,30 @@ namespace eval lna {
         rb3    rppd  0.5   26.65  1   -     G3     GB3     VSS
     }
 
+    # Column T1, bottom up: the bias of the trim's pairs and the pairs, each
+    # bit's two devices of 2^i fingers with one drain. Column T2: each bit's
+    # two switches, which steer that drain to OUTP or OUTN, and its
+    # inverter.
+    variable pairs {
+        mpq    pmos  5     1.0    2   PB3   VQB    VDD     ring
+        mqb    nmos  2.4   0.55   1   VQB   VQB    VSS     -
+        rqp    rppd  0.5   10     1   -     VQB    GQP     VSS
+        rqn    rppd  0.5   10     1   -     VQB    GQN     VSS
+    }
+    variable switches {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set k [expr {1 << $bit}]
+        lappend pairs \
+            mqp$bit  nmos 0.3  0.55 $k GQP        Q$bit      VSS  - \
+            mqn$bit  nmos 0.3  0.55 $k GQN        Q$bit      VSS  -
+        lappend switches \
+            msp$bit  nmos 2.0  0.13 1  TRIM$bit   OUTP       Q$bit VSS \
+            msn$bit  nmos 2.0  0.13 1  TRIMB$bit  OUTN       Q$bit VSS \
+            mtip$bit pmos 0.5  0.13 1  TRIM$bit   TRIMB$bit  VDD  - \
+            mtin$bit nmos 0.3  0.13 1  TRIM$bit   TRIMB$bit  VSS  -
+    }
+    unset bit k
+
     # Capacitors, with the trunks of their top and bottom plates. Each
     # place is a column and a height: I1 at its foot, GROUP over the group,
     # S over column S.
@@ -103,6 +127,8 @@ namespace eval lna {
         cdeg    18.0  GROUP   0.5   29.2   SRC.3   VSS.3
         cc3b    26.0  GROUP   29.2  29.2   Y.4     G3.4
         clag    14.5  S       -0.5  0.0    OUTN.4  VSS.5
+        cqp     18.0  T       0.0   0.0    OUTP.12b GQP.12
+        cqn     18.0  T       0.0   21.0   OUTN.12b GQN.12
     }
 }
 
@@ -147,9 +173,10 @@ proc lna::column {table x y signal rails {mirror 1}} {
             lassign [draw::single $name $type $w $l $x $y $drain $gatenet $source $mirror $bulk] device y
             continue
         } else {
-            # Fingers under 2 um leave too little Metal2 for bars 0.3 um
-            # off the centre, so theirs start 0.11 um off it.
-            set bars [expr {$w < 2.0 ? {0.11 0.55} : {0.3 auto}}]
+            # Fingers of 2 um and less leave too little Metal2 for bars 0.3 um
+            # off the centre (a Via2 of 0.17 um at 2 um, less where a long
+            # channel shortens the Metal2), so theirs start 0.11 um off it.
+            set bars [expr {$w <= 2.0 ? {0.11 0.55} : {0.3 auto}}]
             # MP1's bars carry M1's whole current, 2.93 mA at
             # ss_hot_fastpass, so they start nearer the centre.
             if {$name eq "mp1"} {set bars {0.15 auto}}
@@ -312,6 +339,8 @@ proc lna::draw {} {
     variable foot
     variable loads
     variable bias
+    variable pairs
+    variable switches
     variable capacitors
     draw::start lna
 
@@ -358,6 +387,27 @@ proc lna::draw {} {
     draw::trunk VSS.5 [expr {$right + 4.8}] [expr {$right + 7.8}] VSS
     set b [expr {[draw::fields [expr {$right + 8.6}] {VSS.b 1.0 VDD.b 1.0}] + 0.2}]
     set x [draw::fields [expr {$b + 9.0}] {GB3.10 0.6 SR3.10 0.6 PB3.10 0.6 G3.10 0.6}]
+
+    # ------------------------------------------------------------ trim fields
+    # Field F11, column T1 (bias and pairs), fields F12 and F12b, column T2
+    # (switches and inverters), field F13, from left to right. As in column
+    # B, each column takes its rails on its left, so that no rail bar runs
+    # beside a signal bar. T1's bars end in F12 and T2's in F12b, so none
+    # meet, and Q<3:0> join their two trunks on Metal5 under the columns.
+    set x [draw::fields $x {VSS.11 1.0 VDD.11 1.0}]
+    set t1 [expr {$x + 0.2}]
+    set fields {GQP.12 0.6 GQN.12 0.6 VQB.12 0.6 PB3.12 0.6}
+    for {set bit 0} {$bit < 4} {incr bit} {lappend fields Q$bit.12 0.6}
+    set x [draw::fields [expr {$t1 + 14.0}] $fields]
+    set fields {}
+    for {set bit 0} {$bit < 4} {incr bit} {lappend fields Q$bit.12b 0.6}
+    set x [draw::fields $x [list {*}$fields OUTP.12b 0.6 OUTN.12b 0.6 VSS.12b 1.0 VDD.12b 1.0]]
+    set t2 [expr {$x + 0.2}]
+    set fields {}
+    foreach kind {TRIM TRIMB} {
+        for {set bit 0} {$bit < 4} {incr bit} {lappend fields $kind$bit.13 0.6}
+    }
+    set x [draw::fields [expr {$t2 + 7.0}] $fields]
     set width [expr {$x + 0.7}]
 
     # tracks: X and Y reach both sides of the group, OUTN the right, and
@@ -374,11 +424,12 @@ proc lna::draw {} {
     # ------------------------------------------------------------ columns
     set tops [list [column $reference $i1 8.5 1 1] [column $startup $i2 8.5 2 2] \
         [column $input $i3 25.5 3 3] [column $foot $s 7.2 4 5 0] [column $loads $s [expr {$capy - 1.0}] 4 5 0] \
-        [column $bias $b 8.5 10 b]]
+        [column $bias $b 8.5 10 b] [column $pairs $t1 8.5 12 11] [column $switches $t2 8.5 {12b 13} 12b]]
 
     # ------------------------------------------------------------ capacitors
     # Every plate leaves sideways to a trunk beside it.
-    set origins [dict create I1 [list $i1 0.0] GROUP [list $gx $capy] S [list $s [lindex $tops 4]]]
+    set origins [dict create I1 [list $i1 0.0] GROUP [list $gx $capy] S [list $s [lindex $tops 4]] \
+        T [list $t1 [expr {max([lindex $tops 6], [lindex $tops 7]) + 1.0}]]]
     foreach {name size column dx dy top bottom} $capacitors {
         lassign [dict get $origins $column] x0 y0
         set cap [draw::cap $name $size $size [expr {$x0 + $dx}] [expr {$y0 + $dy + ($column eq "S")}] \
@@ -405,7 +456,7 @@ proc lna::draw {} {
     draw::strap {DETB.2 DETB.3} {*}[lindex $lane 2]
     draw::strap {ENV.2 ENV.4} {*}[lindex $lane 3] 0.0
     draw::strap {NT.1 NT.2} {*}[lindex $lane 4]
-    draw::strap {PB3.4 PB3.10} {*}[lindex $lane 4]
+    draw::strap {PB3.4 PB3.10 PB3.12} {*}[lindex $lane 4]
     set top [expr {[lindex $lane end 1] + 1.0}]
 
     # ------------------------------------------------------------ rails
@@ -414,8 +465,22 @@ proc lna::draw {} {
     set height [expr {$top + $rail}]
     rail VSS 0.0 $rail $width
     rail VDD $top $height $width
-    foreach name {VDD.1 VDD.2 VDD.3 VDD.5 VDD.b} {draw::extend $name [expr {$top + 1.0}]}
-    foreach name {VSS.1 VSS.2 VSS.3 VSS.5 VSS.b} {draw::extend $name [expr {$rail - 1.0}]}
+    foreach name {VDD.1 VDD.2 VDD.3 VDD.5 VDD.b VDD.11 VDD.12b} {draw::extend $name [expr {$top + 1.0}]}
+    foreach name {VSS.1 VSS.2 VSS.3 VSS.5 VSS.b VSS.11 VSS.12b} {draw::extend $name [expr {$rail - 1.0}]}
+
+    # Metal5 links of Q<3:0> between F12 and F12b, and of TRIM<3:0> from
+    # their trunks to the right edge. OUTP and OUTN reach the trim on two
+    # short Metal5 links above them, 1 um apart, low under the columns, so
+    # that their trunks stay short: the outputs' load sets the balance.
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set y1 [expr {$rail + 1.2 + 1.6 * $bit}]
+        draw::strap [list Q$bit.12 Q$bit.12b] $y1 [expr {$y1 + 1.0}]
+        draw::strap [list TRIM$bit.13] $y1 [expr {$y1 + 1.0}] {} $width
+    }
+    foreach name {OUTP OUTN} k {4 5} {
+        set y1 [expr {$rail + 1.2 + 1.6 * $k}]
+        draw::strap [list $name.4 $name.12b] $y1 [expr {$y1 + 0.6}]
+    }
 
     draw::trunks
 
@@ -434,6 +499,10 @@ proc lna::draw {} {
     draw::port VSS m5 0.0 0.0 2.0 $rail 5
     lassign [lindex $lane 3] e1 e2
     draw::port ENV m5 0.0 $e1 1.0 $e2 6
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set y1 [expr {$rail + 1.2 + 1.6 * $bit}]
+        draw::port TRIM$bit m5 [expr {$width - 1.0}] $y1 $width [expr {$y1 + 1.0}] [expr {8 + $bit}]
+    }
     lassign [dict get $tracks Y] y1 y2
     draw::port Y m3 [expr {$middle - 1.0}] $y1 [expr {$middle + 1.0}] $y2 7
 

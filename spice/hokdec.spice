@@ -2,9 +2,9 @@
 * hokdec.spice    HOKDEC top, core and supply bypass
 * ============================================================================
 
-.subckt hokdec rfin outp outn vdd vss vddq vssq en
+.subckt hokdec rfin outp outn vdd vss vddq vssq en trim0 trim1 trim2 trim3
 
-xcore rfin outp outn vdd vss vddq vssq en hokdec_core
+xcore rfin outp outn vdd vss vddq vssq en trim0 trim1 trim2 trim3 hokdec_core
 
 * supply bypass
 * 200 pF in 16 plates of 12.5 pF, drawn outside the core.

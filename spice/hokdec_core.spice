@@ -2,7 +2,7 @@
 * hokdec_core.spice    HOKDEC core, six blocks and wire loads
 * ============================================================================
 
-.subckt hokdec_core rfin outp outn vdd vss vddq vssq en
+.subckt hokdec_core rfin outp outn vdd vss vddq vssq en trim0 trim1 trim2 trim3
 
 * enable receiver
 xenable    en   env  enq  vdd vss vddq vssq en_receiver
@@ -10,7 +10,7 @@ xenable    en   env  enq  vdd vss vddq vssq en_receiver
 * signal path
 xinput     rfin y    vdd vss env lna_input
 xstage2    rfin outn vdd vss env lna_stage2
-xstage3    y    outp vdd vss env lna_stage3
+xstage3    y    outp vdd vss env outn trim0 trim1 trim2 trim3 lna_stage3
 
 * active decaps, one on each rail
 xdecap_vdd vdd vddq vssq vss enq decap

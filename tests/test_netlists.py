@@ -13,7 +13,7 @@ KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
 PORTS = {
     "lna_input": ["x", "y", "vdd", "vss", "en"],
     "lna_stage2": ["in", "out", "vdd", "vss", "en"],
-    "lna_stage3": ["in", "out", "vdd", "vss", "en"],
+    "lna_stage3": ["in", "out", "vdd", "vss", "en", "outn", "trim0", "trim1", "trim2", "trim3"],
     "decap": ["rail", "vddq", "vssq", "vss", "en"],
     "en_receiver": ["en", "env", "enq", "vdd", "vss", "vddq", "vssq"],
 }
