@@ -91,44 +91,57 @@ namespace eval lna {
         rb3    rppd  0.5   26.65  1   -     G3     GB3     VSS
     }
 
-    # Column T1, bottom up: the bias of the trim's pairs and the pairs, each
-    # bit's two devices of 2^i fingers with one drain. Column T2: each bit's
-    # two switches, which steer that drain to OUTP or OUTN, and its
-    # inverter.
-    variable pairs {
+    # Trim bias between RL3 and the loads of column S
+    variable trimbias {
         mpq    pmos  5     1.0    2   PB3   VQB    VDD     ring
-        mqb    nmos  2.4   0.55   1   VQB   VQB    VSS     -
-        rqp    rppd  0.5   10     1   -     VQB    GQP     VSS
-        rqn    rppd  0.5   10     1   -     VQB    GQN     VSS
+        mqb    nmos  1.28  0.29   1   VQB   VQB    VSS     -
     }
-    variable switches {}
+
+    # Column T2, bottom up: the switches to OUTP, CQP and CQN, and the
+    # switches to OUTN. Column T1: two inverters, the devices on GQP with
+    # their bias resistor, those on GQN with theirs, and two inverters.
+    # Each bit's device is one finger 2^i units wide on its drain Q<i>, so
+    # that GQP and GQN stay short: their load on OUTP and OUTN through CQP
+    # and CQN costs gain at the top of the band.
+    variable low_switches {}
+    variable high_switches {}
+    variable on_gqp {rqp rppd 0.5 10 1 - VQB GQP VSS}
+    variable on_gqn {}
     for {set bit 0} {$bit < 4} {incr bit} {
-        set k [expr {1 << $bit}]
-        lappend pairs \
-            mqp$bit  nmos 0.3  0.55 $k GQP        Q$bit      VSS  - \
-            mqn$bit  nmos 0.3  0.55 $k GQN        Q$bit      VSS  -
-        lappend switches \
-            msp$bit  nmos 2.0  0.13 1  TRIM$bit   OUTP       Q$bit VSS \
-            msn$bit  nmos 2.0  0.13 1  TRIMB$bit  OUTN       Q$bit VSS \
+        set w [expr {0.16 * (1 << $bit)}]
+        lappend low_switches \
+            msp$bit  nmos 2.0  0.13 1  TRIM$bit   OUTP       Q$bit VSS
+        lappend high_switches \
+            msn$bit  nmos 2.0  0.13 1  TRIMB$bit  OUTN       Q$bit VSS
+        lappend on_gqp \
+            mqp$bit  nmos $w   0.29 1  GQP        Q$bit      VSS  -
+        lappend on_gqn \
+            mqn$bit  nmos $w   0.29 1  GQN        Q$bit      VSS  -
+    }
+    lappend on_gqn rqn rppd 0.5 10 1 - VQB GQN VSS
+    variable inverters {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend inverters \
             mtip$bit pmos 0.5  0.13 1  TRIM$bit   TRIMB$bit  VDD  - \
             mtin$bit nmos 0.3  0.13 1  TRIM$bit   TRIMB$bit  VSS  -
     }
-    unset bit k
+    variable pairs [list {*}[lrange $inverters 0 35] {*}$on_gqp {*}$on_gqn {*}[lrange $inverters 36 end]]
+    unset bit w on_gqp on_gqn inverters
 
     # Capacitors, with the trunks of their top and bottom plates. Each
     # place is a column and a height: I1 at its foot, GROUP over the group,
-    # S over column S.
+    # S over column S, T between the switches of column T2.
     #   name    size  column  x     y      top     bottom
     variable capacitors {
         ccomp1  25.5  I1      1.0   10.0   VZ.2    VDD.2
         ccomp2  25.5  I1      1.0   38.7   VZ.2    VDD.2
         cc      26.0  GROUP   0.5   0.0    X.3     GP1.3
         cc3a    26.0  GROUP   29.2  0.0    Y.4     G3.4
-        cdeg    18.0  GROUP   0.5   29.2   SRC.3   VSS.3
+        cdeg    20.0  GROUP   0.5   29.2   SRC.3   VSS.3
         cc3b    26.0  GROUP   29.2  29.2   Y.4     G3.4
-        clag    14.5  S       -0.5  0.0    OUTN.4  VSS.5
-        cqp     18.0  T       0.0   0.0    OUTP.12b GQP.12
-        cqn     18.0  T       0.0   21.0   OUTN.12b GQN.12
+        clag    15.0  S       -0.5  0.0    OUTN.4  VSS.5
+        cqp     18.0  T       2.0   0.0    OUTP.6  GQP.12b
+        cqn     18.0  T       2.0   21.0   OUTN.6  GQN.12b
     }
 }
 
@@ -339,8 +352,10 @@ proc lna::draw {} {
     variable foot
     variable loads
     variable bias
+    variable trimbias
+    variable low_switches
+    variable high_switches
     variable pairs
-    variable switches
     variable capacitors
     draw::start lna
 
@@ -348,7 +363,8 @@ proc lna::draw {} {
     # Column I1 (reference and amplifier), field F1, column I2 (start-up,
     # enable, detector and RZ), field F2, column I3 (MP1, MBOOST, RF, RB),
     # field F3, the group, field F4, column S (stage loads and enables),
-    # field F5, column B (G3 bias), field F10, from left to right.
+    # field F5, field F6, column T2 (trim switches), field F12, column T1
+    # (trim pairs), column B (G3 bias), field F10, from left to right.
     set i1 2.0
     set x [draw::fields 14.5 {VGN.1 0.6 NB.1 0.6 NRS.1 0.6 NT.1 0.6 NO1.1 0.6 VGP.1 0.6}]
     set i2 [expr {[draw::fields $x {VSS.1 2.0 VDD.1 2.0 VSS.2 2.0 VDD.2 2.0}] + 0.2}]
@@ -375,7 +391,7 @@ proc lna::draw {} {
     set capy [expr {[lindex [dict get $tracks OUTP] 1] + 2.7}]
     set f4 [expr {max($gend, $gx + 56.0) + 1.4}]
     set x [draw::fields $f4 {X.4 1.0 Y.4 1.2 OUTN.4 3.0 OUTP.4 1.4 SRC.4 1.2 ENV.4 0.6 ENB2.4 0.6 ENB3.4 0.6 \
-        G3.4 0.6 PB3.4 0.6}]
+        G3.4 0.6 PB3.4 0.6 VQB.4 0.6}]
     set s [expr {$x + 1.2}]
 
     # ------------------------------------------------------------ bias fields
@@ -385,29 +401,27 @@ proc lna::draw {} {
     set right [expr {$s + 20.6}]
     draw::trunk VDD.5 $right [expr {$right + 4.0}] VDD
     draw::trunk VSS.5 [expr {$right + 4.8}] [expr {$right + 7.8}] VSS
-    set b [expr {[draw::fields [expr {$right + 8.6}] {VSS.b 1.0 VDD.b 1.0}] + 0.2}]
-    set x [draw::fields [expr {$b + 9.0}] {GB3.10 0.6 SR3.10 0.6 PB3.10 0.6 G3.10 0.6}]
 
     # ------------------------------------------------------------ trim fields
-    # Field F11, column T1 (bias and pairs), fields F12 and F12b, column T2
-    # (switches and inverters), field F13, from left to right. As in column
-    # B, each column takes its rails on its left, so that no rail bar runs
-    # beside a signal bar. T1's bars end in F12 and T2's in F12b, so none
-    # meet, and Q<3:0> join their two trunks on Metal5 under the columns.
-    set x [draw::fields $x {VSS.11 1.0 VDD.11 1.0}]
-    set t1 [expr {$x + 0.2}]
-    set fields {GQP.12 0.6 GQN.12 0.6 VQB.12 0.6 PB3.12 0.6}
-    for {set bit 0} {$bit < 4} {incr bit} {lappend fields Q$bit.12 0.6}
-    set x [draw::fields [expr {$t1 + 14.0}] $fields]
-    set fields {}
-    for {set bit 0} {$bit < 4} {incr bit} {lappend fields Q$bit.12b 0.6}
-    set x [draw::fields $x [list {*}$fields OUTP.12b 0.6 OUTN.12b 0.6 VSS.12b 1.0 VDD.12b 1.0]]
+    # OUTP and OUTN reach the trim on two short Metal5 links from field
+    # F4, at different heights, so that no long wire loads either output
+    # and none runs beside the other. VSS.6 and VDD.6 lie between them.
+    set x [draw::fields [expr {$right + 8.6}] {OUTP.6 0.6 VSS.6 1.0 VDD.6 1.0 OUTN.6 0.6}]
     set t2 [expr {$x + 0.2}]
+    # Field F12 holds T2's trunks on the left and T1's on the right, so
+    # that the two columns' bars never meet. Q<3:0>, TRIM<3:0> and
+    # TRIMB<3:0> have one trunk on each side.
     set fields {}
-    foreach kind {TRIM TRIMB} {
-        for {set bit 0} {$bit < 4} {incr bit} {lappend fields $kind$bit.13 0.6}
+    foreach side {12 12b} {
+        for {set bit 0} {$bit < 4} {incr bit} {lappend fields TRIM$bit.$side 0.6 TRIMB$bit.$side 0.6}
+        for {set bit 0} {$bit < 4} {incr bit} {lappend fields Q$bit.$side 0.6}
     }
-    set x [draw::fields [expr {$t2 + 7.0}] $fields]
+    set x [draw::fields [expr {$t2 + 21.5}] [list {*}$fields GQP.12b 0.6 GQN.12b 0.6 VQB.12b 0.6]]
+    set t1 [expr {$x + 0.2}]
+
+    set x [draw::fields [expr {$t1 + 5.0}] {VDD.11 1.0 VSS.11 1.0}]
+    set b [expr {[draw::fields $x {VSS.b 1.0 VDD.b 1.0}] + 0.2}]
+    set x [draw::fields [expr {$b + 9.0}] {GB3.10 0.6 SR3.10 0.6 PB3.10 0.6 G3.10 0.6}]
     set width [expr {$x + 0.7}]
 
     # tracks: X and Y reach both sides of the group, OUTN the right, and
@@ -424,12 +438,19 @@ proc lna::draw {} {
     # ------------------------------------------------------------ columns
     set tops [list [column $reference $i1 8.5 1 1] [column $startup $i2 8.5 2 2] \
         [column $input $i3 25.5 3 3] [column $foot $s 7.2 4 5 0] [column $loads $s [expr {$capy - 1.0}] 4 5 0] \
-        [column $bias $b 8.5 10 b] [column $pairs $t1 8.5 12 11] [column $switches $t2 8.5 {12b 13} 12b]]
+        [column $bias $b 8.5 10 b]]
+    set gap [column $trimbias $s [lindex $tops 3] 4 5 0]
+    if {$gap > $capy - 1.0} {error "the trim's bias reaches [format %.2f $gap] um, over the loads of column S"}
+
+    # Column T2 leaves room for CQP and CQN between its two stacks.
+    set low [column $low_switches $t2 8.5 {6 12} 6]
+    set high [column $high_switches $t2 [expr {$low + 42.0}] {6 12} 6]
+    lappend tops $high [column $pairs $t1 8.5 12b 11 0]
 
     # ------------------------------------------------------------ capacitors
     # Every plate leaves sideways to a trunk beside it.
     set origins [dict create I1 [list $i1 0.0] GROUP [list $gx $capy] S [list $s [lindex $tops 4]] \
-        T [list $t1 [expr {max([lindex $tops 6], [lindex $tops 7]) + 1.0}]]]
+        T [list $t2 [expr {$low + 1.0}]]]
     foreach {name size column dx dy top bottom} $capacitors {
         lassign [dict get $origins $column] x0 y0
         set cap [draw::cap $name $size $size [expr {$x0 + $dx}] [expr {$y0 + $dy + ($column eq "S")}] \
@@ -455,8 +476,9 @@ proc lna::draw {} {
     draw::strap {VGN.1 VGN.2} {*}[lindex $lane 2]
     draw::strap {DETB.2 DETB.3} {*}[lindex $lane 2]
     draw::strap {ENV.2 ENV.4} {*}[lindex $lane 3] 0.0
+    draw::strap {VQB.4 VQB.12b} {*}[lindex $lane 3]
     draw::strap {NT.1 NT.2} {*}[lindex $lane 4]
-    draw::strap {PB3.4 PB3.10 PB3.12} {*}[lindex $lane 4]
+    draw::strap {PB3.4 PB3.10} {*}[lindex $lane 4]
     set top [expr {[lindex $lane end 1] + 1.0}]
 
     # ------------------------------------------------------------ rails
@@ -465,22 +487,24 @@ proc lna::draw {} {
     set height [expr {$top + $rail}]
     rail VSS 0.0 $rail $width
     rail VDD $top $height $width
-    foreach name {VDD.1 VDD.2 VDD.3 VDD.5 VDD.b VDD.11 VDD.12b} {draw::extend $name [expr {$top + 1.0}]}
-    foreach name {VSS.1 VSS.2 VSS.3 VSS.5 VSS.b VSS.11 VSS.12b} {draw::extend $name [expr {$rail - 1.0}]}
+    foreach name {VDD.1 VDD.2 VDD.3 VDD.5 VDD.6 VDD.11 VDD.b} {draw::extend $name [expr {$top + 1.0}]}
+    foreach name {VSS.1 VSS.2 VSS.3 VSS.5 VSS.6 VSS.11 VSS.b} {draw::extend $name [expr {$rail - 1.0}]}
 
-    # Metal5 links of Q<3:0> between F12 and F12b, and of TRIM<3:0> from
-    # their trunks to the right edge. OUTP and OUTN reach the trim on two
-    # short Metal5 links above them, 1 um apart, low under the columns, so
-    # that their trunks stay short: the outputs' load sets the balance.
+    # TRIM<3:0> run on Metal5 from their trunks to the right edge, under
+    # the columns, and join F12's two trunks of each bit on their way.
+    # The two trunks of Q<3:0> and TRIMB<3:0> join above them. OUTP's
+    # link to the trim crosses column S above RL3, and OUTN's under the
+    # switches to OUTN.
     for {set bit 0} {$bit < 4} {incr bit} {
         set y1 [expr {$rail + 1.2 + 1.6 * $bit}]
-        draw::strap [list Q$bit.12 Q$bit.12b] $y1 [expr {$y1 + 1.0}]
-        draw::strap [list TRIM$bit.13] $y1 [expr {$y1 + 1.0}] {} $width
+        draw::strap [list TRIM$bit.12 TRIM$bit.12b] $y1 [expr {$y1 + 1.0}] {} $width
+        foreach net {Q TRIMB} k {4 8} {
+            set y1 [expr {$rail + 1.2 + 1.6 * ($bit + $k)}]
+            draw::strap [list $net$bit.12 $net$bit.12b] $y1 [expr {$y1 + 1.0}]
+        }
     }
-    foreach name {OUTP OUTN} k {4 5} {
-        set y1 [expr {$rail + 1.2 + 1.6 * $k}]
-        draw::strap [list $name.4 $name.12b] $y1 [expr {$y1 + 0.6}]
-    }
+    draw::strap {OUTP.4 OUTP.6} 20.0 21.0
+    draw::strap {OUTN.4 OUTN.6} [expr {$low + 40.5}] [expr {$low + 41.5}]
 
     draw::trunks
 

@@ -28,7 +28,7 @@ C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=RDEG w=10e-6 l=2.45e-6 model=rppd body=VS
 C {lab_pin.sym} 840 -30 0 0 {name=l7 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} 840 30 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {gm3 RDEG near 1.4 sets M3's product to that of M2 at OUTN} 880 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 0 0 0 {name=CDEG model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 0 0 0 {name=CDEG model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 -30 0 0 {name=l9 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} 1260 30 0 0 {name=l10 sig_type=std_logic lab=VSS}
 T {zero near the Y pole; larger lifts OUTP at the top of the band} 1300 50 0 0 0.2 0.2 {}
@@ -118,19 +118,19 @@ C {lab_pin.sym} 1660 960 0 0 {name=l310 sig_type=std_logic lab=PB3}
 C {lab_pin.sym} 1700 990 0 1 {name=l311 sig_type=std_logic lab=VQB}
 C {lab_pin.sym} 1700 960 0 1 {name=l312 sig_type=std_logic lab=VDD}
 T {MPB3 / 4, feeds the pairs' bias diode} 1720 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 960 0 0 {name=MQB l=0.55u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 960 0 0 {name=MQB l=0.29u w=1.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 930 0 1 {name=l313 sig_type=std_logic lab=VQB}
 C {lab_pin.sym} 2080 960 0 0 {name=l314 sig_type=std_logic lab=VQB}
 C {lab_pin.sym} 2120 990 0 1 {name=l315 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 960 0 1 {name=l316 sig_type=std_logic lab=VSS}
 T {sets the pairs near threshold, where k/I is high} 2140 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=MQP0 l=0.55u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=MQP0 l=0.29u w=0.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 1 {name=l317 sig_type=std_logic lab=Q0}
 C {lab_pin.sym} -20 1280 0 0 {name=l318 sig_type=std_logic lab=GQP}
 C {lab_pin.sym} 20 1310 0 1 {name=l319 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1280 0 1 {name=l320 sig_type=std_logic lab=VSS}
-T {trim bit 0: square-law unit on OUTP, 2^0 fingers} 40 1330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1280 0 0 {name=MQN0 l=0.55u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {trim bit 0: square-law unit on OUTP, 2^0 units wide} 40 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1280 0 0 {name=MQN0 l=0.29u w=0.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 1250 0 1 {name=l321 sig_type=std_logic lab=Q0}
 C {lab_pin.sym} 400 1280 0 0 {name=l322 sig_type=std_logic lab=GQN}
 C {lab_pin.sym} 440 1310 0 1 {name=l323 sig_type=std_logic lab=VSS}
@@ -160,13 +160,13 @@ C {lab_pin.sym} 2080 1280 0 0 {name=l338 sig_type=std_logic lab=TRIM0}
 C {lab_pin.sym} 2120 1310 0 1 {name=l339 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 1280 0 1 {name=l340 sig_type=std_logic lab=VSS}
 T {trim inverter} 2140 1330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MQP1 l=0.55u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MQP1 l=0.29u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l341 sig_type=std_logic lab=Q1}
 C {lab_pin.sym} -20 1600 0 0 {name=l342 sig_type=std_logic lab=GQP}
 C {lab_pin.sym} 20 1630 0 1 {name=l343 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1600 0 1 {name=l344 sig_type=std_logic lab=VSS}
-T {trim bit 1: square-law unit on OUTP, 2^1 fingers} 40 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1600 0 0 {name=MQN1 l=0.55u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {trim bit 1: square-law unit on OUTP, 2^1 units wide} 40 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1600 0 0 {name=MQN1 l=0.29u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 1570 0 1 {name=l345 sig_type=std_logic lab=Q1}
 C {lab_pin.sym} 400 1600 0 0 {name=l346 sig_type=std_logic lab=GQN}
 C {lab_pin.sym} 440 1630 0 1 {name=l347 sig_type=std_logic lab=VSS}
@@ -196,13 +196,13 @@ C {lab_pin.sym} 2080 1600 0 0 {name=l362 sig_type=std_logic lab=TRIM1}
 C {lab_pin.sym} 2120 1630 0 1 {name=l363 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 1600 0 1 {name=l364 sig_type=std_logic lab=VSS}
 T {trim inverter} 2140 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1920 0 0 {name=MQP2 l=0.55u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1920 0 0 {name=MQP2 l=0.29u w=0.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1890 0 1 {name=l365 sig_type=std_logic lab=Q2}
 C {lab_pin.sym} -20 1920 0 0 {name=l366 sig_type=std_logic lab=GQP}
 C {lab_pin.sym} 20 1950 0 1 {name=l367 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1920 0 1 {name=l368 sig_type=std_logic lab=VSS}
-T {trim bit 2: square-law unit on OUTP, 2^2 fingers} 40 1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1920 0 0 {name=MQN2 l=0.55u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {trim bit 2: square-law unit on OUTP, 2^2 units wide} 40 1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1920 0 0 {name=MQN2 l=0.29u w=0.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 1890 0 1 {name=l369 sig_type=std_logic lab=Q2}
 C {lab_pin.sym} 400 1920 0 0 {name=l370 sig_type=std_logic lab=GQN}
 C {lab_pin.sym} 440 1950 0 1 {name=l371 sig_type=std_logic lab=VSS}
@@ -232,13 +232,13 @@ C {lab_pin.sym} 2080 1920 0 0 {name=l386 sig_type=std_logic lab=TRIM2}
 C {lab_pin.sym} 2120 1950 0 1 {name=l387 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 1920 0 1 {name=l388 sig_type=std_logic lab=VSS}
 T {trim inverter} 2140 1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2240 0 0 {name=MQP3 l=0.55u w=2.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2240 0 0 {name=MQP3 l=0.29u w=1.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2210 0 1 {name=l389 sig_type=std_logic lab=Q3}
 C {lab_pin.sym} -20 2240 0 0 {name=l390 sig_type=std_logic lab=GQP}
 C {lab_pin.sym} 20 2270 0 1 {name=l391 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 2240 0 1 {name=l392 sig_type=std_logic lab=VSS}
-T {trim bit 3: square-law unit on OUTP, 2^3 fingers} 40 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 2240 0 0 {name=MQN3 l=0.55u w=2.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {trim bit 3: square-law unit on OUTP, 2^3 units wide} 40 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2240 0 0 {name=MQN3 l=0.29u w=1.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 2210 0 1 {name=l393 sig_type=std_logic lab=Q3}
 C {lab_pin.sym} 400 2240 0 0 {name=l394 sig_type=std_logic lab=GQN}
 C {lab_pin.sym} 440 2270 0 1 {name=l395 sig_type=std_logic lab=VSS}
