@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import re
 
 import numpy as np
 
@@ -75,11 +76,13 @@ def trim_parts(found):
     """({name: [unit]}, {net: node}) of the IIP2 trim, or two empty dicts.
 
     The trim's pairs have their gates on nets that a cap_cmim couples from
-    OUTP or OUTN, biased through rppd units; their drains are switched to
-    either output. Every part keeps its own name (mqp0, msn3, ...), so that
-    the model takes each at its own operating point.
+    OUTP or OUTN, biased through rppd units. Each pair's drain is switched
+    to OUTP by the gate on pin TRIMi and to OUTN by its inverse. Parts are
+    named by side and bit (mqp0, msn3, ...), not by instance, because the
+    extraction renumbers devices, and every part keeps its own operating
+    point in the model.
     """
-    parts, nodes = {}, {}
+    parts, nodes, pairs = {}, {}, {}
     for output, side in (("outp", "p"), ("outn", "n")):
         for cap in (one for one in found if one.model == "cap_cmim" and output in (one.nets["p"], one.nets["n"])):
             gate = cap.nets["n"] if cap.nets["p"] == output else cap.nets["p"]
@@ -90,14 +93,24 @@ def trim_parts(found):
             parts[f"rq{side}"] = gate_bias(found, gate, f"the trim pairs on {output}")
             nodes[gate] = f"gq{side}"
             for one in units:
-                parts[one.path.split(".")[-1][1:]] = [one]
-    drains = {units[0].nets["d"] for name, units in parts.items() if name.startswith(TRIM_UNITS)}
-    for net in drains:
-        nodes[net] = f"q_{net}"
-    for one in found:
-        if one.model == "sg13_lv_nmos" and {one.nets["d"], one.nets["s"]} & drains \
-                and {one.nets["d"], one.nets["s"]} & {"outp", "outn"}:
-            parts[one.path.split(".")[-1][1:]] = [one]
+                pairs.setdefault(one.nets["d"], {}).setdefault(side, []).append(one)
+
+    for drain, sides in pairs.items():
+        switches = {output: [one for one in found if one.model == "sg13_lv_nmos"
+                             and {one.nets["d"], one.nets["s"]} == {drain, output}]
+                    for output in ("outp", "outn")}
+        bits = {match[1] for match in (re.fullmatch(r"trim(\d+)", one.nets["g"]) for one in switches["outp"]) if match}
+        if len(bits) != 1 or not switches["outn"] or set(sides) != {"p", "n"}:
+            raise devices.NetlistError(f"the trim pairs on {drain} lack a pair, a switch to either output "
+                                       f"or a single TRIM pin")
+        bit = bits.pop()
+        if f"msp{bit}" in parts:
+            raise devices.NetlistError(f"two trim pairs on pin trim{bit}")
+        for side, units in sides.items():
+            parts[f"mq{side}{bit}"] = units
+        parts[f"msp{bit}"] = switches["outp"]
+        parts[f"msn{bit}"] = switches["outn"]
+        nodes[drain] = f"q_{drain}"
     return parts, nodes
 
 
