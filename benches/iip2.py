@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# iip2.py    Model IIP2 of one mismatch sample
+# iip2.py    Model IIP2 of one mismatch sample, trimmed and untrimmed
 # ============================================================================
 
 import os
@@ -10,23 +10,52 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hokdec import bench, model, smallsignal  # noqa: E402
+from hokdec import bench, model, smallsignal, trim  # noqa: E402
 
 TARGET_DBM = 30.0
+
+# production test conditions for the choice of code
+TEST_TEMPERATURE = 27.0
+TEST_SUPPLY      = 1.2
 
 
 def main():
     directory, header, text = bench.inputs()
-    parameters = smallsignal.extract(directory, header, text, float(os.environ["SIGNOFF_TEMP"]), transistors=False)
-    network = model.build(parameters)
-    products = model.second_order(network)
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    found = {}
+
+    # At the typical corner the test conditions are the corner's own, so the
+    # same header comes up twice and is simulated once.
+    def products(label, sample_header, sample_temperature):
+        if sample_header not in found:
+            folder = directory / label
+            folder.mkdir(parents=True, exist_ok=True)
+            parameters = smallsignal.extract(folder, sample_header, text, sample_temperature, transistors=False)
+            network = model.build(parameters)
+            found[sample_header] = (model.second_order(network), network)
+        return found[sample_header]
+
+    # choice of code at the test conditions
+    def residue(code):
+        warm = trim.header_at(header, code, TEST_TEMPERATURE, TEST_SUPPLY)
+        return products(f"test_{code}", warm, TEST_TEMPERATURE)[0].residue
+
+    code, tried = trim.search(residue)
+
+    # judged at the row's corner
+    untrimmed, _ = products("corner_untrimmed", trim.header_at(header, trim.UNTRIMMED), temperature)
+    trimmed, network = products(f"corner_{code}", trim.header_at(header, code), temperature)
     at = model.response(network, [model.TONES[0]])
     bench.report([
-        ("iip2_dbm",              products.iip2_dbm),
-        ("iip2_at_least_30dbm",   int(products.iip2_dbm >= TARGET_DBM)),
-        ("im2_outp_over_outn_db", products.outp_over_outn_db),
-        ("imbalance_db",          float(at.imbalance_db[0])),
-        ("phase_error_deg",       float(at.phase_error_deg[0])),
+        ("iip2_dbm",                 trimmed.iip2_dbm),
+        ("iip2_at_least_30dbm",      int(trimmed.iip2_dbm >= TARGET_DBM)),
+        ("iip2_untrimmed_dbm",       untrimmed.iip2_dbm),
+        ("untrimmed_at_least_30dbm", int(untrimmed.iip2_dbm >= TARGET_DBM)),
+        ("trim_code",                code),
+        ("codes_tried",              len(tried)),
+        ("im2_outp_over_outn_db",    trimmed.outp_over_outn_db),
+        ("imbalance_db",             float(at.imbalance_db[0])),
+        ("phase_error_deg",          float(at.phase_error_deg[0])),
     ])
 
 

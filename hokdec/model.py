@@ -369,10 +369,16 @@ def noise(network, frequency):
 
 @dataclass
 class SecondOrder:
+    """Magnitudes of the differential fundamental and of the f1 + f2 product at each output.
+
+    residue is the differential product over the differential fundamental,
+    as a complex number, which the trim search drives towards zero.
+    """
     fundamental: float
     outp: float
     outn: float
     differential: float
+    residue: complex = 0j
 
     @property
     def iip2_dbm(self):
@@ -465,7 +471,7 @@ def second_order(network, tones=TONES):
     fundamental = first[0][network.index("outp")] - first[0][network.index("outn")]
     if outp == outn:
         raise MeasurementError("the model gives no IM2 product at the differential output")
-    return SecondOrder(abs(fundamental), abs(outp), abs(outn), abs(outp - outn))
+    return SecondOrder(abs(fundamental), abs(outp), abs(outn), abs(outp - outn), complex((outp - outn) / fundamental))
 
 
 def figures(p, frequency=1e9):
