@@ -92,9 +92,12 @@ op-table: setup netlists layout extracted
 decap-admittance: setup netlists
 	signoff sim benches/decap_admittance.toml decap_admittance --corner tt --schematic
 
-# P1dB, IIP3 and IIP2 by transient tones at typical, on the extracted core
+# P1dB, IIP3 and IIP2 by transient tones at typical, on the extracted core,
+# then on mismatch samples 1 and 2, each untrimmed and at the code that the
+# iip2 bench chooses for it (signoff sim takes two samples at least)
 linearity: setup netlists layout extracted
 	signoff sim benches/linearity.toml linearity --corner tt
+	signoff sim benches/linearity.toml linearity_trimmed --corner tt --samples 2 -j 2
 
 # the same tones at the five sign-off corners
 linearity-corners: setup netlists layout extracted

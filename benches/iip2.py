@@ -10,13 +10,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hokdec import bench, model, smallsignal, trim  # noqa: E402
+from hokdec import bench, model, trim  # noqa: E402
 
 TARGET_DBM = 30.0
-
-# production test conditions for the choice of code
-TEST_TEMPERATURE = 27.0
-TEST_SUPPLY      = 1.2
 
 
 def main():
@@ -26,25 +22,16 @@ def main():
 
     # At the typical corner the test conditions are the corner's own, so the
     # same header comes up twice and is simulated once.
-    def products(label, sample_header, sample_temperature):
+    def products(folder, sample_header, text, sample_temperature):
         if sample_header not in found:
-            folder = directory / label
-            folder.mkdir(parents=True, exist_ok=True)
-            parameters = smallsignal.extract(folder, sample_header, text, sample_temperature, transistors=False)
-            network = model.build(parameters)
-            found[sample_header] = (model.second_order(network), network)
+            found[sample_header] = trim.products(folder, sample_header, text, sample_temperature)
         return found[sample_header]
 
-    # choice of code at the test conditions
-    def residue(code):
-        warm = trim.header_at(header, code, TEST_TEMPERATURE, TEST_SUPPLY)
-        return products(f"test_{code}", warm, TEST_TEMPERATURE)[0].residue
-
-    code, tried = trim.search(residue)
+    code, tried = trim.choose(directory, header, text, products)
 
     # judged at the row's corner
-    untrimmed, _ = products("corner_untrimmed", trim.header_at(header, trim.UNTRIMMED), temperature)
-    trimmed, network = products(f"corner_{code}", trim.header_at(header, code), temperature)
+    untrimmed, _ = products(directory / "corner_untrimmed", trim.header_at(header, trim.UNTRIMMED), text, temperature)
+    trimmed, network = products(directory / f"corner_{code}", trim.header_at(header, code), text, temperature)
     at = model.response(network, [model.TONES[0]])
     bench.report([
         ("iip2_dbm",                 trimmed.iip2_dbm),

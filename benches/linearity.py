@@ -3,6 +3,7 @@
 # linearity.py    P1dB, IIP3 and IIP2 by transient tones at 1 GHz
 # ============================================================================
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -11,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hokdec import bench, devices, linearity  # noqa: E402
+from hokdec import bench, devices, linearity, trim  # noqa: E402
 
 # ---------------------------------------------------------------- plan
 # The tones sit on a 40 MHz grid, so a 25 ns window holds whole periods of
@@ -61,9 +62,9 @@ def waveform(path):
     return time, outp, outn, pad
 
 
-def main():
-    directory, header, text = bench.inputs()
-
+def measure(directory, header, text):
+    """(name, value) figures of the two tones and the rising single tone."""
+    directory.mkdir(parents=True, exist_ok=True)
     runs = [(linearity.peak_volts(level), linearity.peak_volts(level), F1, F2) for level in TWO_TONE]
     runs += [(linearity.peak_volts(level), 0.0, SINGLE, SINGLE) for level in SWEEP]
     devices.simulate(directory, "linearity", deck(header, text, runs))
@@ -95,6 +96,30 @@ def main():
         gain.append(float(linearity.db20(out / runs[index][0])))
     figures.append(("p1db_dbm", linearity.compression_dbm(SWEEP, gain)))
     figures.append(("gain_from_source_db", gain[0]))
+    return figures
+
+
+def untrimmed(name):
+    """iip2_dbm becomes iip2_untrimmed_dbm, im3_slope im3_slope_untrimmed."""
+    stem, _, unit = name.rpartition("_")
+    return f"{stem}_untrimmed_{unit}" if unit in ("dbm", "db") else f"{name}_untrimmed"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--trimmed", action="store_true",
+                        help="also run at the code that the iip2 bench chooses for the sample")
+    arguments = parser.parse_args()
+    directory, header, text = bench.inputs()
+
+    if not arguments.trimmed:
+        figures = measure(directory, header, text)
+    else:
+        code, tried = trim.choose(directory, header, text)
+        before = measure(directory / "untrimmed", trim.header_at(header, trim.UNTRIMMED), text)
+        after = before if code == trim.UNTRIMMED else measure(directory / f"code_{code}", trim.header_at(header, code), text)
+        figures = [("trim_code", code), ("codes_tried", len(tried)), *after,
+                   *((untrimmed(name), value) for name, value in before)]
 
     for name, value in figures:
         print(f"{name} = {value:.6g}")

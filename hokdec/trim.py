@@ -7,11 +7,15 @@ import re
 
 import numpy as np
 
-from hokdec import MeasurementError
+from hokdec import MeasurementError, model, smallsignal
 
 CODES     = range(16)
 UNTRIMMED = 8
 PROBE     = 4
+
+# production test conditions for the choice of code
+TEST_TEMPERATURE = 27.0
+TEST_SUPPLY      = 1.2
 
 
 def search(residue, codes=CODES, start=UNTRIMMED, probe=PROBE):
@@ -73,3 +77,19 @@ def header_at(header, code, temperature=None, supply=None):
     if missing:
         raise MeasurementError(f"the header does not set {', '.join(missing)} exactly once")
     return "\n".join([*lines, f".param trim={code}", ""])
+
+
+def products(directory, header, text, temperature):
+    """(second-order products, network) of the model at the header's operating point."""
+    directory.mkdir(parents=True, exist_ok=True)
+    network = model.build(smallsignal.extract(directory, header, text, temperature, transistors=False))
+    return model.second_order(network), network
+
+
+def choose(directory, header, text, evaluate=products):
+    """(code, {code: residue}) of the sample in header, searched on the model at the test conditions."""
+    def residue(code):
+        test = header_at(header, code, TEST_TEMPERATURE, TEST_SUPPLY)
+        return evaluate(directory / f"test_{code}", test, text, TEST_TEMPERATURE)[0].residue
+
+    return search(residue)
