@@ -71,7 +71,7 @@ namespace eval lna {
     }
     variable loads {
         rdeg   rppd  10    2.45   1   -     VSS    SRC     VSS
-        rl2    rppd  10    3.85   1   -     VDD    OUTN    VSS
+        rl2    rppd  10    4.0    1   -     VDD    OUTN    VSS
         mr3    nmos  4     0.2    1   Y     PB3    VSS     -
         menin3 nmos  1     0.13   1   ENB3  Y      VSS     -
         meng3  nmos  1     0.13   1   ENB3  G3     VSS     -
@@ -137,9 +137,9 @@ namespace eval lna {
         ccomp2  25.5  I1      1.0   38.7   VZ.2    VDD.2
         cc      26.0  GROUP   0.5   0.0    X.3     GP1.3
         cc3a    26.0  GROUP   29.2  0.0    Y.4     G3.4
-        cdeg    20.0  GROUP   0.5   29.2   SRC.3   VSS.3
+        cdeg    19.0  GROUP   0.5   29.2   SRC.3   VSS.3
         cc3b    26.0  GROUP   29.2  29.2   Y.4     G3.4
-        clag    15.0  S       -0.5  0.0    OUTN.4  VSS.5
+        clag    14.5  S       -0.5  0.0    OUTN.4  VSS.5
         cqp     18.0  T       2.0   0.0    OUTP.6  GQP.12b
         cqn     18.0  T       2.0   21.0   OUTN.6  GQN.12b
     }

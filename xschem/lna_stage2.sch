@@ -15,7 +15,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {replica of M1, L 0.2 against drain-voltage drift} 40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 0 0 0 {name=RL2 w=10e-6 l=3.85e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 0 0 0 {name=RL2 w=10e-6 l=4.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 30 0 0 {name=l6 sig_type=std_logic lab=OUT}
 T {A2 and NF, pole above 8 GHz} 460 50 0 0 0.2 0.2 {}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 1660 0 0 0 {name=l16 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1700 30 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 0 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {enable inverter} 1720 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=CLAG model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=CLAG model=cap_cmim w=14.5e-6 l=14.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 0 {name=l19 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2100 30 0 0 {name=l20 sig_type=std_logic lab=VSS}
 T {lag matched to the Y pole} 2140 50 0 0 0.2 0.2 {}

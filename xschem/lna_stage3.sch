@@ -28,7 +28,7 @@ C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=RDEG w=10e-6 l=2.45e-6 model=rppd body=VS
 C {lab_pin.sym} 840 -30 0 0 {name=l7 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} 840 30 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {gm3 RDEG near 1.4 sets M3's product to that of M2 at OUTN} 880 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 0 0 0 {name=CDEG model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 0 0 0 {name=CDEG model=cap_cmim w=19e-6 l=19e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 -30 0 0 {name=l9 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} 1260 30 0 0 {name=l10 sig_type=std_logic lab=VSS}
 T {zero near the Y pole; larger lifts OUTP at the top of the band} 1300 50 0 0 0.2 0.2 {}
