@@ -61,8 +61,9 @@ set filetype=ascii
 write supply.raw rail_from_vdd rail_from_vss lowloss_from_vdd lowloss_from_vss
 
 * differential output from outer VDD
-* This sweep ends on 2.5 GHz, which the one above steps over.
-ac dec 100 10e6 2.5e9
+* The same sweep serves, so that the operating point is solved once more
+* only. Its grid passes 2.5 GHz 0.2 % short of it, far above the resonance
+* where the figure peaks.
 let output_from_vdd = db(v(outp_a) - v(outn_a))
 meas ac output_vdd_db max output_from_vdd from=10e6 to=2.5e9
 print output_vdd_db

@@ -46,18 +46,28 @@ NOT_MEASURED = "not measured"
 # ---------------------------------------------------------------- rows
 
 def matched(row, measured, corners):
-    """{corner: Value} of a row, one entry for each corner that it must hold at."""
+    """{corner: Value} of a row, one entry for each corner that it must hold at.
+
+    A row run at several settings of a corner (at = {...}) keeps the value
+    nearest its bound there; one setting given twice is an error.
+    """
     expected = row.corners or corners
-    found = {}
+    found, seen = {}, set()
     for where, value in measured.items():
-        words = where.split(",")[0].split()
+        setting = where.split(",")[0]
+        words = setting.split()
         if not words:
             raise runs.RunError(f"{row.name} has a value with no corner")
         corner = words[0]
         if corner not in expected:
             raise runs.RunError(f"{row.name} has a value at {where}, where the configuration does not run it")
+        if setting in seen:
+            raise runs.RunError(f"{row.name} has two values at {setting}")
+        seen.add(setting)
         if corner in found:
-            raise runs.RunError(f"{row.name} has two values at {corner}")
+            worse = value.value < found[corner].value if row.sense == "min" else value.value > found[corner].value
+            if not worse:
+                continue
         found[corner] = value
     missing = [corner for corner in expected if corner not in found]
     if missing:

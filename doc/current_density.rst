@@ -101,6 +101,16 @@ then VDD.5 (7.63 mA, 1.91 mA/um), MP1's bars (2.93 mA, 1.93 mA/um), SRC's
 trunk (2.24 mA, 1.86 mA/um), RL2's bars and OUTN (5.40 mA, 1.80 mA/um) and
 the Y track (2.93 mA, 1.83 mA/um), all within 2 mA/um.
 
+The IIP2 trim (commit 51123ee) adds its bias and its pairs' currents, which
+``make op-table`` on that tree (2026-12-24) puts at 0.09 mA more from VDD at
+ff_cold (10.15 mA) and 0.06 mA more at ss_hot_fastpass (12.09 mA), against
+the run above. The pairs draw theirs through RL2 and RL3 and the switches,
+so VDD.5 carries at most the run's 7.63 mA plus that whole increase at
+ss_hot_fastpass, 7.69 mA or 1.92 mA/um. The
+stage currents of that run lie within 1 % of those above (M2 4.65 mA and
+M3 2.13 mA at ff_cold). The trim's own trunks, its resistors RQP and RQN
+and its switches carry well under 0.1 mA, and RQP and RQN no DC at all.
+
 In the first layout of the third circuit (commit f446eaa) the SRC track
 was 1.0 um (2.13 mA/um at ff_cold) and MP1's bars 1.365 um (2.15 mA/um at
 ss_hot_fastpass, a corner that this table did not cover before); commit

@@ -401,7 +401,7 @@ fix taken and the row, test or run that covers it.
      - Moderate
      - The supply bench prints the peak with 0.1 ohm wires, and the
        stretch row ``supply_peak_low_loss`` holds it to 10 dB. It reads
-       up to 11.73 dB (ss_cold) and is missed. Twice the decap current
+       up to 11.79 dB (ss_cold) and is missed. Twice the decap current
        still leaves 10.5 dB and passes the power row (failure note "Rail
        peak with low-loss bond wires").
      - ``supply_peak_low_loss`` (stretch, printed at every corner).
@@ -422,7 +422,7 @@ fix taken and the row, test or run that covers it.
      - Moderate
      - The supply bench prints the differential output over the outer
        VDD from 10 MHz to 2.5 GHz. It reads +11.5 to +13.2 dB (make
-       signoff JOBS=8 on the tree of 0eec352) against
+       signoff JOBS=8 on the tree of 51123ee) against
        the -20 dB target, because the internal VSS moves against the
        board ground to which the source returns, and the LNA amplifies
        that as input (failure note "Differential output follows the
@@ -463,58 +463,67 @@ circuit.
        0.1 dB or less. The units on G3 cost the third circuit's balance,
        and moved onto X they moved the product by a twentieth of what a
        trim needs (failure notes "Second gain-stage circuit on the drawn
-       core" and "IIP2 trim on X moving the product too little"), so the
-       core has no trim. A trim of square-law pairs on OUTP and OUTN,
-       steered between the outputs, moved the gain by 0.03 dB over its
-       code on the schematic (same note). Open.
-     - None in the tree. The rows at codes 0 and 15 come with the trim.
+       core" and "IIP2 trim on X moving the product too little"). The
+       trim in the tree steers square-law pairs on OUTP and OUTN between
+       the outputs, so each pair's fundamental currents cancel. Drawn,
+       codes 0 and 15 move the lowest gain by 0.11 dB at ss_hot (12.12 and
+       12.23 dB per finger, 13.00 and 13.09 dB merged), and S11 and NF by
+       0.04 dB or less. Closed.
+     - Rows ``gain_trim_ends``, ``s11_trim_ends`` and ``nf_trim_ends`` of
+       both configurations (codes 0 and 15, five corners), in
+       ``make signoff JOBS=8`` on the tree of 51123ee, 2026-12-24.
 
 8. Design targets of the balance
 ================================
 
 The targets below were set for the balance, on the merged extraction at
 every corner unless marked. The table below gives the first circuit's
-figure (the core drawn before the third circuit) and the third circuit's,
-which is the core in the tree.
+figure (the core drawn before the third circuit) and the third circuit's
+with the IIP2 trim drawn, which is the core in the tree.
 
 ==========================================  ===============  =============================  =====================================  ====
 Target                                      Limit            First circuit                  Third circuit (tree)                   Met
 ==========================================  ===============  =============================  =====================================  ====
-IIP2, two-tone, no mismatch, untrimmed      +20 dBm min      +4.13 dBm (tt)                 +20.4 dBm (ss_hot_fastpass)            yes
-IIP2, model, no mismatch, untrimmed         +20 dBm min      +0.1 dBm (ss_cold)             +22.1 dBm (ff_cold)                    yes
-IIP2, model, median of 40 at ss_cold        +30 dBm min      +0.2 dBm, untrimmed            +29.3 dBm, untrimmed (no trim)         no
-Phase error, 0.1 to 2.5 GHz                 5 deg max        19.3 deg (ss_cold)             18.7 deg (ss_hot_fastpass)             no
-Amplitude imbalance, 0.1 to 2.5 GHz         0.5 dB max       0.84 dB (ss_hot_fastpass)      1.46 dB (ss_hot_fastpass)              no
-IIP3 at 1 GHz, tt                           0 dBm min        -0.80 dBm                      -0.70 dBm                              no
-Gap between extractions, imbalance          0.2 dB max       0.67 dB (ff_cold)              0.82 dB (ff_cold)                      no
-Gap between extractions, phase error        2 deg max        6.2 deg (ss_cold)              7.4 deg (ss_hot)                       no
+IIP2, two-tone, no mismatch, untrimmed      +20 dBm min      +4.13 dBm (tt)                 +21.9 dBm (ss_hot_fastpass)            yes
+IIP2, model, no mismatch, untrimmed         +20 dBm min      +0.1 dBm (ss_cold)             +22.0 dBm (ss_hot_fastpass)            yes
+IIP2, model, median of 40 at ss_cold        +30 dBm min      +0.2 dBm, untrimmed            +35.5 dBm trimmed, +28.4 untrimmed     yes
+Phase error, 0.1 to 2.5 GHz                 5 deg max        19.3 deg (ss_cold)             19.6 deg (ss_hot)                      no
+Amplitude imbalance, 0.1 to 2.5 GHz         0.5 dB max       0.84 dB (ss_hot_fastpass)      1.84 dB (ss_hot_fastpass)              no
+IIP3 at 1 GHz, tt                           0 dBm min        -0.80 dBm                      -1.16 dBm                              no
+Gap between extractions, imbalance          0.2 dB max       0.67 dB (ff_cold)              0.47 dB (ff_cold)                      no
+Gap between extractions, phase error        2 deg max        6.2 deg (ss_cold)              7.3 deg (ss_hot)                       no
 ==========================================  ===============  =============================  =====================================  ====
 
 The first circuit's figures come from the model bench on the core drawn at
 a6d6cad, the sign-off's iip2 bench, the ac bench on the core of 5a36e26
 (HOKDEC extraction of the drawn core, Section 3) and ``make linearity`` at
 4b15bdb. The third circuit's come from ``make signoff JOBS=8`` on the tree
-of 0eec352 (2026-12-23): the model, iip2 and ac benches of
+of 51123ee (2026-12-24): the model, iip2 and ac benches of
 ``signoff/hokdec.toml`` on the merged extraction and the ac bench of
 ``signoff/hokdec_core.toml`` on the per-finger one, for the gaps. Its
 two-tone IIP2 and IIP3 come from ``make linearity-corners`` on the same
-tree, on the merged extraction (IIP2 +20.4 dBm at ss_hot_fastpass to
-+26.6 dBm at ss_cold), and its model IIP2 figures from the model bench at
-the five corners and the iip2 bench at ss_cold on the tree of 7a42042,
-which adds the body terms to the model and leaves the circuit as it is.
+tree and date, on the merged extraction (IIP2 +21.9 dBm at
+ss_hot_fastpass to +25.5 dBm at ss_cold), and its model IIP2 figures at
+the five corners from the model bench of the same tree
+(``signoff sim signoff/hokdec.toml model``, five corners).
 
-The two-tone IIP2 meets its target at every corner, and so does the
-model's, which reads up to 5.0 dB above the two-tone (ss_cold) since it
-leaves out the nonlinear capacitances (model notes, Section 6). Before the
-model held the body terms it read +18.9 dBm at ss_cold and a median of
-+19.4 dBm. The median over the mismatch samples misses +30 dBm by
-0.7 dB, untrimmed. With no trim, the median over
-the mismatch samples is the untrimmed one. The phase error moved little,
-since the lead of RDEG with CDEG still stands against the Y pole and CLAG,
-and the amplitude imbalance grew: RL2 and CDEG are centred so that the
-mismatch rows hold at 2 GHz at ss_cold, which leaves OUTP low at the
-bottom of the band at ss_hot_fastpass (failure note "Mismatch yield of the
-third gain-stage circuit once drawn"). The third circuit also spends the
-extractions' margin of the locked rows: on the per-finger extraction the
-lowest gain is 12.58 dB against 12 dB (13.56 dB in the first circuit) and
-the highest NF 5.31 dB against 5.5 dB (4.81 dB).
+The two-tone IIP2 meets its target at every corner untrimmed, and so does
+the model's. The median over the mismatch samples meets +30 dBm only with
+the trim: untrimmed it is +28.4 dBm, 3 of 40 samples at +30 dBm or more,
+and with each sample's code chosen at 27 C and 1.2 V it is +35.5 dBm, 35 of
+40. On mismatch samples 1 and 2 the two-tone confirms the direction: the
+codes chosen (4 and 2) raise IIP2 at tt from +24.5 and +25.3 dBm to +28.9
+and +32.9 dBm (``make linearity``, same tree and date). The phase error
+moved little, since the lead of RDEG with CDEG still stands against the Y
+pole and CLAG, and CDEG and RL2 were recentred around the trim's load. The
+amplitude imbalance grew, from the trim's load on both outputs and from
+the recentring for the mismatch rows at 2 GHz at ss_cold, which leaves
+OUTP low at the bottom of the band at ss_hot_fastpass (failure notes
+"Mismatch yield of the third gain-stage circuit once drawn" and "IIP2 trim
+loading the outputs once drawn"). The gap between the extractions in
+imbalance fell to 0.47 dB because the merged extraction's own imbalance
+rose, not because the fringe capacitance changed. The third circuit with
+the trim spends most of the extractions' margin of the locked rows: on
+the per-finger extraction the lowest gain is 12.17 dB against 12 dB
+(12.12 dB at code 0, 13.56 dB in the first circuit) and the highest NF
+5.30 dB against 5.5 dB (4.81 dB).

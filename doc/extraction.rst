@@ -39,21 +39,21 @@ model's count of the fringe differs. The design must hold on both.
 The table below gives the ac bench on both netlists, with the balance taken
 against the internal VSS. It comes from ``signoff sim signoff/hokdec.toml ac``
 (merged) and ``signoff sim signoff/hokdec_core.toml ac`` (per finger) at the
-five corners, within ``make signoff JOBS=8`` on the tree of commit 0eec352
-(2026-12-23), the third gain-stage circuit.
+five corners, within ``make signoff JOBS=8`` on the tree of commit 51123ee
+(2026-12-24), the third gain-stage circuit with the IIP2 trim drawn.
 
 ================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 Corner            Gain min    Gain min    S11 max     S11 max     Imbalance   Imbalance   Phase err.  Phase err.
                   merged      per finger  merged      per finger  merged      per finger  merged      per finger
 ================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
-tt                14.53 dB    13.71 dB    -18.37 dB   -13.94 dB   0.65 dB     1.35 dB     17.92 deg   24.91 deg
-ss_cold           14.23 dB    13.33 dB    -16.82 dB   -13.38 dB   0.38 dB     0.85 dB     18.10 deg   25.38 deg
-ss_hot            13.45 dB    12.58 dB    -15.38 dB   -12.61 dB   0.52 dB     0.97 dB     18.36 deg   25.77 deg
-ss_hot_fastpass   13.55 dB    12.85 dB    -17.53 dB   -13.57 dB   1.46 dB     2.13 dB     18.69 deg   25.40 deg
-ff_cold           15.48 dB    14.73 dB    -16.98 dB   -14.21 dB   0.95 dB     1.77 dB     17.71 deg   24.23 deg
+tt                14.15 dB    13.34 dB    -18.56 dB   -14.13 dB   1.09 dB     1.51 dB     18.74 deg   25.63 deg
+ss_cold           13.85 dB    12.96 dB    -16.83 dB   -13.49 dB   0.81 dB     1.20 dB     19.20 deg   26.32 deg
+ss_hot            13.04 dB    12.17 dB    -15.37 dB   -12.68 dB   0.91 dB     1.30 dB     19.61 deg   26.86 deg
+ss_hot_fastpass   13.17 dB    12.47 dB    -17.76 dB   -13.76 dB   1.84 dB     2.27 dB     19.55 deg   26.17 deg
+ff_cold           15.14 dB    14.40 dB    -17.01 dB   -14.48 dB   1.42 dB     1.88 dB     18.19 deg   24.63 deg
 ================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 
-The gap between the two is up to 0.82 dB of imbalance (ff_cold) and 7.4 deg
+The gap between the two is up to 0.47 dB of imbalance (ff_cold) and 7.3 deg
 of phase error (ss_hot), against a design target of 0.2 dB and 2 deg; on
 the first circuit (core of 5a36e26) it was 0.67 dB and 6.2 deg. Every
 locked row holds on both, but the own imbalance row of each configuration

@@ -16,6 +16,7 @@ from hokdec import bench, devices, model, smallsignal  # noqa: E402
 
 CORNERS = {"tt": 27, "ss_cold": -40, "ss_hot": 85, "ss_hot_fastpass": 85, "ff_cold": -40}
 GROUPS = {"m1": "M1", "mp1": "MP1", "m2": "M2", "m3": "M3"}
+TRIM_PAIRS = ("mqp", "mqn")
 
 
 def network(folder, temperature):
@@ -24,12 +25,16 @@ def network(folder, temperature):
 
 
 def grouped(found):
-    """{(device, term): [outp, outn]} of the signal devices."""
+    """{(device, term): [outp, outn]} of the signal devices, with the trim's pairs as one group."""
     sums = {}
     for one in found:
-        if one.device not in GROUPS:
+        if one.device in GROUPS:
+            name = GROUPS[one.device]
+        elif one.device.startswith(TRIM_PAIRS):
+            name = "trim pairs"
+        else:
             continue
-        pair = sums.setdefault((GROUPS[one.device], one.term), [0j, 0j])
+        pair = sums.setdefault((name, one.term), [0j, 0j])
         pair[0] += one.outp
         pair[1] += one.outn
     return sums

@@ -14,8 +14,11 @@ OUTN:
   RF from Y to X, and RB from GP1 to VDD (the bias OTA's compensation holds
   VGP to VDD at RF);
 * the second stage, M2 on X with RL2 and CLAG at OUTN;
-* the third stage, M3 on Y with RL3 at OUTP and RDEG in parallel with CDEG at
-  its source;
+* the third stage, M3 on G3 behind CC3 with RL3 at OUTP and RDEG in
+  parallel with CDEG at its source;
+* the IIP2 trim, its pairs on GQP and GQN behind CQP and CQN, RQP and RQN,
+  and each bit's switches at the operating point of the code, so that a
+  switch left off by the code has no conductance;
 * each decap, from its rail to the quiet supply pair, as its damping
   conductance in series with its Miller-multiplied capacitance, beside the
   series pair of input capacitor and gate capacitance;
@@ -47,7 +50,8 @@ operating point: the PSP outputs of each MOS unit (gm, gmb, gds, cgs, cgd,
 cgb, cgsol, cgdol, cjd, cjs and sid), ``r_dc`` of each rppd (see the
 failure note "Model gain low by reading the wrong rppd resistance") and the
 capacitance and series resistance of each cap_cmim. A second run steps a
-copy of M1, MP1, M2 and M3 by 10 mV in vgs and vds about its operating point,
+copy of M1, MP1, M2, M3 and each of the trim's pair devices by 10 mV in
+vgs and vds about its operating point,
 then in vgs and vbs and in vds and vbs, and gives the second-order
 coefficients of each drain current by central differences, three of them
 in vbs. Only M3, whose source sits on RDEG above its bulk, has a vbs that
@@ -59,24 +63,25 @@ apart from the devices of the core.
 
 The model bench simulates the transistors' gain, S11 and noise at 1 GHz in
 the same run as the operating point. The table below gives both at every
-corner, on the extracted core, from the sign-off run on a fresh clone of
-1353c99 (2026-12-23). The specification's row holds the gain error to
+corner, on the merged extraction of the core, from the model bench
+(``signoff sim signoff/hokdec.toml model`` at the five corners) on the tree
+of 51123ee (2026-12-24). The specification's row holds the gain error to
 1 dB.
 
 ================  =========  =========  ========  ========  ========  ========  ========
 Corner            Gain,      Gain,      Error     NF,       NF,       S11,      S11,
                   model      trans.               model     trans.    model     trans.
 ================  =========  =========  ========  ========  ========  ========  ========
-tt                16.37 dB   16.35 dB   0.017 dB  3.52 dB   3.72 dB   -23.4 dB  -24.0 dB
-ss_cold           16.54 dB   16.52 dB   0.018 dB  2.94 dB   3.15 dB   -28.3 dB  -29.9 dB
-ss_hot            15.66 dB   15.65 dB   0.015 dB  4.12 dB   4.30 dB   -27.8 dB  -28.8 dB
-ss_hot_fastpass   15.08 dB   15.06 dB   0.015 dB  4.21 dB   4.39 dB   -22.9 dB  -23.6 dB
-ff_cold           16.97 dB   16.95 dB   0.018 dB  2.86 dB   3.09 dB   -18.0 dB  -18.2 dB
+tt                16.47 dB   16.44 dB   0.033 dB  3.85 dB   4.04 dB   -25.5 dB  -26.9 dB
+ss_cold           16.55 dB   16.52 dB   0.027 dB  3.23 dB   3.44 dB   -33.4 dB  -39.2 dB
+ss_hot            15.63 dB   15.61 dB   0.021 dB  4.50 dB   4.67 dB   -29.6 dB  -30.0 dB
+ss_hot_fastpass   15.13 dB   15.10 dB   0.028 dB  4.62 dB   4.79 dB   -24.6 dB  -25.9 dB
+ff_cold           17.18 dB   17.14 dB   0.044 dB  3.14 dB   3.36 dB   -18.8 dB  -19.3 dB
 ================  =========  =========  ========  ========  ========  ========  ========
 
-The model's NF reads 0.17 to 0.23 dB low. It leaves out the induced gate
+The model's NF reads 0.17 to 0.22 dB low. It leaves out the induced gate
 noise and the gate resistance of the devices, and the noise of the small
-enable and start-up devices on X and Y. M1 gives 0.7 to 2.1 % of the output
+enable and start-up devices on X and Y. M1 gives 0.6 to 1.9 % of the output
 noise at the five corners, because its channel noise reaches OUTP and OUTN
 with the same sign and largely cancels in the difference.
 
@@ -159,26 +164,33 @@ The third circuit, drawn now, AC-couples M3's gate through CC3 and biases
 it from a replica (MR3, MPA3, MPB3, MRD3, RDR3), so RDEG can be 2.45 um
 long with gm3 RDEG near 1.4, undropped by the Y level. Degeneration
 divides M3's square-law term by about (1 + gm3 RDEG) squared against its
-gain, and the tables show it at 2.4 V/V^2 at tt, which with the opposite
+gain, and the tables show it at 2.3 V/V^2 at tt, which with the opposite
 products of M1 and MP1 brings the OUTP sum near the OUTN sum. M3's source
 moves with its gate, so its bulk moves against its source, and the
-gate-bulk term (0.62 V/V^2, opposite in phase to the square law) takes a
+gate-bulk term (0.59 V/V^2, opposite in phase to the square law) takes a
 quarter of the square law off again. The difference between the outputs
 falls from 3.6 V/V^2 in the first circuit to 0.23 V/V^2 at tt, and the
-model's IIP2 is +22.1 to +31.6 dBm over the corners. The sums at the two
-outputs still differ by 7 deg in phase at tt, so what is left is not only
-a matter of amplitude, and a trim would have to cancel it in both; the
-core has no trim (failure note "IIP2 trim on X moving the product too
-little").
+model's IIP2 at code 8 is +22.0 to +29.2 dBm over the corners.
 
-Until the copies were stepped in vbs, the model left the body terms out
-and read the product at OUTP over that at OUTN 4.4 to 6.7 dB high against
-the transient two-tone; with them the two agree within 2.2 dB in the
-ratio. The IIP2 itself, which rests on the small difference of
-the two products, still differs by up to 5.0 dB: the model reads +27.1,
-+31.6, +29.3, +22.2 and +22.1 dBm at tt, ss_cold, ss_hot, ss_hot_fastpass
-and ff_cold, the two-tone +25.4, +26.6, +24.9, +20.4 and +21.7 dBm
-(``make linearity-corners`` on the tree of 0eec352, whose circuit is the
-same). The model leaves out the nonlinear capacitances; where the two
+The sums at the two outputs differ by 12 deg in phase at tt, so what is
+left is not only a matter of amplitude. The trim's pairs add a square-law
+product of their own, 0.22 V/V^2 at OUTP and 0.11 V/V^2 at OUTN at code 8,
+and each code moves a share of it from one output to the other. The model
+holds the pairs and the switches at the operating point of the code, so
+the iip2 bench can search the code through it. Over the 40 mismatch
+samples at ss_cold the median IIP2 is +28.4 dBm untrimmed and +35.5 dBm at
+each sample's chosen code (``make signoff JOBS=8`` on the tree of 51123ee,
+2026-12-24).
+
+With the body terms the model and the transient two-tone agree within
+2.2 dB in the ratio of the two outputs' products on the tree of 7a42042,
+before the trim. The IIP2 itself, which rests on the small difference of
+the two products, differs more: the model reads +26.9, +29.2, +28.2, +22.0
+and +23.8 dBm at tt, ss_cold, ss_hot, ss_hot_fastpass and ff_cold, the
+two-tone +25.2, +25.5, +24.4, +21.9 and +25.4 dBm (``make
+linearity-corners`` and the model bench on the tree of 51123ee,
+2026-12-24). The model leaves out the nonlinear capacitances; where the two
 differ, the two-tone is the one to trust (failure note "Two-tone IIP2
-below the model in the second circuit").
+below the model in the second circuit"). On two mismatch samples the two
+agree on the direction of the trim: the codes that the model chooses raise
+the two-tone IIP2 by 4.4 and 7.6 dB (``make linearity``, same tree).

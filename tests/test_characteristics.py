@@ -160,6 +160,20 @@ def test_min_and_max_do_not_follow_line_order(tmp_path):
     assert cells(text, "NF, 0.2", "Min", "Typ", "Max") == ["3.50", "4.00", "4.75"]
 
 
+def test_settings_of_one_corner_keep_the_value_nearest_the_bound(tmp_path):
+    run = copy_run(tmp_path)
+    path = run / "values.csv"
+    text = path.read_text().replace("gain,tt,15.25,dB,configured\n",
+                                    "gain,tt trim=0,15.25,dB,configured\ngain,tt trim=15,14.9,dB,configured\n")
+    text = text.replace("nf,ff_cold,4.75,dB,configured\n",
+                        "nf,ff_cold trim=0,4.75,dB,configured\nnf,ff_cold trim=15,4.5,dB,configured\n")
+    path.write_text(text)
+    done, text = generate("electrical", run, tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert cells(text, "Gain, 0.1", "Min", "Typ", "Max") == ["14.08", "14.90", "16.50"]
+    assert cells(text, "NF, 0.2", "Min", "Typ", "Max") == ["3.50", "4.00", "4.75"]
+
+
 @pytest.mark.parametrize("edit, phrase", [
     (lambda text: text.replace("nf,ff_cold,4.75,dB,configured\n", ""), "no value of nf at ff_cold"),
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("gain,")) + "\n",

@@ -34,3 +34,7 @@ every sample within 0.68 dB at ss_cold and within 0.86 dB at 1.32 V.
 The cost is the low-frequency imbalance at ss_hot_fastpass, where MP1's
 headroom lowers A1: it rose from 1.12 dB to 1.46 dB on the merged
 extraction. That row was already missed and stays on the pending list.
+
+With the IIP2 trim drawn beside the outputs, CDEG went to 19 um and RL2 to
+4.0 um, and the rows hold again (failure note "IIP2 trim loading the
+outputs once drawn").

@@ -32,12 +32,12 @@ M1's.
 3. Status
 ---------
 
-Not fixed. The trim and its pins are left out of the tree, the benches run
-the untrimmed circuit, and the stretch row prints the untrimmed median. A
-trim that works on the outputs' swing instead is the next design: two
-small devices with their gates on OUTP and OUTN and one drain, whose
-fundamental currents cancel while their square-law currents add, steered
-bit by bit between OUTP and OUTN. It is not built.
+Not fixed on X. The units on X were dropped for a trim that works on the
+outputs' swing: two small devices with their gates on OUTP and OUTN and
+one drain, whose fundamental currents cancel while their square-law
+currents add, steered bit by bit between OUTP and OUTN. That trim is in
+the tree, drawn beside the outputs (failure note "IIP2 trim loading the
+outputs once drawn").
 
 One scratch run shows the range. Into a hand-edited netlist of the third
 circuit's schematic (before its final centring) went one such pair, each
@@ -89,4 +89,4 @@ against 18 to 19 deg), from the wiring that joins OUTP and OUTN to the
 coupling capacitors and switches there. The locked gain row of the
 per-finger extraction would fail, so that layout is not merged. The trim
 needs to sit beside the output tracks, with its coupling capacitors on
-them.
+them, and that is where it was drawn next.

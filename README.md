@@ -6,7 +6,7 @@ It is a noise-cancelling balun LNA with RC degeneration, and it gives at least
 12 dB of voltage gain from 0.1 to 2.5 GHz behind a real package. Every rail
 reaches the core through a bond wire, and two active decaps damp the 400 MHz
 resonance of the bond-wire loop with the 200 pF on-chip bypass. The core is
-drawn in Magic, 392.6 um by 348.4 um, and every figure below comes from its
+drawn in Magic, 392.6 um by 348.5 um, and every figure below comes from its
 extracted netlist.
 
 ## 1. Block diagram
@@ -15,7 +15,8 @@ extracted netlist.
                   +-------------------+   Y   +----------------------+
  RFIN (X) --+---->| lna_input         |------>| lna_stage3           |----> OUTP
             |     | CS + RF feedback  |       | CC3, CS, RDEG||CDEG  |
-            |     +-------------------+       +----------------------+
+            |     +-------------------+       | IIP2 trim (pairs)    |<---- TRIM<3:0>
+            |                                 +----------------------+
             |     +--------------------------------------------------+
             +---->| lna_stage2   CS on X, CLAG at OUTN                |----> OUTN
                   +--------------------------------------------------+
@@ -33,7 +34,13 @@ from a one-fifth replica of itself, whose second branch an OTA holds at the
 same drain voltage, so that gm follows the rppd resistors and not the supply.
 The third stage's gate is AC-coupled from Y through CC3 and biased from a
 replica of M1's current density, so that RDEG can degenerate M3 and bring
-its f1+f2 product near that of M2 at OUTN.
+its f1+f2 product near that of M2 at OUTN. A static trim, TRIM<3:0> on VDD,
+moves what is left of that product between the outputs without moving the
+gain: each bit steers the drain of a pair of square-law devices, whose gates
+are coupled from OUTP and OUTN, to one output or the other, so the pair's
+fundamental currents cancel and only its square-law current moves. Code 8
+leaves the IP untrimmed, and every bench runs there unless a row names
+another code.
 Each decap is an inverter amplifier with resistive feedback that senses its
 rail through 10 pF on each gate and drives it back through 20 pF of Miller
 capacitance. One EN receiver with hysteresis switches every block at once.
@@ -44,69 +51,86 @@ The blocks are listed in the table below.
 |---|---|---|
 | `lna_input` | X Y VDD VSS EN | `xschem/lna_input.sch` |
 | `lna_stage2` | IN OUT VDD VSS EN | `xschem/lna_stage2.sch` |
-| `lna_stage3` | IN OUT VDD VSS EN | `xschem/lna_stage3.sch` |
+| `lna_stage3` | IN OUT VDD VSS EN OUTN TRIM0 to TRIM3 | `xschem/lna_stage3.sch` |
 | `decap` | RAIL VDDQ VSSQ VSS EN | `xschem/decap.sch` |
 | `en_receiver` | EN ENV ENQ VDD VSS VDDQ VSSQ | `xschem/en_receiver.sch` |
-| `hokdec_core` | RFIN OUTP OUTN VDD VSS VDDQ VSSQ EN | `spice/hokdec_core.spice`, drawn by `layout/hokdec_core.tcl` |
+| `hokdec_core` | RFIN OUTP OUTN VDD VSS VDDQ VSSQ EN TRIM0 to TRIM3 | `spice/hokdec_core.spice`, drawn by `layout/hokdec_core.tcl` |
 | `hokdec` | as the core | `spice/hokdec.spice` (core and bypass) |
 
 ## 2. Results
 
 The table below gives every locked row at its worst corner, from `make
-signoff JOBS=8` on the tree of 0eec352 (2026-12-23), the third gain-stage
-circuit: `signoff run signoff/hokdec.toml -j 8` on the merged extraction
-of the core at five corners (tt, ss_cold, ss_hot, ss_hot_fastpass,
-ff_cold), and `signoff run signoff/hokdec_core.toml -j 8` on signoff's
-per-finger extraction. The project's own rows follow the locked ones. The
-balance is taken against the internal VSS.
+signoff JOBS=8` on the tree of 51123ee (2026-12-24), the third gain-stage
+circuit with the IIP2 trim drawn: `signoff run signoff/hokdec.toml -j 8`
+on the merged extraction of the core at five corners (tt, ss_cold, ss_hot,
+ss_hot_fastpass, ff_cold), then `signoff run signoff/hokdec_core.toml -j 8`
+on signoff's own per-finger extraction. The project's own rows follow the
+locked ones. The balance is taken against the internal VSS.
 
 | row | limit | figure | worst corner | source |
 |---|---|---|---|---|
-| gain, 0.1 to 2.5 GHz, with package | 12 dB min | 13.45 dB | ss_hot | extracted, merged |
-| S11, 0.1 to 2.5 GHz, with package | -8 dB max | -15.38 dB | ss_hot | extracted, merged |
-| gain with package against ideal rails | 1.5 dB max | 0.24 dB | ss_hot_fastpass | extracted, merged |
+| gain, 0.1 to 2.5 GHz, with package | 12 dB min | 13.04 dB | ss_hot | extracted, merged |
+| S11, 0.1 to 2.5 GHz, with package | -8 dB max | -15.37 dB | ss_hot | extracted, merged |
+| gain with package against ideal rails | 1.5 dB max | 0.23 dB | ss_hot_fastpass | extracted, merged |
 | NF, 0.2 to 2.5 GHz | 5.5 dB max | 5.06 dB | ss_hot | extracted, merged |
 | outer supply to inner rail peak | 10 dB max | 8.76 dB | ss_cold | extracted, merged |
 | decap loop phase margin, VDD | 55 deg min | 148.6 deg | ff_cold | extracted, merged |
 | decap loop phase margin, VSS | 55 deg min | 148.7 deg | ff_cold | extracted, merged |
 | input loop phase margin | 55 deg min | 143.0 deg | ss_hot | extracted, merged |
 | stuck stages after start-up, EN and a VDD dip | 0 | 0 | all | extracted, merged |
-| total power | 25 mW max | 24.11 mW | tt | extracted, merged |
-| transient gain at 1 GHz, typical | 12 dB min | 16.56 dB | tt | extracted, merged |
-| transient gain at 1 GHz | 12 dB min | 15.23 dB | ss_hot_fastpass | extracted, merged |
+| total power | 25 mW max | 24.19 mW | tt | extracted, merged |
+| transient gain at 1 GHz, typical | 12 dB min | 16.40 dB | tt | extracted, merged |
+| transient gain at 1 GHz | 12 dB min | 15.07 dB | ss_hot_fastpass | extracted, merged |
 | mismatch yield at 2 GHz, ss_cold | 0.95 min | 1.00 (40 of 40) | ss_cold | extracted, merged |
-| model gain error at 1 GHz | 1 dB max | 0.049 dB | ff_cold | model against extracted |
-| median IIP2 (stretch), untrimmed | +30 dBm | +29.3 dBm, 18 of 40 samples at +30 dBm (missed, gates nothing; run of 7a42042) | ss_cold | model of extracted |
-| gain of the drawn core | 12 dB min | 12.58 dB | ss_hot | extracted, per finger |
-| core area | 200,000 um2 max | 136,760 um2 | | layout |
-| own: amplitude imbalance over the band | 0.5 dB max | 1.46 dB, missed (pending) | ss_hot_fastpass | extracted, merged |
-| own: phase error over the band | 21.2 deg max | 18.69 deg | ss_hot_fastpass | extracted, merged |
+| model gain error at 1 GHz | 1 dB max | 0.044 dB | ff_cold | model against extracted |
+| median IIP2 (stretch), trimmed | +30 dBm | +35.5 dBm, 35 of 40 samples at +30 dBm or more (met, gates nothing) | ss_cold | model of extracted |
+| gain of the drawn core | 12 dB min | 12.17 dB | ss_hot | extracted, per finger |
+| core area | 200,000 um2 max | 136,819 um2 | | layout |
+| own: amplitude imbalance over the band | 0.5 dB max | 1.84 dB, missed (pending) | ss_hot_fastpass | extracted, merged |
+| own: phase error over the band | 21.2 deg max | 19.61 deg | ss_hot | extracted, merged |
 | own: bias loop phase margin | 55 deg min | 66.7 deg | ff_cold | extracted, merged |
 | own: mismatch yield at tt | 0.95 min | 1.00 (40 of 40) | tt | extracted, merged |
 | own: mismatch yield at ss_cold and 1.32 V | 0.95 min | 1.00 (40 of 40) | ss_cold | extracted, merged |
+| own: gain at trim codes 0 and 15 | 12 dB min | 13.00 dB (code 0) | ss_hot | extracted, merged |
+| own: S11 at trim codes 0 and 15 | -8 dB max | -15.36 dB (code 0) | ss_hot | extracted, merged |
+| own: NF at trim codes 0 and 15 | 5.5 dB max | 5.07 dB (code 15) | ss_hot | extracted, merged |
 | own, stretch: rail peak with 0.1 ohm bond wires | 10 dB max | 11.79 dB (missed, gates nothing) | ss_cold | extracted, merged |
-| own, core: S11 | -8 dB max | -12.61 dB | ss_hot | extracted, per finger |
-| own, core: NF | 5.5 dB max | 5.31 dB | ss_hot | extracted, per finger |
+| own, core: S11 | -8 dB max | -12.68 dB | ss_hot | extracted, per finger |
+| own, core: NF | 5.5 dB max | 5.30 dB | ss_hot | extracted, per finger |
 | own, core: rail peak | 10 dB max | 8.84 dB | ss_cold | extracted, per finger |
-| own, core: amplitude imbalance | 0.5 dB max | 2.13 dB, missed (pending) | ss_hot_fastpass | extracted, per finger |
-| own, core: phase error | 28.5 deg max | 25.77 deg | ss_hot | extracted, per finger |
+| own, core: amplitude imbalance | 0.5 dB max | 2.27 dB, missed (pending) | ss_hot_fastpass | extracted, per finger |
+| own, core: phase error | 28.5 deg max | 26.86 deg | ss_hot | extracted, per finger |
+| own, core: gain at trim codes 0 and 15 | 12 dB min | 12.12 dB (code 0) | ss_hot | extracted, per finger |
+| own, core: S11 at trim codes 0 and 15 | -8 dB max | -12.68 dB (code 0) | ss_hot | extracted, per finger |
+| own, core: NF at trim codes 0 and 15 | 5.5 dB max | 5.30 dB (code 15) | ss_hot | extracted, per finger |
+
+The stretch row reads the trimmed IIP2. The iip2 bench chooses each
+mismatch sample's code as a production test would, through the model at
+the sample's process, 27 C and 1.2 V, by a search of five codes, and then
+judges IIP2 with that code at ss_cold. Over the 40 samples the untrimmed
+median is +28.4 dBm (3 of 40 at +30 dBm or more), the trimmed one +35.5 dBm
+(lowest +27.2 dBm), and the codes chosen are 3 (4 samples), 4 (27) and 5
+(9). The trim costs the drawn core about 0.4 dB of gain at the top of the
+band (failure note "IIP2 trim loading the outputs once drawn"), so the
+gain of the drawn core keeps 0.12 dB of margin at code 0 and ss_hot.
 
 The differential output over the outer VDD, from 10 MHz to 2.5 GHz, reads
-+11.5 to +13.2 dB over the corners (+13.16 dB at ss_cold) in the same run,
++11.5 to +13.2 dB over the corners (+13.22 dB at ss_cold) in the same run,
 against a design target of -20 dB that is missed (failure note
-"Differential output follows the outer supply"). The core has no IIP2 trim,
-so the IIP2 figures are untrimmed. The stretch row's figure comes from
-`signoff sim signoff/hokdec.toml iip2 --corner ss_cold --samples 40` on the
-tree of 7a42042, whose model adds the body terms of each device to that of
-0eec352; the circuit is the same. By transient tones on the merged
-extraction the untrimmed IIP2 is +20.4 dBm (ss_hot_fastpass) to +26.6 dBm
-(ss_cold) over the five corners, against a design target of +20 dBm and
-+4.1 dBm at tt in the first circuit (`make linearity-corners` on the tree
-of 0eec352). The model
-breaks the f1+f2 product down by device in `doc/model.rst`, Section 6, and
-the targets of the balance and their figures are in
-`doc/design_review.rst`, Section 8. The current density of every rail and
-resistor is tabulated in `doc/current_density.rst`.
+"Differential output follows the outer supply"). By transient tones on the
+merged extraction, untrimmed (code 8), IIP2 is +21.9 dBm (ss_hot_fastpass)
+to +25.5 dBm (ss_cold) over the five corners and +25.2 dBm at tt, against a
+design target of +20 dBm and +4.1 dBm at tt in the first circuit (`make
+linearity-corners` on the tree of 51123ee, 2026-12-24). On mismatch
+samples 1 and 2 at tt (`make linearity`, same tree and date), the iip2
+bench's search chooses codes 4 and 2, which raise the two-tone IIP2 from
++24.5 to +28.9 dBm and from +25.3 to +32.9 dBm, while IIP3 stays at -1.0
+to -1.2 dBm and P1dB at -7.0 to -7.7 dBm. The model reads IIP2 +22.0 to
++29.2 dBm untrimmed over the corners (model bench, same tree and date). It
+breaks the f1+f2 product down by device, the trim's pairs among them, in
+`doc/model.rst`, Section 6, and the targets of the balance and their
+figures are in `doc/design_review.rst`, Section 8. The current density of
+every rail and resistor is tabulated in `doc/current_density.rst`.
 
 Each bench simulates the extracted core. The table below gives its run time
 at one corner on one core (tt), measured on 2026-12-23 with
@@ -116,14 +140,14 @@ at one corner on one core (tt), measured on 2026-12-23 with
 |---|---|---|
 | ac | AC, two copies (package, ideal rails) | 11 s |
 | noise | .noise | 10 s |
-| supply | AC, outer VDD and VSS driven, with 0.2 ohm and with 0.1 ohm bond wires | 13 s |
+| supply | AC, outer VDD and VSS driven, with 0.2 ohm and with 0.1 ohm bond wires, one sweep | 19 s (2026-12-24) |
 | stability | Tian probes in four loops | 17 s |
 | startup | six transient copies (ramps, EN toggles, slow EN ramps, EN levels, VDD dip) | 61 s |
 | power | transient, enabled and disabled | 11 s |
 | function | transient, 1 GHz tone | 53 s |
 | mismatch | AC at 2 GHz, one sample | 2.5 s |
 | model | operating point, transistors' AC and noise at 1 GHz, device copies, model | 11 s |
-| iip2 | operating point and device copies of one mismatch sample, model | 18 s |
+| iip2 | operating point, device copies and model of one mismatch sample at up to five trim codes at 27 C and 1.2 V, then at the corner untrimmed and at the chosen code | 14 s (2026-12-24) |
 | enable, op | not judged, for the datasheet and the start-up windows | 14 s, 8 s |
 
 In the run of 87f6dcc the spec check of `signoff/hokdec.toml` took 241 s
@@ -153,7 +177,7 @@ listed in the table below.
 | target | what it does |
 |---|---|
 | `make crossings` | Runs each block's shortest benches at the corner crossings on the extracted core. |
-| `make linearity` | Runs two-tone and compression transients at tt on the merged extraction. |
+| `make linearity` | Runs two-tone and compression transients at tt on the merged extraction, then on mismatch samples 1 and 2, untrimmed and at the code that the iip2 bench chooses. |
 | `make linearity-corners` | Runs the same transients at the five sign-off corners. |
 | `make decap-admittance` | Prints the damping of each decap alone on the schematic. |
 | `make op-table` | Runs the op bench at the five corners and writes the operating-point tables. |
@@ -231,11 +255,12 @@ model counts the fringe capacitance of fingers (`doc/extraction.rst`).
 
 Only a last line of SIGNOFF PASS is signed off. Both configurations end in
 SIGNOFF OPEN, because the project's own imbalance row is missed on each
-extraction (1.46 dB and 2.13 dB at ss_hot_fastpass, against 0.5 dB). Both
+extraction (1.84 dB and 2.27 dB at ss_hot_fastpass, against 0.5 dB). Both
 rows stand in `signoff/pending` with their best figures and attempts, and
 the list is printed at the end of every CI run. Two stretch rows are printed
-and missed, and gate nothing: the median IIP2 over the mismatch samples, and
-the rail peak with 0.1 ohm bond wires (11.79 dB at ss_cold, against 10 dB).
+and gate nothing: the median IIP2 over the mismatch samples, met with the
+trim (+35.5 dBm), and the rail peak with 0.1 ohm bond wires, missed
+(11.79 dB at ss_cold, against 10 dB).
 
 The planted faults are listed in the table below. Each is a patch applied to
 a copy, and the sign-off checks that its row catches it.
@@ -254,19 +279,19 @@ the blocks and draws the buses. The devices, sizes, finger counts and nets
 of the gain stages are read from the tables at the top of `layout/lna.tcl`,
 and those of the decap from the tables at the top of `layout/decap.tcl`.
 The scripts are listed in the table below, with their line counts before
-the redraw (commit 1674038) and now (commit 0eec352, the third gain-stage
-circuit with CC3, CDEG and the replica bias of M3's gate in the gain
-stages' cell, which leaves the core at 392.6 um by 348.4 um).
+the redraw (commit 1674038) and now (commit 51123ee, the third gain-stage
+circuit with CC3, CDEG, the replica bias of M3's gate and the IIP2 trim in
+the gain stages' cell, which leaves the core at 392.6 um by 348.5 um).
 
 | script | draws | lines before | lines after |
 |---|---|---|---|
 | `layout/draw.tcl` | devices, rows, resistors, rings, capacitors, trunks, straps, ports | 609 | 676 |
 | `layout/decap.tcl` | `decap` | 526 | 267 |
-| `layout/lna.tcl` | the three gain stages as one cell, `lna` | 460 | 446 |
+| `layout/lna.tcl` | the three gain stages and the IIP2 trim as one cell, `lna` | 460 | 539 |
 | `layout/en_receiver.tcl` | `en_receiver` | 128 | 112 |
-| `layout/hokdec_core.tcl` | `hokdec_core` | 331 | 317 |
+| `layout/hokdec_core.tcl` | `hokdec_core` | 331 | 320 |
 | `layout/write_gds.tcl` | one block's GDS in a Magic batch run | 14 | 14 |
-| total | | 2,068 | 1,832 |
+| total | | 2,068 | 1,928 |
 
 M1, M2 and M3 are each split into two halves placed A B C C B A in one
 substrate ring. Every half sits between two dummy fingers in its own
@@ -278,6 +303,13 @@ broke the replica"). M2 and M3 have like surroundings and both carry their
 drain and source Metal2 on opposite halves of the fingers. The current
 density of every rail and resistor and the IR drop on the quiet buses are
 in `doc/current_density.rst`.
+
+The IIP2 trim lies right of the stage loads, so that OUTP and OUTN reach it
+on two Metal5 links of 36 um at different heights. Its coupling
+capacitors and switches sit in one column beside the outputs' trunks, and
+each bit's pair device is a single finger, which keeps the gate nets that
+load the outputs through CQP and CQN short (failure note "IIP2 trim
+loading the outputs once drawn").
 
 The table below compares the redrawn core with the first one at tt on both
 extractions. The merged figures come from `signoff sim signoff/hokdec.toml
