@@ -71,7 +71,7 @@ namespace eval lna {
     }
     variable loads {
         rdeg   rppd  10    2.45   1   -     VSS    SRC     VSS
-        rl2    rppd  10    3.85   1   -     VDD    OUTN    VSS
+        rl2    rppd  10    4.0    1   -     VDD    OUTN    VSS
         mr3    nmos  4     0.2    1   Y     PB3    VSS     -
         menin3 nmos  1     0.13   1   ENB3  Y      VSS     -
         meng3  nmos  1     0.13   1   ENB3  G3     VSS     -
@@ -91,18 +91,57 @@ namespace eval lna {
         rb3    rppd  0.5   26.65  1   -     G3     GB3     VSS
     }
 
+    # Trim bias between RL3 and the loads of column S
+    variable trimbias {
+        mpq    pmos  5     1.0    2   PB3   VQB    VDD     ring
+        mqb    nmos  1.28  0.29   1   VQB   VQB    VSS     -
+    }
+
+    # Column T2, bottom up: the switches to OUTP, CQP and CQN, and the
+    # switches to OUTN. Column T1: two inverters, the devices on GQP with
+    # their bias resistor, those on GQN with theirs, and two inverters.
+    # Each bit's device is one finger 2^i units wide on its drain Q<i>, so
+    # that GQP and GQN stay short: their load on OUTP and OUTN through CQP
+    # and CQN costs gain at the top of the band.
+    variable low_switches {}
+    variable high_switches {}
+    variable on_gqp {rqp rppd 0.5 10 1 - VQB GQP VSS}
+    variable on_gqn {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set w [expr {0.16 * (1 << $bit)}]
+        lappend low_switches \
+            msp$bit  nmos 2.0  0.13 1  TRIM$bit   OUTP       Q$bit VSS
+        lappend high_switches \
+            msn$bit  nmos 2.0  0.13 1  TRIMB$bit  OUTN       Q$bit VSS
+        lappend on_gqp \
+            mqp$bit  nmos $w   0.29 1  GQP        Q$bit      VSS  -
+        lappend on_gqn \
+            mqn$bit  nmos $w   0.29 1  GQN        Q$bit      VSS  -
+    }
+    lappend on_gqn rqn rppd 0.5 10 1 - VQB GQN VSS
+    variable inverters {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend inverters \
+            mtip$bit pmos 0.5  0.13 1  TRIM$bit   TRIMB$bit  VDD  - \
+            mtin$bit nmos 0.3  0.13 1  TRIM$bit   TRIMB$bit  VSS  -
+    }
+    variable pairs [list {*}[lrange $inverters 0 35] {*}$on_gqp {*}$on_gqn {*}[lrange $inverters 36 end]]
+    unset bit w on_gqp on_gqn inverters
+
     # Capacitors, with the trunks of their top and bottom plates. Each
     # place is a column and a height: I1 at its foot, GROUP over the group,
-    # S over column S.
+    # S over column S, T between the switches of column T2.
     #   name    size  column  x     y      top     bottom
     variable capacitors {
         ccomp1  25.5  I1      1.0   10.0   VZ.2    VDD.2
         ccomp2  25.5  I1      1.0   38.7   VZ.2    VDD.2
         cc      26.0  GROUP   0.5   0.0    X.3     GP1.3
         cc3a    26.0  GROUP   29.2  0.0    Y.4     G3.4
-        cdeg    18.0  GROUP   0.5   29.2   SRC.3   VSS.3
+        cdeg    19.0  GROUP   0.5   29.2   SRC.3   VSS.3
         cc3b    26.0  GROUP   29.2  29.2   Y.4     G3.4
         clag    14.5  S       -0.5  0.0    OUTN.4  VSS.5
+        cqp     18.0  T       2.0   0.0    OUTP.6  GQP.12b
+        cqn     18.0  T       2.0   21.0   OUTN.6  GQN.12b
     }
 }
 
@@ -147,9 +186,10 @@ proc lna::column {table x y signal rails {mirror 1}} {
             lassign [draw::single $name $type $w $l $x $y $drain $gatenet $source $mirror $bulk] device y
             continue
         } else {
-            # Fingers under 2 um leave too little Metal2 for bars 0.3 um
-            # off the centre, so theirs start 0.11 um off it.
-            set bars [expr {$w < 2.0 ? {0.11 0.55} : {0.3 auto}}]
+            # Fingers of 2 um and less leave too little Metal2 for bars 0.3 um
+            # off the centre (a Via2 of 0.17 um at 2 um, less where a long
+            # channel shortens the Metal2), so theirs start 0.11 um off it.
+            set bars [expr {$w <= 2.0 ? {0.11 0.55} : {0.3 auto}}]
             # MP1's bars carry M1's whole current, 2.93 mA at
             # ss_hot_fastpass, so they start nearer the centre.
             if {$name eq "mp1"} {set bars {0.15 auto}}
@@ -312,6 +352,10 @@ proc lna::draw {} {
     variable foot
     variable loads
     variable bias
+    variable trimbias
+    variable low_switches
+    variable high_switches
+    variable pairs
     variable capacitors
     draw::start lna
 
@@ -319,7 +363,8 @@ proc lna::draw {} {
     # Column I1 (reference and amplifier), field F1, column I2 (start-up,
     # enable, detector and RZ), field F2, column I3 (MP1, MBOOST, RF, RB),
     # field F3, the group, field F4, column S (stage loads and enables),
-    # field F5, column B (G3 bias), field F10, from left to right.
+    # field F5, field F6, column T2 (trim switches), field F12, column T1
+    # (trim pairs), column B (G3 bias), field F10, from left to right.
     set i1 2.0
     set x [draw::fields 14.5 {VGN.1 0.6 NB.1 0.6 NRS.1 0.6 NT.1 0.6 NO1.1 0.6 VGP.1 0.6}]
     set i2 [expr {[draw::fields $x {VSS.1 2.0 VDD.1 2.0 VSS.2 2.0 VDD.2 2.0}] + 0.2}]
@@ -346,7 +391,7 @@ proc lna::draw {} {
     set capy [expr {[lindex [dict get $tracks OUTP] 1] + 2.7}]
     set f4 [expr {max($gend, $gx + 56.0) + 1.4}]
     set x [draw::fields $f4 {X.4 1.0 Y.4 1.2 OUTN.4 3.0 OUTP.4 1.4 SRC.4 1.2 ENV.4 0.6 ENB2.4 0.6 ENB3.4 0.6 \
-        G3.4 0.6 PB3.4 0.6}]
+        G3.4 0.6 PB3.4 0.6 VQB.4 0.6}]
     set s [expr {$x + 1.2}]
 
     # ------------------------------------------------------------ bias fields
@@ -356,7 +401,26 @@ proc lna::draw {} {
     set right [expr {$s + 20.6}]
     draw::trunk VDD.5 $right [expr {$right + 4.0}] VDD
     draw::trunk VSS.5 [expr {$right + 4.8}] [expr {$right + 7.8}] VSS
-    set b [expr {[draw::fields [expr {$right + 8.6}] {VSS.b 1.0 VDD.b 1.0}] + 0.2}]
+
+    # ------------------------------------------------------------ trim fields
+    # OUTP and OUTN reach the trim on two short Metal5 links from field
+    # F4, at different heights, so that no long wire loads either output
+    # and none runs beside the other. VSS.6 and VDD.6 lie between them.
+    set x [draw::fields [expr {$right + 8.6}] {OUTP.6 0.6 VSS.6 1.0 VDD.6 1.0 OUTN.6 0.6}]
+    set t2 [expr {$x + 0.2}]
+    # Field F12 holds T2's trunks on the left and T1's on the right, so
+    # that the two columns' bars never meet. Q<3:0>, TRIM<3:0> and
+    # TRIMB<3:0> have one trunk on each side.
+    set fields {}
+    foreach side {12 12b} {
+        for {set bit 0} {$bit < 4} {incr bit} {lappend fields TRIM$bit.$side 0.6 TRIMB$bit.$side 0.6}
+        for {set bit 0} {$bit < 4} {incr bit} {lappend fields Q$bit.$side 0.6}
+    }
+    set x [draw::fields [expr {$t2 + 21.5}] [list {*}$fields GQP.12b 0.6 GQN.12b 0.6 VQB.12b 0.6]]
+    set t1 [expr {$x + 0.2}]
+
+    set x [draw::fields [expr {$t1 + 5.0}] {VDD.11 1.0 VSS.11 1.0}]
+    set b [expr {[draw::fields $x {VSS.b 1.0 VDD.b 1.0}] + 0.2}]
     set x [draw::fields [expr {$b + 9.0}] {GB3.10 0.6 SR3.10 0.6 PB3.10 0.6 G3.10 0.6}]
     set width [expr {$x + 0.7}]
 
@@ -375,10 +439,18 @@ proc lna::draw {} {
     set tops [list [column $reference $i1 8.5 1 1] [column $startup $i2 8.5 2 2] \
         [column $input $i3 25.5 3 3] [column $foot $s 7.2 4 5 0] [column $loads $s [expr {$capy - 1.0}] 4 5 0] \
         [column $bias $b 8.5 10 b]]
+    set gap [column $trimbias $s [lindex $tops 3] 4 5 0]
+    if {$gap > $capy - 1.0} {error "the trim's bias reaches [format %.2f $gap] um, over the loads of column S"}
+
+    # Column T2 leaves room for CQP and CQN between its two stacks.
+    set low [column $low_switches $t2 8.5 {6 12} 6]
+    set high [column $high_switches $t2 [expr {$low + 42.0}] {6 12} 6]
+    lappend tops $high [column $pairs $t1 8.5 12b 11 0]
 
     # ------------------------------------------------------------ capacitors
     # Every plate leaves sideways to a trunk beside it.
-    set origins [dict create I1 [list $i1 0.0] GROUP [list $gx $capy] S [list $s [lindex $tops 4]]]
+    set origins [dict create I1 [list $i1 0.0] GROUP [list $gx $capy] S [list $s [lindex $tops 4]] \
+        T [list $t2 [expr {$low + 1.0}]]]
     foreach {name size column dx dy top bottom} $capacitors {
         lassign [dict get $origins $column] x0 y0
         set cap [draw::cap $name $size $size [expr {$x0 + $dx}] [expr {$y0 + $dy + ($column eq "S")}] \
@@ -404,6 +476,7 @@ proc lna::draw {} {
     draw::strap {VGN.1 VGN.2} {*}[lindex $lane 2]
     draw::strap {DETB.2 DETB.3} {*}[lindex $lane 2]
     draw::strap {ENV.2 ENV.4} {*}[lindex $lane 3] 0.0
+    draw::strap {VQB.4 VQB.12b} {*}[lindex $lane 3]
     draw::strap {NT.1 NT.2} {*}[lindex $lane 4]
     draw::strap {PB3.4 PB3.10} {*}[lindex $lane 4]
     set top [expr {[lindex $lane end 1] + 1.0}]
@@ -414,8 +487,24 @@ proc lna::draw {} {
     set height [expr {$top + $rail}]
     rail VSS 0.0 $rail $width
     rail VDD $top $height $width
-    foreach name {VDD.1 VDD.2 VDD.3 VDD.5 VDD.b} {draw::extend $name [expr {$top + 1.0}]}
-    foreach name {VSS.1 VSS.2 VSS.3 VSS.5 VSS.b} {draw::extend $name [expr {$rail - 1.0}]}
+    foreach name {VDD.1 VDD.2 VDD.3 VDD.5 VDD.6 VDD.11 VDD.b} {draw::extend $name [expr {$top + 1.0}]}
+    foreach name {VSS.1 VSS.2 VSS.3 VSS.5 VSS.6 VSS.11 VSS.b} {draw::extend $name [expr {$rail - 1.0}]}
+
+    # TRIM<3:0> run on Metal5 from their trunks to the right edge, under
+    # the columns, and join F12's two trunks of each bit on their way.
+    # The two trunks of Q<3:0> and TRIMB<3:0> join above them. OUTP's
+    # link to the trim crosses column S above RL3, and OUTN's under the
+    # switches to OUTN.
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set y1 [expr {$rail + 1.2 + 1.6 * $bit}]
+        draw::strap [list TRIM$bit.12 TRIM$bit.12b] $y1 [expr {$y1 + 1.0}] {} $width
+        foreach net {Q TRIMB} k {4 8} {
+            set y1 [expr {$rail + 1.2 + 1.6 * ($bit + $k)}]
+            draw::strap [list $net$bit.12 $net$bit.12b] $y1 [expr {$y1 + 1.0}]
+        }
+    }
+    draw::strap {OUTP.4 OUTP.6} 20.0 21.0
+    draw::strap {OUTN.4 OUTN.6} [expr {$low + 40.5}] [expr {$low + 41.5}]
 
     draw::trunks
 
@@ -434,6 +523,10 @@ proc lna::draw {} {
     draw::port VSS m5 0.0 0.0 2.0 $rail 5
     lassign [lindex $lane 3] e1 e2
     draw::port ENV m5 0.0 $e1 1.0 $e2 6
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set y1 [expr {$rail + 1.2 + 1.6 * $bit}]
+        draw::port TRIM$bit m5 [expr {$width - 1.0}] $y1 $width [expr {$y1 + 1.0}] [expr {8 + $bit}]
+    }
     lassign [dict get $tracks Y] y1 y2
     draw::port Y m3 [expr {$middle - 1.0}] $y1 [expr {$middle + 1.0}] $y2 7
 
