@@ -150,12 +150,16 @@ at one corner on one core (tt), measured on 2026-12-23 with
 | iip2 | operating point, device copies and model of one mismatch sample at up to five trim codes at 27 C and 1.2 V, then at the corner untrimmed and at the chosen code | 14 s (2026-12-24) |
 | enable, op | not judged, for the datasheet and the start-up windows | 14 s, 8 s |
 
-In the run of 87f6dcc the spec check of `signoff/hokdec.toml` took 241 s
-and its two faults 43 s, with a second clone running beside it. The whole
-of `.ci/run` (set-up, tests, both configurations) took 8 min 48 s of wall
-time on 8 cores with the shared lock beside the clone, and 8 min 52 s in a
-clone with nothing beside it and an empty HOME, the two running at the same
-time. Both ended with exit code 0.
+In the CI run of 45acfc9 (2026-12-24) the spec check of
+`signoff/hokdec.toml` took 364 s and its two faults 46 s, and the spec check
+of `signoff/hokdec_core.toml` 563 s, with a second clone running beside it.
+The longest single run there is the supply bench at ss_hot on the
+per-finger extraction, about 5 min on one core, whose operating point
+needs gmin stepping. The whole of `.ci/run` (set-up, tests, both
+configurations) took 17 min 29 s of wall time on 8 cores with the shared
+lock beside the clone, and 17 min 21 s in a clone with nothing beside it
+and an empty HOME, the two running at the same time. Both ended with exit
+code 0.
 
 ## 3. Set-up and use
 
