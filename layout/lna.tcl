@@ -105,8 +105,10 @@ namespace eval lna {
     # and CQN costs gain at the top of the band.
     variable low_switches {}
     variable high_switches {}
-    variable on_gqp {rqp rppd 0.5 10 1 - VQB GQP VSS}
-    variable on_gqn {}
+    set on_gqp {rqp rppd 0.5 10 1 - VQB GQP VSS}
+    set on_gqn {}
+    set below {}
+    set above {}
     for {set bit 0} {$bit < 4} {incr bit} {
         set w [expr {0.16 * (1 << $bit)}]
         lappend low_switches \
@@ -117,16 +119,13 @@ namespace eval lna {
             mqp$bit  nmos $w   0.29 1  GQP        Q$bit      VSS  -
         lappend on_gqn \
             mqn$bit  nmos $w   0.29 1  GQN        Q$bit      VSS  -
-    }
-    lappend on_gqn rqn rppd 0.5 10 1 - VQB GQN VSS
-    variable inverters {}
-    for {set bit 0} {$bit < 4} {incr bit} {
-        lappend inverters \
+        lappend [expr {$bit < 2 ? "below" : "above"}] \
             mtip$bit pmos 0.5  0.13 1  TRIM$bit   TRIMB$bit  VDD  - \
             mtin$bit nmos 0.3  0.13 1  TRIM$bit   TRIMB$bit  VSS  -
     }
-    variable pairs [list {*}[lrange $inverters 0 35] {*}$on_gqp {*}$on_gqn {*}[lrange $inverters 36 end]]
-    unset bit w on_gqp on_gqn inverters
+    lappend on_gqn rqn rppd 0.5 10 1 - VQB GQN VSS
+    variable pairs [list {*}$below {*}$on_gqp {*}$on_gqn {*}$above]
+    unset bit w on_gqp on_gqn below above
 
     # Capacitors, with the trunks of their top and bottom plates. Each
     # place is a column and a height: I1 at its foot, GROUP over the group,
@@ -364,7 +363,8 @@ proc lna::draw {} {
     # enable, detector and RZ), field F2, column I3 (MP1, MBOOST, RF, RB),
     # field F3, the group, field F4, column S (stage loads and enables),
     # field F5, field F6, column T2 (trim switches), field F12, column T1
-    # (trim pairs), column B (G3 bias), field F10, from left to right.
+    # (trim pairs), field F11, column B (G3 bias), field F10, from left to
+    # right.
     set i1 2.0
     set x [draw::fields 14.5 {VGN.1 0.6 NB.1 0.6 NRS.1 0.6 NT.1 0.6 NO1.1 0.6 VGP.1 0.6}]
     set i2 [expr {[draw::fields $x {VSS.1 2.0 VDD.1 2.0 VSS.2 2.0 VDD.2 2.0}] + 0.2}]
