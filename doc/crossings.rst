@@ -56,7 +56,8 @@ crossings run found two faults, which are mended. The bias-loop probe at
 one OTA input read a negative margin at ff_cold_slowpass (Bias loop cut at
 one input of its OTA), and the start-up judge counted the 1.9 uA leakage of
 M2 with EN low at ff_hot_low as a stage left on, against a threshold of 1 uA.
-That threshold is now 10 uA, the EN-low current allowed for the whole IP.
+That threshold, below which the start-up judge counts one stage as off, is
+now 10 uA.
 At ff_cold_slowpass the start-up device of the input reference also stayed
 partly on (Replica reference settles late after EN). The gain there was
 14.64 dB at worst and NF 4.59 dB.

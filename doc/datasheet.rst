@@ -13,8 +13,9 @@ from a replica, which gives OUTP. A second common-source
 stage takes the RF pad directly and gives OUTN. The channel noise of the input
 device appears with the same sign at both outputs, so part of it cancels in
 the differential output. A static trim, TRIM<3:0>, moves the residue of the
-two paths' f1+f2 products between the outputs, so that IIP2 can be set for
-each part at test (Section 6).
+two paths' f1+f2 products between the outputs, and a code chosen for each
+part at test raises IIP2 on the merged extraction. Its reach on the
+per-finger extraction is given in Section 6.
 
 Every rail reaches the core through a bond wire. With the 200 pF of on-chip
 bypass the supply loop resonates near 400 MHz, and two active decaps, one on
@@ -118,9 +119,11 @@ band at that corner.
 .. include:: characteristics.rst
 
 The specification states the supply-to-rail row and the mismatch row on the
-schematic. The run above holds them on the extracted core, and on the
-schematic at tt the rail peak is 8.35 dB (``make rail-transfer`` on the
-tree of 51123ee, 2026-12-24).
+schematic. The run above holds the mismatch row on the merged extraction
+and the rail peak on both extractions. On the per-finger extraction the
+mismatch row fails at ss_cold on the imbalance at 2 GHz (HOKDEC extraction
+of the drawn core, Section 3). On the schematic at tt the rail peak is
+8.35 dB (``make rail-transfer`` on the tree of 51123ee, 2026-12-24).
 
 6. Linearity and IIP2 trim
 ==========================
@@ -160,10 +163,12 @@ Code       Effect
 
 Between codes 0 and 15 the lowest gain moves by 0.13 dB or less, and S11
 and NF by 0.04 dB or less, at every corner (Section 5). The code is chosen
-once for each part at test, at 27 C and 1.2 V, and held. On mismatch
-samples 1 and 2 at tt the codes that the iip2 bench chooses (4 and 2) give
-the figures in the table below (``make linearity`` on the tree of 51123ee,
-2026-12-24).
+once for each part at test, at 27 C and 1.2 V, and held; the codes here are
+chosen on the merged extraction. On the per-finger extraction the trim
+fails to null the nominal part's f1+f2 product within codes 0 to 15,
+because its null lies below code 0. On mismatch samples 1 and 2 at tt the
+codes that the iip2 bench chooses (4 and 2) give the figures in the table
+below (``make linearity`` on the tree of 51123ee, 2026-12-24).
 
 ==========  ======  ===========  ===========  ===========  ===========
 Sample      Code    IIP2, at 8   IIP2         IIP3         P1dB
@@ -258,8 +263,10 @@ written as Touchstone files by ``make touchstone`` (README, Section 4).
 EN low switches off every bias current and holds X and the decap outputs at
 their grounds. The current drawn from VDD and VDDQ is then 1.50 uA at tt
 (power bench, extracted core, make signoff JOBS=8 on the tree of 51123ee,
-2026-12-24). After EN rises, or after the supplies ramp from 0 V in either
-order over 10 us or 1 ms, every stage is within 5 % of its bias 1 us later
+2026-12-24). It rises with temperature, mostly from leakage in the decap
+amplifiers on VDDQ, and exceeds 10 uA with fast devices at 85 C. After EN
+rises, or after the supplies ramp from 0 V in either order over 10 us or
+1 ms, every stage is within 5 % of its bias 1 us later
 at every corner (the start-up row of Section 5). The start-up circuit of
 each constant-gm reference senses the reference's own current, so it also
 acts when EN rises with the supplies already up.
@@ -270,11 +277,12 @@ and another off. With EN held inside the hysteresis band either every block
 is on or every block is off.
 
 With EN high, a dip of VDD to 0.5 V for 1 us with 10 ns edges leaves every
-stage within 20 % of its bias 1 us after VDD is back, and no reference falls
-below a tenth of its settled current at any corner (start-up bench on the
+stage within 20 % of its bias 1 us after VDD is back (start-up bench on the
 extracted core, make signoff JOBS=8 on the tree of 51123ee, 2026-12-24).
-Each decap feeds the gate of its PMOS from
-a copy of its reference's PMOS branch, so that the charge that a rail edge
+The decap references on VDDQ stay above a tenth of their settled current
+through the dip. The references on VDD collapse while VDD is at 0.5 V and
+restart when it returns. Each decap feeds the gate of its PMOS from a copy
+of its reference's PMOS branch, so that the charge that a rail edge
 couples into that gate never reaches the reference.
 
 9. Layout

@@ -415,7 +415,7 @@ fix taken and the row, test or run that covers it.
        reference stopped by a VDD edge").
      - ``startup``: a VDD dip to 0.5 V for 1 us with 10 ns edges, every
        block within 20 % of its bias 1 us later, no reference under 10 %
-       of its current while its block is enabled.
+       of its current while its block is enabled and its own supply up.
    * - C7
      - A 50 mV step on the outer VDD gave a 28.8 mV peak across the
        outputs at ff_cold.
@@ -436,6 +436,13 @@ fix taken and the row, test or run that covers it.
        ``layout/draw.tcl``, devices read from tables, no forked copies.
        The line counts are in the README, Section 6.
      - ``duplicates`` over ``layout/``; DRC and LVS of the core.
+   * - C9
+     - Four statements claimed more than the drawn core holds: references
+       in a VDD dip, per-finger mismatch yield, EN-low current, reach of
+       the IIP2 trim.
+     - Minor
+     - Statements narrowed to what the core holds.
+     - No row judges these cases.
 
 7. Findings of the balance plan's review
 ========================================

@@ -56,7 +56,14 @@ ff_cold           15.14 dB    14.40 dB    -17.01 dB   -14.48 dB   1.42 dB     1.
 The gap between the two is up to 0.47 dB of imbalance (ff_cold) and 7.3 deg
 of phase error (ss_hot), against a design target of 0.2 dB and 2 deg; on
 the first circuit (core of 5a36e26) it was 0.67 dB and 6.2 deg. Every
-locked row holds on both, but the own imbalance row of each configuration
-is missed at some corners and stands on the pending list. Fewer, wider
-fingers in the input group did not shrink the gap (failure note "Wider
-input fingers broke the replica").
+locked row of the models configuration holds on the merged netlist, and
+the locked gain row of the core configuration on the per-finger one. The
+per-finger netlist is run for the ac, noise and supply benches only: the
+locked gain row, and the own rows of S11, NF, the rail peak, the imbalance
+and the phase error, and of gain, S11 and NF at trim codes 0 and 15. On the
+per-finger netlist the mismatch yield row fails at ss_cold on the imbalance
+at 2 GHz, and the own mismatch row at tt fails there as well; neither runs
+in that configuration. The own imbalance row of each configuration is
+missed at some corners and stands on the pending list. Fewer, wider fingers
+in the input group did not shrink the gap (failure note "Wider input
+fingers broke the replica").

@@ -15,8 +15,9 @@ With the supplies up and EN high, VDD was taken from its corner value to
 0.5 V for 1 us with 10 ns edges. After the rising edge the reference of the
 decap on VDD fell below a tenth of its settled current, and it stayed there
 until its start-up device brought it back. The time at zero is given in the
-table below. Every other reference held, and every stage was back at its bias
-1 us after the dip.
+table below. No other reference that the bench judges fell to zero (it
+judges the references supplied from VDD only while VDD is up), and every
+stage was back at its bias 1 us after the dip.
 
 ===================  ======================
 Corner               Reference at zero (ns)
@@ -68,7 +69,7 @@ ff_cold              71 %               71 %
 The copy draws 27 uA more in each decap, and the power at tt rises from
 23.69 to 23.74 mW on the schematic. With EN low, MNB leaks with its drain at
 VDDQ, so the disabled current rises from 0.78 to 1.45 uA at tt and from
-2.05 to 3.78 uA at ss_hot_fastpass (power bench on the schematic), under the
-10 uA allowed for the whole IP. Against the schematic of 1674038, the rail
-peak moved by under 0.03 dB and the loop phase margins by under 0.1 deg at
-every corner (supply and stability benches on the schematic).
+2.05 to 3.78 uA at ss_hot_fastpass (power bench on the schematic). Against
+the schematic of 1674038, the rail peak moved by under 0.03 dB and the loop
+phase margins by under 0.1 deg at every corner (supply and stability
+benches on the schematic).

@@ -110,9 +110,12 @@ the sample's process, 27 C and 1.2 V, by a search of five codes, and then
 judges IIP2 with that code at ss_cold. Over the 40 samples the untrimmed
 median is +28.4 dBm (3 of 40 at +30 dBm or more), the trimmed one +35.5 dBm
 (lowest +27.2 dBm), and the codes chosen are 3 (4 samples), 4 (27) and 5
-(9). The trim costs the drawn core about 0.4 dB of gain at the top of the
-band (failure note "IIP2 trim loading the outputs once drawn"), so the
-gain of the drawn core keeps 0.12 dB of margin at code 0 and ss_hot.
+(9). The codes are chosen on the merged extraction; on the per-finger
+extraction the trim fails to null the nominal part's f1+f2 product within
+codes 0 to 15, because its null lies below code 0. The trim costs the
+drawn core about 0.4 dB of gain at the top of the band (failure note "IIP2
+trim loading the outputs once drawn"), so the gain of the drawn core keeps
+0.12 dB of margin at code 0 and ss_hot.
 
 The differential output over the outer VDD, from 10 MHz to 2.5 GHz, reads
 +11.5 to +13.2 dB over the corners (+13.22 dB at ss_cold) in the same run,
