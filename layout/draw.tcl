@@ -610,7 +610,10 @@ proc draw::single {name type w l x y drain gatenet source {mirror 1} {bulk {}}} 
     if {$isolated} {ring_top $device $bulk}
     set inset [expr {min(0.6, $half / 4.0)}]
     set y2 [expr {min($c + $half - $inset, $c + 1.5)}]
-    if {$w >= 1.5} {set y2 [expr {min($y2, [dict get $device gate] - 0.57)}]}
+    # The bars end 0.1 um past Y2 and keep 0.24 um from the 0.5 um gate
+    # bar: Metal3 beside a line wider than 0.39 um over a run of more
+    # than 1 um (Mn.e).
+    if {$w >= 1.5} {set y2 [expr {min($y2, [dict get $device gate] - 0.59)}]}
     set y1 [expr {2.0 * $c - $y2}]
     if {$y2 - $y1 < 0.29} {
         set y1 [expr {$c - 0.145}]
