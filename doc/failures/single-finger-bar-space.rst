@@ -16,8 +16,8 @@ same.
 ========
 
 ``draw::single`` ended those bars 0.47 um below the centre of the gate
-contacts, which leaves 0.22 um to the gate bar: the 0.21 um of M3.b with
-its grid step, not the 0.24 um of Mn.e. The kit's KLayout deck, as
+contacts, which leaves 0.22 um to the gate bar: more than the 0.21 um of
+M3.b, less than the 0.24 um of Mn.e. The kit's KLayout deck, as
 installed, checks Mn.e as a separation between Metal3 and its own wide
 part, and drops the pairs in which both lines are wide. Run here on the
 core's GDS in deep and in flat mode, it reported none of the 13.
